@@ -7,19 +7,22 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 BUILD := build
 CONFIGS := central
 
-CELLS := $(shell python3 scripts/cells.py signoff/central.toml)
+CELLS := $(shell python3 scripts/cells.py $(CONFIGS:%=signoff/%.toml))
 SITE_LEF := $(BUILD)/lef/imvt7t.lef
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
-BUILDERS := magic/build.tcl magic/imvt.tcl tech/template.tcl tech/sizes.tcl
+BUILDERS := magic/build.tcl magic/imvt.tcl magic/netlist.tcl tech/template.tcl
 
 SIZING := $(BUILD)/sizing/check
 SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp \
     tech/template.tcl magic/imvt.tcl signoff/central.limits.toml
 
-.PHONY: all netlists layouts lef conformance sizes signoff test unit update-views sizing clean
+.PHONY: all cells netlists layouts lef conformance ties sizes signoff test unit update-views sizing clean
 
-all: netlists layouts lef conformance sizes
+all: netlists layouts lef conformance ties sizes
+
+cells:
+	@echo $(CELLS)
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -28,9 +31,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 	scripts/netlist.sh $*
 
 # LAYOUTS
+# Each builder reads its cell's devices from the exported netlist.
 layouts: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: $(BUILDERS) $(wildcard magic/cells/*.tcl)
+$(BUILD)/gds/%.gds: $(BUILD)/netlist/%.spice $(BUILDERS) $(wildcard magic/cells/*.tcl)
 	@mkdir -p $(BUILD)
 	IMVT_CELL=$* IMVT_BUILD=$(BUILD) $(MAGIC) magic/build.tcl > $(BUILD)/$*.magic.log 2>&1 || { tail -20 $(BUILD)/$*.magic.log; exit 1; }
 
@@ -47,18 +51,21 @@ update-views: lef
 	cp $(SITE_LEF) $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 
 # CHECKS
-conformance: layouts
+conformance: layouts lef
 	$(PYTHON) scripts/conformance.py --gds-dir $(BUILD)/gds --lef-dir $(BUILD)/lef $(CELLS)
 
+ties: layouts
+	$(PYTHON) scripts/ties.py --gds-dir $(BUILD)/gds $(CELLS)
+
 # SIZING
-# make sizing rewrites tech/sizes.tcl and its report; make sizes runs the same sweep into build/,
-# where [[rebuilt]] holds the committed files to it.
+# make sizing rewrites reports/inv_1_sizing.md. make sizes runs the same sweep into build/, where
+# [[rebuilt]] holds the committed report to it.
 sizing:
 	tclsh benches/sizing/sizing.tcl
 
-sizes: $(SIZING)/sizes.tcl
+sizes: $(SIZING)/inv_1_sizing.md
 
-$(SIZING)/sizes.tcl: $(SIZING_SOURCES)
+$(SIZING)/inv_1_sizing.md: $(SIZING_SOURCES)
 	tclsh benches/sizing/sizing.tcl $(SIZING)
 
 # SIGN-OFF

@@ -1,14 +1,19 @@
 Design review
 =============
 
-This table keeps the findings against the plan of the library, each with the case that fails,
-its severity, the fix taken (or the reason for none) and the test or run that covers it. Rows 1
-to 14 are the findings of the review of the plan's first revision. Row 15 came from a second
-reading of the plan, and rows 16 to 21 came up while the first cells were drawn, sized and signed
-off.
+The library's cells sit on a 2.38 um row of seven met1 pitches, with fixed heights for the nfet
+top (0.79 um) and the pfet bottom (1.53 um), LVTN and HVTP bands that stop short of the row edges,
+and full-width select bands, so that cells of every flavour abut in any order and flip. Each cell
+is an xschem schematic and a Magic Tcl builder, and signoff holds one to the other.
 
-A row whose cover is a later step names that step. Until then the item stands in
-``signoff/pending``, which CI prints.
+The first table keeps the findings of the design review of the architecture, numbered as there.
+The second keeps the findings made here while the first cells were drawn, sized and signed off.
+Each row gives the case that fails, its severity, the fix taken (or the reason for none) and the
+test or run that covers it. A row whose cover is a later step names that step, and until then
+the item stands in ``signoff/pending``, which CI prints.
+
+Findings of the design review
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -141,48 +146,133 @@ A row whose cover is a later step names that step. Until then the item stands in
        ``band_heights_conformance`` plants the case in ``imvt_s__inv_1``, where signoff's drc and
        abutment pass (``imvtgen:tool:lvtn9_layer``) and the conformance test fails.
    * - 16
+     - ``imvt::input_contact`` places every input on the one contact track of the n-p gap and runs
+       its li1 back to the first li1 track, so a second input would short the first. Pads one
+       site (0.46 um) apart leave 0.19 um of poly, under poly.2.
+     - high
+     - Contacted gates sit at least 0.48 um apart or their poly is jogged, and each input gets
+       its own li1 piece. This comes with the stack primitive and nand3_1 (steps 4 and 5).
+     - The stack primitive's sweep and nand3_1's lvs (steps 4 and 5). Pending as
+       ``imvtgen:review:16`` until then.
+   * - 17
+     - The frame draws each implant band over the whole cell, so the nfet_01v8 at the rail of an
+       LLH stack would lie under LVTN and read back as nfet_01v8_lvt. The mixed stack cannot be
+       drawn, and the stack-device fault could never show.
+     - high
+     - Bands per group of same-type gates, with the edge rule at side edges. This comes with the
+       stack primitive (step 5).
+     - The stack sweep's extracted types per position and the fault ``stack_device`` (step 5).
+       Pending as ``imvtgen:review:17`` until then.
+   * - 18
+     - ``magic/build.tcl`` called Magic's ``quit``, which ends the process with status 0 before a
+       later ``exit 1``, so a builder error left no GDS and ``make layouts`` still succeeded.
+     - medium
+     - An error leaves by ``exit 1`` with the cell's name and the message, and writes no GDS.
+     - ``tests/build.test``: a builder that fails after painting, a missing builder, a missing
+       netlist, a netlist of another cell, a name without drive, unequal nfet and pfet L, an
+       nfet_01v8 below its model floor and four gate columns each exit 1 with no GDS, and a
+       clean netlist builds.
+   * - 19
+     - Device sizes were written twice, in the schematic (W = 0.615 typed in
+       ``xschem/imvt_f__inv_1.sch``) and in ``tech/sizes.tcl``, which drove the builder, and a
+       unit test compared the two. A second swept cell would have rewritten ``tech/sizes.tcl``
+       without the inverters.
+     - medium
+     - The schematic holds every size. Each builder reads type, W, L and fingers from the netlist
+       that xschem exports (``magic/netlist.tcl``), and ``tech/sizes.tcl`` is gone. The sweep's
+       report lists each cell's chosen devices in a table of its own, so a further swept cell
+       writes a report beside it.
+     - lvs in ``signoff/central.toml`` holds the layout to the schematic. ``tests/sizing.test``
+       holds each schematic's exported netlist to the devices chosen in
+       ``reports/inv_1_sizing.md``, and ``tests/netlist.test`` tests the reader.
+   * - 20
+     - The sweep picked the mixed inverter by the locked delay ratio alone, so the locked
+       leakage ratio (at most 0.99) was never applied.
+     - medium
+     - Both ratios are read from the locked rows (``inv_1_mixed_delay_ratio``,
+       ``inv_1_mixed_leakage_ratio``). Within a mixed assignment the pick is made among the
+       sizings that meet both at every corner, and an assignment whose pick misses either is not
+       chosen. The pick is unchanged, nfet_01v8 with pfet_01v8 at a leakage ratio of 0.97 at tt
+       and 0.98 at ss (``reports/inv_1_sizing.md``, made by ``make sizing``).
+     - ``tests/sizing.test``: a candidate just past and just inside each ratio, the worst arc as a
+       rise and as a fall, a leakage miss at tt and at ss, and a pick that the ratios decide, in
+       both orders of the table.
+   * - 21
+     - ``tests/faults/implant_pullback.patch`` applied only at an offset of 3 lines with fuzz 2,
+       and ``git apply --check`` refused it, so a later edit of the builder could land the fault
+       in the wrong place.
+     - low
+     - Both inverter faults are written again against ``magic/cells/inv.tcl``.
+     - ``tests/faults.test`` fails a patch in ``tests/faults`` that needs fuzz or an offset with
+       ``patch -p1 -F0``, or that does not say it is a deliberate test bug.
+
+Findings while drawing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+
+   * - D1
      - Every side edge lies in the source-drain direction of the gates, where Magic's lvtn.3b asks
        0.415 um between a non-LVT gate and an LVT device. A gate-to-side-edge distance of 0.18 um
        (half of lvtn.3a) would give 0.36 um across an abutment.
      - medium
      - ``gate_side_edge`` is half of lvtn.3b rounded up to the grid (0.21 um).
      - ``imvt::check_gate_sides`` in the builders, and the gate checks of the conformance test.
-   * - 17
+   * - D2
      - A lone cell with pdiff 0.135 um from a side edge and nwell stopping at that edge breaks
        diff/tap.8.
      - medium
      - The nwell runs ``nwell_side`` (0.19 um) past both side edges in every cell, so
        neighbouring nwells overlap and merge.
      - Signoff's drc on each lone cell; the nwell check of the conformance test.
-   * - 18
+   * - D3
      - The NPC that Magic grows around the input poly contact lay 0.055 um from the side edge, so
        two cells mirrored across that edge broke npc.2 (found by signoff's abutment).
      - medium
      - The poly contact centre keeps half of npc.2 plus the NPC enclosure plus half a licon
        (0.32 um) from the side edge.
      - Abutment in ``signoff/central.toml``.
-   * - 19
+   * - D4
      - Taps one licon wide with licon.7 at both ends of the contact are 0.0697 um², under
        nsd.10b and psd.10b (0.07011 um²).
      - low
      - Taps are 0.415 um long. The select split moves to 1.145 um with them.
      - Signoff's drc on ``imvt__tap_1``.
-   * - 20
+   * - D5
      - Mask hints set from Tcl in Magic 8.3.629 are written to GDS but come back empty from a
        ``.mag`` save, so a layout reloaded from ``.mag`` would lose its bands.
      - low
      - The GDS written in the build session is the layout of record, and no ``.mag`` is kept.
      - Signoff reads ``build/gds``; abutment and the conformance test see the bands there.
-   * - 21
+   * - D6
      - The pfet region under HVTP is 0.48 um high (``hvtp_band`` less the gate keep-outs), so
-       three sites hold at most 0.96 um of pfet_01v8_hvt. The slow inverter then gave +28.2% at
-       tt, and the mixed candidate with nfet_01v8_lvt and pfet_01v8_hvt was 1.46 times the fast
-       cell.
+       three sites hold at most 0.96 um of pfet_01v8_hvt in two columns, against 1.23 um of
+       pfet_01v8 in the fast inverter.
      - high
      - ``inv_1`` takes a fourth site for a third gate column, and the sizing sweep covers one to
-       three fingers per device and special_nfet_01v8 widths. The slow inverter is still +12.9%
-       at tt pre-layout within 5% of the fast cell's gate width, and stays a listed miss
-       (``imvtgen:sizing:imvt_s__inv_1``). The low-leakage mixed candidate is still 1.23 times
-       the fast cell, so the mixed inverter uses nfet_01v8 and pfet_01v8.
+       three fingers per device and special_nfet_01v8 widths. In ``reports/inv_1_sizing.md``
+       (made by ``make sizing``) the slow inverter is still +12.9% at tt pre-layout within 5% of
+       the fast cell's gate width, and stays a listed miss (``imvtgen:sizing:imvt_s__inv_1``).
+       The low-leakage mixed candidate is 1.23 times the fast cell at tt, so the mixed inverter
+       uses nfet_01v8 and pfet_01v8.
      - ``reports/inv_1_sizing.md`` (``make sizing``), ``tests/sizing.test``, and the edge and
        flavour bench rows (step 2).
+   * - D7
+     - A layout mutant that wired the ptap of ``imvt__tap_1`` to VPWR instead of VGND passed
+       signoff's drc, abutment and lvs and the conformance test. Signoff's lvs does not judge a
+       tap's ties in its own cell, and in a row that tap would hold the substrate at VPWR.
+     - high
+     - ``scripts/ties.py`` (``make ties``) traces every ptap to VGND and every ntap to VPWR
+       through licon, li1, mcon and met1 in each cell's GDS. The fault ``tap_tie`` plants the
+       mutant.
+     - ``tests/ties.test`` and the fault ``tap_tie`` of ``signoff/central.toml``. The routed
+       check, which compares each transistor's body, will judge it in a row once the central
+       tour exists (pending as ``imvtgen:fault:tap_tie_routed``).

@@ -1,7 +1,3 @@
-# Builds one cell: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-# magic/build.tcl, with IMVT_CELL naming the cell and IMVT_BUILD the build folder.
-
-# Committed LEF names its generator in its first line.
 proc stamp_lef {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -15,36 +11,30 @@ proc main {} {
     global env
     foreach name {IMVT_CELL IMVT_BUILD} {
         if {![info exists env($name)] || $env($name) eq ""} {
-            error "build.tcl: $name is not set"
+            error "$name is not set"
         }
     }
     set cell $env(IMVT_CELL)
     set build $env(IMVT_BUILD)
-    if {![regexp {^imvt(_[fms])?__([a-z0-9_]+)$} $cell -> flavour base]} {
-        error "build.tcl: '$cell' is not a cell name of the form imvt_F__NAME or imvt__NAME"
+    if {![regexp {^imvt(_[fms])?__([a-z0-9_]+)_([0-9]+)$} $cell -> flavour function drive]} {
+        error "'$cell' is not a cell name of the form imvt_F__FUNCTION_DRIVE or imvt__FUNCTION_DRIVE"
     }
-    set sizes_file [expr {[info exists env(IMVT_SIZES)] ? $env(IMVT_SIZES) : "tech/sizes.tcl"}]
 
     source tech/template.tcl
     namespace eval ::imvt::cell {}
     source magic/imvt.tcl
-    set builder magic/cells/$base.tcl
+    source magic/netlist.tcl
+
+    # One builder per function draws every drive and flavour of it.
+    set builder magic/cells/$function.tcl
     if {![file exists $builder]} {
-        set builder magic/cells/[regsub {_[0-9]+$} $base ""].tcl
-    }
-    if {![file exists $builder]} {
-        error "build.tcl: no builder for $cell (magic/cells/$base.tcl)"
+        error "no builder for $cell ($builder)"
     }
     source $builder
-
-    set sizes {}
-    if {$flavour ne ""} {
-        source $sizes_file
-        if {![dict exists $::imvt::sizes $cell]} {
-            error "build.tcl: $sizes_file has no sizes for $cell"
-        }
-        set sizes [dict get $::imvt::sizes $cell]
+    if {[info procs ::imvt::cell::$function] eq ""} {
+        error "$builder defines no imvt::cell::$function"
     }
+    set netlist [::imvt::netlist::read [file join $build netlist $cell.spice] $cell]
 
     set scratch [file normalize [file join $build tmp $cell]]
     file delete -force $scratch
@@ -52,23 +42,25 @@ proc main {} {
     set top [pwd]
     cd $scratch
     load $cell -silent
-    ::imvt::cell::$base $cell $sizes
+    ::imvt::cell::$function $cell $drive [dict get $netlist devices]
     ::imvt::write_hints
     gds write $cell.gds
     lef write $cell.lef
     cd $top
     stamp_lef [file join $scratch $cell.lef]
 
-    # The GDS is the layout of record: mask hints set from Tcl do not survive a .mag save here.
+    # The GDS is the layout of record, because mask hints set from Tcl do not survive a .mag save
+    # in this Magic.
     foreach {kind ext} {gds gds lef lef} {
         file rename -force [file join $scratch $cell.$ext] [file join $build $kind $cell.$ext]
     }
     file delete -force $scratch
 }
 
+# Magic's quit ends the process with status 0 before any later exit, so an error leaves by exit.
 if {[catch main message]} {
-    puts stderr $message
-    quit -noprompt
+    set cell [expr {[info exists env(IMVT_CELL)] ? $env(IMVT_CELL) : "no cell"}]
+    puts stderr "build.tcl: $cell: $message"
     exit 1
 }
 quit -noprompt

@@ -50,8 +50,8 @@ proc imvt::write_hints {} {
 }
 
 # DEVICE
-# Resolve the drawn device for a type and width: nfet_01v8 below the model floor is drawn as
-# scnfet and extracts as special_nfet_01v8.
+# The drawn device for a type and width. An nfet_01v8 below the model floor is drawn as scnfet
+# and extracts as special_nfet_01v8.
 proc imvt::device_of {type w l} {
     variable device
     if {![dict exists $device $type] || $type eq "special_nfet_01v8"} {
@@ -91,8 +91,8 @@ proc imvt::contact_count {w} {
     return [expr {int(floor(($room / [rule licon.1] + 1.0) / 2.0 + 1e-6))}]
 }
 
-# Source and drain lengths: an outer one with a contact, an outer one left open for a
-# neighbour (half of poly.2), and one between two gates.
+# Lengths of an outer source or drain with a contact, of one left open for a neighbour (half of
+# poly.2), and of one between two gates.
 proc imvt::terminal_lengths {} {
     set licon [rule licon.1]
     return [dict create \
@@ -198,7 +198,7 @@ proc imvt::fet {type w l nf share {origin {0 0}}} {
 
 # ROW FRAME
 # Rails, wells, select bands and threshold bands of a row cell of the given width. implants
-# lists the bands present (lvtn, hvtp); kind is logic or tap.
+# lists the bands present (lvtn, hvtp), and kind is logic or tap.
 proc imvt::frame {width implants {kind logic}} {
     variable row
     set height [dict get $row height]

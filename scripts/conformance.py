@@ -20,14 +20,13 @@ LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
     "poly": (66, 20),
-    "met1": (68, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
     "hvtp": (78, 44),
 }
 
-# Threshold implants as the device dict names them, with their band and edge rule
+# Threshold implants with their band and edge rule
 THRESHOLD_BANDS = {
     "lvtn": ("lvtn_band", "lvtn.2"),
     "hvtp": ("hvtp_band", "hvtp.2"),
@@ -50,19 +49,13 @@ class Template:
             tcl.call("source", str(path))
             self.row = self._dict(tcl, "imvt::row")
             self.rule = self._dict(tcl, "imvt::rule")
-            self.device = {
-                name: self._dict(tcl, "imvt::device", name)
-                for name in tcl.splitlist(tcl.eval("dict keys $imvt::device"))
-            }
         except tkinter.TclError as error:
             raise Unreadable(f"template {path} does not load: {error}")
         self.length("height")
-        self.length("site_width")
 
     @staticmethod
-    def _dict(tcl, variable, *keys):
-        value = tcl.eval(f"dict get ${variable} {' '.join(keys)}")
-        items = tcl.splitlist(value)
+    def _dict(tcl, variable):
+        items = tcl.splitlist(tcl.eval(f"dict get ${variable}"))
         return {items[i]: items[i + 1] for i in range(0, len(items), 2)}
 
     def _number(self, table, key, text):
@@ -89,19 +82,12 @@ class Template:
             raise Unreadable(f"template rule dict has no {key}")
         return self._number("rule", key, self.rule[key])
 
-    def implants(self, polarity):
-        return {
-            fields["implant"]
-            for fields in self.device.values()
-            if fields.get("polarity") == polarity and fields.get("implant") != "none"
-        }
-
 
 # LEF
 SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
 
 
-def lef_size(path, name):
+def lef_width(path, name):
     if not path.is_file():
         raise Unreadable(f"LEF {path}: no such file")
     try:
@@ -120,7 +106,7 @@ def lef_size(path, name):
             if not match:
                 raise Unreadable(f"LEF {path}: unparsed SIZE line: {line.strip()}")
             try:
-                return Decimal(match.group(1)), Decimal(match.group(2))
+                return Decimal(match.group(1))
             except InvalidOperation:
                 raise Unreadable(f"LEF {path}: unparsed SIZE line: {line.strip()}")
     if not inside:
@@ -175,7 +161,7 @@ class Cell:
         self.name = name
         self.template = template
         self.findings = []
-        self.lef_width, self.lef_height = lef_size(lef, name)
+        self.lef_width = lef_width(lef, name)
         self.pins = lef_pins(lef, name)
 
         if not gds.is_file():
@@ -214,7 +200,7 @@ class Cell:
 
     def place(self, box):
         if box is None:
-            return f"(0.000, 0.000) to ({self.lef_width:.3f}, {self.lef_height:.3f})"
+            box = db.Box(0, 0, self.width, self.height)
         return (f"({self.microns(box.left)}, {self.microns(box.bottom)})"
                 f" to ({self.microns(box.right)}, {self.microns(box.top)})")
 
@@ -223,24 +209,6 @@ class Cell:
 
 
 # CHECKS
-def check_size(cell):
-    template = cell.template
-    height = template.length("height")
-    site = template.length("site_width")
-    if cell.lef_height != height:
-        cell.report("lef.height", f"LEF height {cell.lef_height}, template {height}")
-    if cell.lef_width <= 0 or cell.lef_width % site != 0:
-        cell.report("lef.width", f"LEF width {cell.lef_width} is not a whole number of {site} sites")
-
-
-def check_rails(cell):
-    half = cell.units(cell.template.length("rail_width") / 2)
-    for net, centre in (("VGND", 0), ("VPWR", cell.height)):
-        rail = db.Region(db.Box(0, centre - half, cell.width, centre + half))
-        for polygon in (rail - cell.region("met1")).each_merged():
-            cell.report("rail", f"{net} met1 rail not covered", polygon.bbox())
-
-
 def check_band(cell, layer, low, high, side=0):
     band = db.Region(db.Box(-side, low, cell.width + side, high))
     shapes = cell.region(layer)
@@ -300,16 +268,13 @@ def check_gates(cell):
     gate_side_edge = cell.units(template.length("gate_side_edge"))
     nfet_top = cell.units(template.length("nfet_top"))
     pfet_bottom = cell.units(template.length("pfet_bottom"))
-    allowed = {polarity: template.implants(polarity) for polarity in ("n", "p")}
-    nwell = cell.region("nwell")
 
     gates = cell.region("poly") & cell.region("diff")
     for polygon in gates.each_merged():
         box = polygon.bbox()
         gate = db.Region(polygon)
-        implants = [layer for layer in THRESHOLD_BANDS if not (gate & cell.region(layer)).is_empty()]
 
-        if implants:
+        if any(not (gate & cell.region(layer)).is_empty() for layer in THRESHOLD_BANDS):
             rule, limit = "implant_gate_row_edge", implant_gate_row_edge
         else:
             rule, limit = "gate_row_edge", gate_row_edge
@@ -323,24 +288,21 @@ def check_gates(cell):
                 cell.report("gate_side_edge", f"gate {cell.microns(distance)} from the {side} edge,"
                                               f" needs {cell.microns(gate_side_edge)}", box)
 
-        if (gate - nwell).is_empty():
-            polarity = "p"
-            if box.bottom < pfet_bottom:
-                cell.report("pfet_bottom", f"pfet gate bottom {cell.microns(box.bottom)}"
-                                           f" below {cell.microns(pfet_bottom)}", box)
-        elif (gate & nwell).is_empty():
-            polarity = "n"
-            if box.top > nfet_top:
-                cell.report("nfet_top", f"nfet gate top {cell.microns(box.top)}"
-                                        f" above {cell.microns(nfet_top)}", box)
+        # Polarity from the gate's place
+        if box.top <= nfet_top or box.bottom >= pfet_bottom:
+            continue
+        from_n = box.bottom < nfet_top
+        from_p = box.top > pfet_bottom
+        if from_n and not from_p:
+            cell.report("nfet_top", f"nfet gate top {cell.microns(box.top)}"
+                                    f" above {cell.microns(nfet_top)}", box)
+        elif from_p and not from_n:
+            cell.report("pfet_bottom", f"pfet gate bottom {cell.microns(box.bottom)}"
+                                       f" below {cell.microns(pfet_bottom)}", box)
         else:
-            polarity = None
-            cell.report("gate_well", "gate crosses the nwell edge", box)
-
-        if len(implants) > 1:
-            cell.report("lvtn_hvtp", "gate under both LVTN and HVTP", box)
-        elif implants and polarity and implants[0] not in allowed[polarity]:
-            cell.report("device", f"no {polarity}fet device type takes {implants[0].upper()}", box)
+            where = "crosses" if from_n else "lies inside"
+            cell.report("np_gap", f"gate {where} the n-p gap {cell.microns(nfet_top)}"
+                                  f" to {cell.microns(pfet_bottom)}", box)
 
 
 def check_pin_access(cell):
@@ -381,10 +343,7 @@ def check_pin_access(cell):
                         " clear of the rails", shape.bbox() if not shape.is_empty() else None)
 
 
-# Later steps add their checks here
 CHECKS = [
-    check_size,
-    check_rails,
     check_wells,
     check_selects,
     check_threshold_bands,

@@ -1,5 +1,3 @@
-# Writes the LEF of the imvt7t site from tech/template.tcl: tclsh scripts/site_lef.tcl OUT
-
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/site_lef.tcl OUT"
     exit 2

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: scripts/time_stages.sh, which empties build/ before each setting.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -7,6 +6,7 @@ stages=(
     "netlists|make netlists"
     "layouts and LEF|make layouts lef"
     "conformance test|make conformance"
+    "tie check|make ties"
     "sizing sweep|make sizes"
     "signoff run signoff/central.toml|make signoff"
     "unit tests|make unit"

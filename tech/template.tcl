@@ -5,6 +5,7 @@ namespace eval imvt {
     variable rule
     variable row
     variable device
+    variable gate_width_tolerance
     variable grid 0.005
 }
 
@@ -81,8 +82,8 @@ set imvt::rule [dict create \
 ]
 
 # DEVICES
-# layer: the Magic type painted; implant: the band that decides the type when the GDS is
-# read back; wmin, lmin: the floors of the combined models.
+# Each type names the Magic layer it is painted as and the band that decides it when the GDS is
+# read back. wmin, lmin and lmax bound the combined models.
 set imvt::device [dict create \
     nfet_01v8_lvt [dict create polarity n layer nfetlvt implant lvtn \
         model sky130_fd_pr__nfet_01v8_lvt wmin 0.42 lmin 0.15 lmax 100.0] \
@@ -95,6 +96,12 @@ set imvt::device [dict create \
     pfet_01v8_hvt [dict create polarity p layer pfethvt implant hvtp \
         model sky130_fd_pr__pfet_01v8_hvt wmin 0.42 lmin 0.15 lmax 100.0] \
 ]
+
+# PROJECT RULES
+# Flavours of one cell count as having the same input capacitance when their total gate widths
+# (every nfet and pfet finger) lie within this many percent of the fast flavour's. It is our
+# reading of "constant input capacitance", not a limit of the specification.
+set imvt::gate_width_tolerance 5
 
 # ROW
 namespace eval imvt {
@@ -115,10 +122,10 @@ namespace eval imvt {
     set nfet_top [expr {$implant_gate_row_edge + [dict get $r difftap.2]}]
     set pfet_bottom [expr {$nfet_top + [dict get $r lvtn.9]}]
 
-    # Tap cell: each tap is one licon wide, licon.7 past its contact at both ends and long enough
-    # for nsd.10b. The ntap sits nsd.5a inside an NSDM
-    # piece that stops at the mirrored row's PSDM band. The select split of logic cells lies
-    # nsdm.1 below that piece, so the two never meet at a corner.
+    # Each tap is one licon wide, licon.7 past its contact at both ends and long enough for
+    # nsd.10b. The ntap sits nsd.5a inside an NSDM piece that stops at the mirrored row's PSDM
+    # band. The select split of logic cells lies nsdm.1 below that piece, so the two never meet
+    # at a corner.
     set tap_length [up [expr {max(2 * [dict get $r licon.7] + [dict get $r licon.1], [dict get $r nsd.10b] / [dict get $r licon.1])}]]
     set ntap_top [expr {$height - $select_overhang - [dict get $r nsd.5a]}]
     set ntap_bottom [expr {$ntap_top - $tap_length}]
@@ -187,7 +194,7 @@ proc imvt::gate_span {type} {
     return [list [dict get $row pfet_bottom] [snap [expr {$height - $edge}]]]
 }
 
-# The kit device that a type is drawn as at width w: nfet_01v8 below its model floor is drawn
+# The kit device that a type is drawn as at width w. An nfet_01v8 below its model floor is drawn
 # under areaid.standardc and extracts as special_nfet_01v8.
 proc imvt::drawn_type {type w} {
     variable device

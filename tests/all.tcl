@@ -9,6 +9,7 @@ set results [dict create]
 
 # LISTED MISSES
 set misses [dict create]
+set listing [file join [file tail $folder] misses]
 set path [file join $folder misses]
 if {[file exists $path]} {
     set channel [open $path]
@@ -24,6 +25,11 @@ if {[file exists $path]} {
             incr failed
             continue
         }
+        if {[dict exists $misses $name]} {
+            puts "misses: $name is listed twice"
+            incr failed
+            continue
+        }
         dict set misses $name $reason
     }
 }
@@ -32,28 +38,32 @@ if {[file exists $path]} {
 # Each file runs in its own tclsh, so a file that exits or crashes is caught here and is
 # counted as a failure instead of ending the run.
 foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
+    set tail [file tail $file]
     set crashed [catch {exec [info nameofexecutable] $file -verbose bpse 2>@1} output]
     regsub {\n?child process exited abnormally$} $output {} output
     puts $output
 
+    # A test may print the output of a nested tcltest run, so take the summary that comes last.
     set pattern {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)$}
-    if {![regexp -line $pattern $output -> total pass skip fail]} {
-        puts "[file tail $file]: no tcltest summary"
+    set summaries [regexp -all -inline -line $pattern $output]
+    if {[llength $summaries] == 0} {
+        puts "$tail: no tcltest summary"
         incr failed
         continue
     }
+    lassign [lrange $summaries end-4 end] -> total pass skip fail
     if {$crashed} {
-        puts "[file tail $file]: tclsh exited with an error"
+        puts "$tail: tclsh exited with an error"
         incr failed
     }
 
     foreach line [split $output \n] {
         if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} {
-            dict set results $name passed
+            dict lappend results $name [list $tail passed]
         } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
-            dict set results $name skipped
+            dict lappend results $name [list $tail skipped]
         } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
-            dict set results $name failed
+            dict lappend results $name [list $tail failed]
         }
     }
 
@@ -62,19 +72,47 @@ foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
     incr failed [expr {$skip + $fail}]
 }
 
-# MISSES
-dict for {name result} $results {
-    if {$result eq "skipped" && ![dict exists $misses $name]} {
-        puts "skipped: $name counts as failed"
+# REPEATED NAMES
+# The misses file names a test without its file, so a name that runs twice fails the run
+# rather than letting one result stand for both.
+dict for {name runs} $results {
+    if {[llength $runs] > 1} {
+        set files [lsort -unique [lmap run $runs {lindex $run 0}]]
+        puts "repeated: $name runs [llength $runs] times, in [join $files {, }]"
+        incr failed
     }
 }
+
+# SKIPPED TESTS
+dict for {name runs} $results {
+    foreach run $runs {
+        lassign $run file result
+        if {$result eq "skipped" && ![dict exists $misses $name]} {
+            puts "skipped: $name in $file counts as failed"
+        }
+    }
+}
+
+# MISSES
+# A listed miss that passes is moved from passed to failed, so that each test is counted once.
 dict for {name reason} $misses {
     if {![dict exists $results $name]} {
-        puts "miss: $name did not run ($reason)"
-    } elseif {[dict get $results $name] eq "passed"} {
-        puts "miss: $name passed and is still listed ($reason)"
+        puts "miss: $name has no result ($reason)"
+        incr failed
+        continue
+    }
+    set runs [dict get $results $name]
+    if {[llength $runs] > 1} {
+        puts "miss: $name runs [llength $runs] times and is not taken as a miss ($reason)"
+        continue
+    }
+    lassign [lindex $runs 0] file result
+    if {$result eq "passed"} {
+        puts "miss: $name passed, remove it from $listing ($reason)"
+        incr passed -1
+        incr failed
     } else {
-        puts "miss: $name [dict get $results $name] ($reason)"
+        puts "miss: $name $result ($reason)"
         incr failed -1
     }
 }

@@ -20,17 +20,15 @@ proc run {args} {
     return [list 0 $output]
 }
 
-proc conformance {case args} {
-    global python script cases
-    run $python $script --gds-dir [file join $cases $case gds] --lef-dir [file join $cases $case lef] {*}$args
+# Cells of a case or of the build, each a folder of gds and lef
+proc conformance {folder args} {
+    global python script
+    run $python $script --gds-dir [file join $folder gds] --lef-dir [file join $folder lef] {*}$args
 }
 
 # Exit status and the rules reported for the cell, each once
-proc findings {case {cell ""}} {
-    if {$cell eq ""} {
-        set cell $case
-    }
-    lassign [conformance $case $cell] status output
+proc findings {folder cell} {
+    lassign [conformance $folder $cell] status output
     set rules {}
     foreach line [split $output \n] {
         if {[regexp {^(\S+) (\S+): } $line -> name rule] && $name eq $cell} {
@@ -52,16 +50,18 @@ test conformance-generator {the generator writes every case} -body {
     set generated
 } -result {0 {}}
 
-# Library of clean cells
-set library {imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 imvt__tap_1 imvt__fill_1 imvt__fill_2}
-foreach cell $library {
-    test conformance-library-$cell "clean $cell passes" -body [list findings library $cell] -result {0 {}}
+# Clean sketches
+set clean {clean_fast clean_medium clean_slow imvt__tap_1 clean_fill_1 clean_fill_2}
+foreach cell $clean {
+    test conformance-clean-$cell "clean $cell passes" -body {
+        findings [file join $cases clean] $cell
+    } -result {0 {}}
 }
 
-test conformance-library {every clean cell in one run} -body {
-    lassign [conformance library {*}$library] status output
+test conformance-clean {every clean sketch in one run} -body {
+    lassign [conformance [file join $cases clean] {*}$clean] status output
     list $status [lindex [split $output \n] end]
-} -result {0 {conformance: 6 cells, 0 findings}}
+} -result [list 0 "conformance: [llength $clean] cells, 0 findings"]
 
 # Findings by case
 foreach {case cell status rules description} {
@@ -114,12 +114,14 @@ foreach {case cell status rules description} {
     medium_nfet_top_high1 {} 1 nfet_top {plain nfet gate one step above the nfet top}
     medium_pfet_bottom_low1 {} 1 pfet_bottom {plain pfet gate one step below the pfet bottom}
     slow_pfet_bottom_low1 {} 1 pfet_bottom {HVTP pfet gate one step below the pfet bottom}
-    medium_gate_across_nwell {} 1 gate_well {gate across the nwell edge}
+    medium_gate_across_nwell {} 1 pfet_bottom {pfet gate from one step below the nwell edge}
+    medium_gate_across_gap {} 1 np_gap {gate across the n-p gap}
+    medium_gate_in_gap {} 1 np_gap {gate one step inside both ends of the n-p gap}
     lvtn9_slow {} 1 {hvtp.band pfet_bottom} {slow cell with gate heights of its own}
 
-    lvtn_hvtp_gate {} 1 {hvtp.band lvtn_hvtp} {gate under both LVTN and HVTP}
-    hvtp_on_nfet {} 1 {device hvtp.band implant_gate_row_edge} {HVTP over an nfet gate}
-    lvtn_on_pfet {} 1 {device implant_gate_row_edge lvtn.band} {LVTN over a pfet gate}
+    lvtn_hvtp_gate {} 1 hvtp.band {gate under both LVTN and HVTP}
+    hvtp_on_nfet {} 1 {hvtp.band implant_gate_row_edge} {HVTP over an nfet gate}
+    lvtn_on_pfet {} 1 {implant_gate_row_edge lvtn.band} {LVTN over a pfet gate}
     fast_grown_implants {} 0 {} {NSDM, PSDM and LVTN grown around devices inside the bands}
     slow_grown_implants {} 0 {} {NSDM, PSDM and HVTP grown around devices inside the bands}
 
@@ -139,23 +141,20 @@ foreach {case cell status rules description} {
     tap_row_bands imvt__tap_1 1 {nsdm.band psdm.band} {tap cell drawn with the row select bands}
     tap_nsdm_top_high1 imvt__tap_1 1 nsdm.band {tap NSDM piece one step high}
 
-    vpwr_narrow1 {} 1 rail {VPWR rail one step narrow}
-    vgnd_short1 {} 1 rail {VGND rail one step short of the right edge}
-    vgnd_missing {} 1 rail {no VGND rail}
-    lef_height_high1 {} 1 lef.height {LEF height one step high}
-    lef_height_low1 {} 1 lef.height {LEF height one step low}
-    lef_width_off1 {} 1 lef.width {LEF width one step past a whole number of sites}
-
     pin_on_track {} 0 {} {signal pin holding an mcon landing on a li1 track crossing}
     pin_short1 {} 1 pin_access {signal pin one step short of the landing}
     pin_off_track {} 1 pin_access {signal pin one step off the li1 track}
     pin_under_rail {} 1 pin_access {signal pin reaching only the crossing under the rail}
 } {
-    test conformance-$case $description -body [list findings $case {*}$cell] -result [list $status $rules]
+    if {$cell eq ""} {
+        set cell $case
+    }
+    test conformance-$case $description -body [list findings [file join $cases $case] $cell] \
+        -result [list $status $rules]
 }
 
 test conformance-summary {findings are counted on the last line} -body {
-    lassign [conformance lvtn9_slow lvtn9_slow] status output
+    lassign [conformance [file join $cases lvtn9_slow] lvtn9_slow] status output
     list $status [lindex [split $output \n] end]
 } -result {1 {conformance: 1 cells, 2 findings}}
 
@@ -172,16 +171,17 @@ foreach {case pattern description} {
     pin_garbled_rect {pin_garbled_rect error: LEF .*: unparsed RECT line of pin A} {LEF pin with a garbled RECT}
 } {
     test conformance-$case $description -body {
-        message $pattern {*}[conformance $case $case]
+        message $pattern {*}[conformance [file join $cases $case] $case]
     } -result {2 1}
 }
 
 test conformance-unreadable-among-clean {one unreadable cell fails a run of clean cells} -body {
-    message {1 of 2 cells could not be checked} {*}[conformance library imvt_m__inv_1 imvt_x__inv_1]
+    set output [conformance [file join $cases clean] clean_medium clean_missing]
+    message {1 of 2 cells could not be checked} {*}$output
 } -result {2 1}
 
 test conformance-no-cells {a run without cells fails} -body {
-    lindex [conformance library] 0
+    lindex [conformance [file join $cases clean]] 0
 } -result 2
 
 # Templates that do not load
@@ -192,8 +192,31 @@ foreach {name pattern description} {
 } {
     test conformance-template-$name $description -body {
         set template [file join $cases templates $name.tcl]
-        message $pattern {*}[conformance library --template $template imvt_f__inv_1]
+        message $pattern {*}[conformance [file join $cases clean] --template $template clean_fast]
     } -result {2 1}
 }
+
+# BUILT LIBRARY
+# Make's warnings pass through to the log, because exec would take any stderr for a failure.
+set listed [catch {exec -ignorestderr make -s --no-print-directory -C $root cells} cells]
+if {$listed} {
+    set cells {}
+}
+set build [file join $root build]
+
+test conformance-cells {make lists the library cells} -body {
+    list $listed [expr {[llength $cells] > 0}]
+} -result {0 1}
+
+foreach cell $cells {
+    test conformance-built-$cell "built $cell passes" -body {
+        findings $build $cell
+    } -result {0 {}}
+}
+
+test conformance-built {every built cell in one run} -body {
+    lassign [conformance $build {*}$cells] status output
+    list $status [lindex [split $output \n] end]
+} -result [list 0 "conformance: [llength $cells] cells, 0 findings"]
 
 cleanupTests

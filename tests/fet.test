@@ -1,15 +1,36 @@
 package require tcltest
 namespace import ::tcltest::*
+configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tech/template.tcl
+source magic/netlist.tcl
+
+# POINTS OF THE LIBRARY
+# Each polarity of every cell with devices, read from its exported netlist, as the builders read it.
+set points [dict create]
+set expected [dict create]
+foreach cell [exec make -s --no-print-directory cells] {
+    set devices [dict get [imvt::netlist::read build/netlist/$cell.spice $cell] devices]
+    if {![llength $devices]} {
+        continue
+    }
+    foreach side {n p} {
+        set device [imvt::netlist::fingers $cell $devices $side]
+        dict set points $cell/$side [list [dict get $device draw] [dict get $device w] [dict get $device l] \
+            [dict get $device nf] none]
+        dict set expected $cell/$side [list ok [list [dict get $device type] [dict get $device nf] \
+            [dict get $device nf] [dict get $device w]]]
+    }
+}
 
 # One Magic run evaluates every case.
 proc run_cases {} {
-    global env
-    set env(IMVT_SIZES) tech/sizes.tcl
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set output [exec magic -dnull -noconsole -rcfile $rc tests/cases/fet_cases.tcl 2>@1]
+    global env points
+    set env(IMVT_POINTS) $points
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec magic -dnull -noconsole -rcfile $magicrc tests/cases/fet_cases.tcl 2>@1]
     set results [dict create]
     foreach line [split $output \n] {
         if {[lindex $line 0] eq "CASE"} {
@@ -55,16 +76,14 @@ test fet-special-l "special_nfet_01v8 at L 0.18 is drawn" -body {outcome special
 test fet-share-both "two fingers open on both sides are drawn" -body {outcome share_both} -result {ok {nfet_01v8 2 2 0.42}}
 test fet-hvt-two "two fingers of pfet_01v8_hvt are drawn" -body {outcome hvt_two} -result {ok {pfet_01v8_hvt 2 2 0.48}}
 
-# POINTS OF THE INVERTERS
-source tech/template.tcl
-source tech/sizes.tcl
-dict for {cell sizes} $imvt::sizes {
-    foreach side {n p} {
-        set device [dict get $sizes $side]
-        set type [imvt::drawn_type [dict get $device type] [dict get $device w]]
-        set expected [list ok [list $type [dict get $device nf] [dict get $device nf] [dict get $device w]]]
-        test fet-$cell-$side "the $side device of $cell is drawn as sized" -body [list outcome $cell/$side] -result $expected
-    }
+# POINTS OF THE LIBRARY
+test fet-library-points "the library has devices to draw" -body {
+    expr {[dict size $points] > 0}
+} -result 1
+
+dict for {name result} $expected {
+    test fet-$name "the [file tail $name] device of [file dirname $name] is drawn as its netlist gives it" \
+        -body [list outcome $name] -result $result
 }
 
 cleanupTests

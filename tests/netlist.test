@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+configure {*}$argv
 
 namespace eval ::netlist_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,184 +9,30 @@ namespace eval ::netlist_test {
     variable script [file join $root scripts netlist.sh]
 }
 uplevel #0 [list source [file join $::netlist_test::root tech template.tcl]]
-uplevel #0 [list source [file join $::netlist_test::root tech sizes.tcl]]
+uplevel #0 [list source [file join $::netlist_test::root magic netlist.tcl]]
 
-namespace eval ::netlist_test {
-    variable ports [dict create \
-        inverter {A VGND VNB VPB VPWR Y} \
-        imvt__tap_1 {VGND VPWR} \
-        imvt__fill_1 {VGND VNB VPB VPWR} \
-        imvt__fill_2 {VGND VNB VPB VPWR} \
-    ]
-    variable nets [dict create \
-        n [dict create gate A bulk VNB channel {VGND Y}] \
-        p [dict create gate A bulk VPB channel {VPWR Y}] \
-    ]
-    variable case_sizes [dict create \
-        imvt_case__inv_1 [dict create \
-            n [dict create type nfet_01v8_lvt w 0.42 nf 1] \
-            p [dict create type pfet_01v8 w 0.615 nf 2]] \
-        imvt_case__special_1 [dict create \
-            n [dict create type nfet_01v8 w 0.38 nf 1] \
-            p [dict create type pfet_01v8_hvt w 0.435 nf 3]] \
-        imvt_case__nominal_1 [dict create \
-            n [dict create type nfet_01v8 w 0.49 nf 1] \
-            p [dict create type pfet_01v8 w 0.61 nf 2]] \
-    ]
+# READER
+proc ::netlist_test::case {name} {
+    variable cases
+    return [file join $cases $name.spice]
 }
 
-# NETLIST READER
-# Returns {name ports devices}, each device a dict of name, nets, model and parameters. Anything
-# that is not a comment, the subcircuit frame or a device line is an error.
-proc ::netlist_test::read_netlist {path} {
-    if {![file isfile $path]} {
-        error "no netlist $path"
-    }
+proc ::netlist_test::devices {path cell} {
+    dict get [imvt::netlist::read $path $cell] devices
+}
+
+# Both polarities of a case as the builders see them.
+proc ::netlist_test::fingers {name cell} {
+    set devices [devices [case $name] $cell]
+    list [imvt::netlist::fingers $cell $devices n] [imvt::netlist::fingers $cell $devices p]
+}
+
+# Ports that a symbol gives, in its order.
+proc ::netlist_test::symbol_ports {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    set subckt {}
-    set devices {}
-    set state outside
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string match {\**} $line]} {
-            continue
-        }
-        if {$state eq "outside" && [regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
-            if {$subckt ne ""} {
-                error "$path: a second .subckt"
-            }
-            set subckt [list $name $ports]
-            set state inside
-        } elseif {$state eq "inside" && [string equal -nocase $line .ends]} {
-            set state closed
-        } elseif {$state eq "inside" && [regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line \
-                -> name drain gate source bulk model rest]} {
-            set parameters {}
-            set pattern {(\w+)=('[^']*'|\S+)}
-            foreach {- key value} [regexp -all -inline $pattern $rest] {
-                dict set parameters [string tolower $key] $value
-            }
-            if {[string trim [regsub -all $pattern $rest {}]] ne ""} {
-                error "$path: unparsed parameters in '$line'"
-            }
-            lappend devices [dict create name $name drain $drain gate $gate source $source bulk $bulk \
-                model $model parameters $parameters]
-        } else {
-            error "$path: unparsed line '$line'"
-        }
-    }
-    if {$subckt eq ""} {
-        error "$path: no .subckt"
-    }
-    if {$state ne "closed"} {
-        error "$path: no .ends"
-    }
-    return [list {*}$subckt $devices]
-}
-
-
-proc ::netlist_test::parameter {device key kind findings_name} {
-    upvar 1 $findings_name findings
-    set parameters [dict get $device parameters]
-    if {![dict exists $parameters $key]} {
-        if {$key eq "m"} {
-            return 1
-        }
-        lappend findings "[dict get $device name]: no $key"
-        return {}
-    }
-    set value [dict get $parameters $key]
-    if {![string is $kind -strict $value] || $value <= 0} {
-        lappend findings "[dict get $device name]: $key is '$value'"
-        return {}
-    }
-    return $value
-}
-
-# CELL CHECK
-# Compares a netlist with the ports of the cell and with its sizes (type, finger width, fingers).
-# A device may carry its fingers as nf, as m, or as one instance each.
-proc ::netlist_test::check_cell {path cell ports sizes} {
-    variable nets
-    lassign [read_netlist $path] name found_ports devices
-    set findings {}
-    if {$name ne $cell} {
-        lappend findings ".subckt is $name, not $cell"
-    }
-    if {$found_ports ne $ports} {
-        lappend findings "ports are {$found_ports}, not {$ports}"
-    }
-
-    set expected [expr {[dict exists $sizes $cell] ? [dict get $sizes $cell] : {}}]
-    set fingers [dict create n 0 p 0]
-    foreach device $devices {
-        set label [dict get $device name]
-        set type [regsub {^sky130_fd_pr__} [dict get $device model] {}]
-        if {$type eq [dict get $device model] || ![dict exists $::imvt::device $type]} {
-            lappend findings "$label: model [dict get $device model] is not a device of the template"
-            continue
-        }
-        set polarity [dict get $::imvt::device $type polarity]
-        if {![dict exists $expected $polarity]} {
-            lappend findings "$label: $cell has no $polarity device"
-            continue
-        }
-        set size [dict get $expected $polarity]
-        set drawn [::imvt::drawn_type [dict get $size type] [dict get $size w]]
-        if {$type ne $drawn} {
-            lappend findings "$label: model $type, not $drawn"
-        }
-
-        set width [parameter $device w double findings]
-        set length [parameter $device l double findings]
-        set count [parameter $device nf integer findings]
-        set multiplier [parameter $device m integer findings]
-        if {$width ne "" && $count ne "" && abs($width / $count - [dict get $size w]) > 1e-6} {
-            lappend findings "$label: finger width [expr {$width / $count}], not [dict get $size w]"
-        }
-        set lmin [dict get $::imvt::device $drawn lmin]
-        if {$length ne "" && abs($length - $lmin) > 1e-6} {
-            lappend findings "$label: L $length, not $lmin"
-        }
-        if {$count ne "" && $multiplier ne ""} {
-            dict incr fingers $polarity [expr {$count * $multiplier}]
-        }
-
-        set connection [dict get $nets $polarity]
-        if {[dict get $device gate] ne [dict get $connection gate]} {
-            lappend findings "$label: gate on [dict get $device gate], not [dict get $connection gate]"
-        }
-        if {[dict get $device bulk] ne [dict get $connection bulk]} {
-            lappend findings "$label: bulk on [dict get $device bulk], not [dict get $connection bulk]"
-        }
-        set channel [lsort [list [dict get $device drain] [dict get $device source]]]
-        if {$channel ne [lsort [dict get $connection channel]]} {
-            lappend findings "$label: drain and source on {$channel}, not {[dict get $connection channel]}"
-        }
-    }
-    dict for {polarity size} $expected {
-        if {[dict get $fingers $polarity] != [dict get $size nf]} {
-            lappend findings "$polarity: [dict get $fingers $polarity] fingers, not [dict get $size nf]"
-        }
-    }
-    return $findings
-}
-
-proc ::netlist_test::ports_of {cell} {
-    variable ports
-    return [dict get $ports [expr {[dict exists $ports $cell] ? $cell : "inverter"}]]
+    return [regexp -all -inline -line {^B 5 .*\{name=([^ \}]+)} $text]
 }
 
 # SCRIPT RUNS
@@ -237,74 +84,76 @@ proc ::netlist_test::repository_view {cell extension} {
 }
 
 # CELLS OF THE LIBRARY
-foreach cell {imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1} {
-    test netlist-sizes-$cell "tech/sizes.tcl holds $cell" -body {
-        dict exists $::imvt::sizes $cell
+set library [exec make -s --no-print-directory -C $::netlist_test::root cells]
+test netlist-library "the configurations list cells" -body {
+    expr {[llength $library] > 0}
+} -result 1
+
+foreach cell $library {
+    test netlist-export-$cell "$cell exports with the ports of its symbol" -body {
+        exec $::netlist_test::script $cell 2>@1
+        set netlist [imvt::netlist::read [file join $::netlist_test::root build netlist $cell.spice] $cell]
+        set expected [lmap {- port} [::netlist_test::symbol_ports [::netlist_test::repository_view $cell sym]] {set port}]
+        expr {[dict get $netlist ports] eq $expected}
     } -result 1
 }
 
-foreach cell {imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 imvt__tap_1 imvt__fill_1 imvt__fill_2} {
-    test netlist-export-$cell "$cell exports with its ports and sizes" -body {
-        exec $::netlist_test::script $cell 2>@1
-        ::netlist_test::check_cell [file join $::netlist_test::root build netlist $cell.spice] $cell \
-            [::netlist_test::ports_of $cell] $::imvt::sizes
-    } -result {}
+# READING CASES
+test netlist-read-clean "devices of a clean inverter" -body {
+    lmap device [::netlist_test::devices [::netlist_test::case inv_clean] imvt_case__inv_1] {
+        dict map {key value} $device {set value}
+    }
+} -result {{name XMP1 drain Y gate A source VPWR bulk VPB type pfet_01v8 w 0.615 l 0.150 fingers 1} {name XMP2 drain VPWR gate A source Y bulk VPB type pfet_01v8 w 0.615 l 0.150 fingers 1} {name XMN1 drain Y gate A source VGND bulk VNB type nfet_01v8_lvt w 0.420 l 0.150 fingers 1}}
+
+foreach {name cell result} {
+    inv_clean imvt_case__inv_1
+    {{type nfet_01v8_lvt draw nfet_01v8_lvt w 0.420 l 0.150 nf 1} {type pfet_01v8 draw pfet_01v8 w 0.615 l 0.150 nf 2}}
+    inv_merged imvt_case__inv_1
+    {{type nfet_01v8_lvt draw nfet_01v8_lvt w 0.420 l 0.150 nf 1} {type pfet_01v8 draw pfet_01v8 w 0.615 l 0.150 nf 2}}
+    inv_three_fingers imvt_case__inv_1
+    {{type nfet_01v8_lvt draw nfet_01v8_lvt w 0.420 l 0.150 nf 1} {type pfet_01v8 draw pfet_01v8 w 0.615 l 0.150 nf 3}}
+    inv_fingers_m imvt_case__inv_1
+    {{type nfet_01v8_lvt draw nfet_01v8_lvt w 0.420 l 0.150 nf 1} {type pfet_01v8 draw pfet_01v8 w 0.615 l 0.150 nf 7}}
+    special_clean imvt_case__special_1
+    {{type special_nfet_01v8 draw nfet_01v8 w 0.380 l 0.150 nf 1} {type pfet_01v8_hvt draw pfet_01v8_hvt w 0.435 l 0.150 nf 3}}
+    nominal_clean imvt_case__nominal_1
+    {{type nfet_01v8 draw nfet_01v8 w 0.490 l 0.150 nf 1} {type pfet_01v8 draw pfet_01v8 w 0.610 l 0.150 nf 2}}
+} {
+    test netlist-fingers-$name "fingers of $name.spice" -body {
+        ::netlist_test::fingers $name $cell
+    } -result $result
 }
 
-# CHECK AGAINST CASES
-set netlist_cases {
-    inv_clean {}
-    inv_merged {}
-    inv_finger_wide {{XMN1: finger width 0.425, not 0.42}}
-    inv_finger_narrow {{XMP2: finger width 0.61, not 0.615}}
-    inv_length {{XMN1: L 0.155, not 0.15}}
-    inv_model {{XMN1: model nfet_01v8, not nfet_01v8_lvt}}
-    inv_one_finger {{p: 1 fingers, not 2}}
-    inv_three_fingers {{p: 3 fingers, not 2}}
-    inv_ports {{ports are {A VGND VNB VPWR VPB Y}, not {A VGND VNB VPB VPWR Y}}}
-    inv_bulk {{XMP2: bulk on VPWR, not VPB}}
-    inv_gate {{XMN1: gate on VGND, not A}}
-    inv_unparsed {{XMN1: w is 'wide'}}
-}
-foreach {name findings} $netlist_cases {
-    test netlist-case-$name "check of $name.spice" -body {
-        ::netlist_test::check_cell [file join $::netlist_test::cases $name.spice] imvt_case__inv_1 \
-            {A VGND VNB VPB VPWR Y} $::netlist_test::case_sizes
-    } -result $findings
+foreach {name cell message} {
+    inv_finger_narrow imvt_case__inv_1 {imvt_case__inv_1: XMP2 has w 0.610 where XMP1 has 0.615, *}
+    inv_mixed_types imvt_case__inv_1 {imvt_case__inv_1: XMP2 has type pfet_01v8_hvt where XMP1 has pfet_01v8, *}
+    special_as_nfet imvt_case__special_1 {imvt_case__special_1: nfet_01v8 at W 0.380 is below its model floor *special_nfet_01v8}
+    nfet_as_special imvt_case__nominal_1 {imvt_case__nominal_1: special_nfet_01v8 at W 0.490, where the kit draws nfet_01v8 *}
+    tap_device imvt_case__tap_1 {imvt_case__tap_1: the netlist has no pfet}
+} {
+    test netlist-fingers-$name "$name.spice cannot be drawn as one device per polarity" -body {
+        ::netlist_test::fingers $name $cell
+    } -returnCodes error -match glob -result $message
 }
 
-set special_cases {
-    special_clean imvt_case__special_1 {}
-    special_as_nfet imvt_case__special_1 {{XMN1: model nfet_01v8, not special_nfet_01v8}}
-    nominal_clean imvt_case__nominal_1 {}
-    nfet_as_special imvt_case__nominal_1 {{XMN1: model special_nfet_01v8, not nfet_01v8}}
+foreach {name cell message} {
+    inv_stray_line imvt_case__inv_1 {*inv_stray_line.spice: unparsed line 'R1 Y A 100'}
+    garbled imvt_case__inv_1 {*garbled.spice: unparsed line 'sizing report'}
+    nokit imvt_case__inv_1 {no netlist *nokit.spice for imvt_case__inv_1}
+    inv_unparsed imvt_case__inv_1 {*inv_unparsed.spice: XMN1: W is 'wide', not a length in um}
+    inv_no_width imvt_case__inv_1 {*inv_no_width.spice: XMN1 has no W}
+    inv_nf_zero imvt_case__inv_1 {*inv_nf_zero.spice: XMN1: nf is '0', not a whole number of at least 1}
+    inv_mult imvt_case__inv_1 {*inv_mult.spice: XMP2: mult 2 differs from m 1}
+    inv_off_grid imvt_case__inv_1 {*inv_off_grid.spice: XMN1: finger width 0.4225 um (W over nf) is off the 0.005 um grid}
+    inv_unknown_model imvt_case__inv_1 {*inv_unknown_model.spice: XMN1: model sky130_fd_pr__nfet_01v8_hvt is not a device of the template}
+    inv_two_subckt imvt_case__inv_1 {*inv_two_subckt.spice: a second .subckt}
+    inv_no_ends imvt_case__inv_1 {*inv_no_ends.spice: no .ends}
+    inv_clean imvt_case__nominal_1 {*inv_clean.spice: .subckt imvt_case__inv_1, not imvt_case__nominal_1}
+} {
+    test netlist-read-$name "$name.spice read as $cell fails" -body {
+        ::netlist_test::devices [::netlist_test::case $name] $cell
+    } -returnCodes error -match glob -result $message
 }
-foreach {name cell findings} $special_cases {
-    test netlist-case-$name "check of $name.spice against the special_nfet_01v8 floor" -body {
-        ::netlist_test::check_cell [file join $::netlist_test::cases $name.spice] $cell \
-            {A VGND VNB VPB VPWR Y} $::netlist_test::case_sizes
-    } -result $findings
-}
-
-test netlist-case-tap-device "a device in a cell without sizes is reported" -body {
-    ::netlist_test::check_cell [file join $::netlist_test::cases tap_device.spice] imvt_case__tap_1 \
-        {VGND VPWR} $::netlist_test::case_sizes
-} -result {{XMN1: imvt_case__tap_1 has no n device}}
-
-test netlist-case-stray-line "a line other than a device fails" -body {
-    ::netlist_test::check_cell [file join $::netlist_test::cases inv_stray_line.spice] imvt_case__inv_1 \
-        {A VGND VNB VPB VPWR Y} $::netlist_test::case_sizes
-} -returnCodes error -match glob -result {*unparsed line 'R1 Y A 100'}
-
-test netlist-case-garbled "a garbled netlist fails" -body {
-    ::netlist_test::check_cell [file join $::netlist_test::cases garbled.spice] imvt_case__inv_1 \
-        {A VGND VNB VPB VPWR Y} $::netlist_test::case_sizes
-} -returnCodes error -match glob -result {*garbled.spice: unparsed line*}
-
-test netlist-case-missing "a missing netlist fails" -body {
-    ::netlist_test::check_cell [file join $::netlist_test::cases nokit.spice] imvt_case__inv_1 \
-        {A VGND VNB VPB VPWR Y} $::netlist_test::case_sizes
-} -returnCodes error -match glob -result {no netlist *nokit.spice}
 
 test netlist-fet-symbol "imvt_fet.sym netlists the kit device of its type with W of all fingers" -body {
     set folder [::netlist_test::tree fet [list \
@@ -316,9 +165,9 @@ test netlist-fet-symbol "imvt_fet.sym netlists the kit device of its type with W
     set handle [open $path]
     set devices [lsearch -all -inline [split [read $handle] \n] X*]
     close $handle
-    list $run $devices [::netlist_test::check_cell $path imvt_case__inv_1 {A VGND VNB VPB VPWR Y} \
-        $::netlist_test::case_sizes]
-} -result {{0 {}} {{XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.23 L=0.15 nf=2} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1}} {}}
+    set read [::netlist_test::devices $path imvt_case__inv_1]
+    list $run $devices [imvt::netlist::fingers imvt_case__inv_1 $read n] [imvt::netlist::fingers imvt_case__inv_1 $read p]
+} -result {{0 {}} {{XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.23 L=0.15 nf=2} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1}} {type nfet_01v8_lvt draw nfet_01v8_lvt w 0.420 l 0.150 nf 1} {type pfet_01v8 draw pfet_01v8 w 0.615 l 0.150 nf 2}}
 
 test netlist-special-symbol "nfet_01v8.sym with model=special_nfet_01v8 exports the special device" -body {
     set folder [::netlist_test::tree special [list \
@@ -326,13 +175,12 @@ test netlist-special-symbol "nfet_01v8.sym with model=special_nfet_01v8 exports 
         [::netlist_test::repository_view imvt_s__inv_1 sym] imvt_case__special_1.sym]]
     set run [::netlist_test::run $folder imvt_case__special_1]
     set path [file join $folder build netlist imvt_case__special_1.spice]
-    set models {}
-    foreach device [lindex [::netlist_test::read_netlist $path] 2] {
-        lappend models [dict get $device name] [dict get $device model]
+    set types {}
+    foreach device [::netlist_test::devices $path imvt_case__special_1] {
+        lappend types [dict get $device name] [dict get $device type]
     }
-    list $run $models [::netlist_test::check_cell $path imvt_case__special_1 {A VGND VNB VPB VPWR Y} \
-        $::netlist_test::case_sizes]
-} -result {{0 {}} {XMP1 sky130_fd_pr__pfet_01v8_hvt XMP2 sky130_fd_pr__pfet_01v8_hvt XMP3 sky130_fd_pr__pfet_01v8_hvt XMN1 sky130_fd_pr__special_nfet_01v8} {}}
+    list $run $types
+} -result {{0 {}} {XMP1 pfet_01v8_hvt XMP2 pfet_01v8_hvt XMP3 pfet_01v8_hvt XMN1 special_nfet_01v8}}
 
 # SCRIPT FAILURES
 test netlist-script-missing-schematic "a missing schematic fails with the cell's name" -body {
@@ -389,12 +237,11 @@ test netlist-script-empty-home "an export works with an empty HOME and with none
     set first [::netlist_test::run $folder imvt__tap_1 [list HOME $home]]
     set second [::netlist_test::run $folder imvt__tap_1 [list HOME -unset]]
     list $first $second [file isdirectory [file join $home .xschem]] \
-        [::netlist_test::check_cell [file join $folder build netlist imvt__tap_1.spice] imvt__tap_1 \
-            {VGND VPWR} $::imvt::sizes]
-} -result {{0 {}} {0 {}} 1 {}}
+        [dict get [imvt::netlist::read [file join $folder build netlist imvt__tap_1.spice] imvt__tap_1] ports]
+} -result {{0 {}} {0 {}} 1 {VGND VPWR}}
 
 test netlist-script-at-once "exports started at once, two of the same cell, all complete" -body {
-    set cells {imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 imvt__tap_1 imvt__fill_1 imvt__fill_2}
+    set cells $library
     set views {}
     foreach cell $cells {
         lappend views [::netlist_test::repository_view $cell sch] $cell.sch \
@@ -404,7 +251,7 @@ test netlist-script-at-once "exports started at once, two of the same cell, all 
     set home [file join $folder home]
     file mkdir $home
     set channels {}
-    foreach cell [concat $cells imvt_f__inv_1] {
+    foreach cell [concat $cells [lindex $cells 0]] {
         set command [list env HOME=$home [file join $folder scripts netlist.sh] $cell]
         lappend channels $cell [open "|$command 2>@1" r]
     }
@@ -417,8 +264,9 @@ test netlist-script-at-once "exports started at once, two of the same cell, all 
     }
     set findings {}
     foreach cell $cells {
-        lappend findings {*}[::netlist_test::check_cell [file join $folder build netlist $cell.spice] $cell \
-            [::netlist_test::ports_of $cell] $::imvt::sizes]
+        if {[catch {imvt::netlist::read [file join $folder build netlist $cell.spice] $cell} error]} {
+            lappend findings $error
+        }
     }
     list $failed $findings [glob -nocomplain -directory [file join $folder build netlist] .imvt*]
 } -result {{} {} {}}

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+configure {*}$argv
 
 namespace eval ::sizing_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -7,6 +8,7 @@ namespace eval ::sizing_test {
     variable scratch [file join $root build tests sizing]
 }
 uplevel #0 [list source [file join $::sizing_test::root benches sizing choice.tcl]]
+uplevel #0 [list source [file join $::sizing_test::root magic netlist.tcl]]
 
 # HELPERS
 proc ::sizing_test::case {name} {
@@ -34,7 +36,7 @@ proc ::sizing_test::path {name order} {
     return [expr {$order eq "reversed" ? [reversed $name] : [case $name]}]
 }
 
-# The pick of an assignment as {nn wn np wp}, or none.
+# The pick of an assignment as {n_fingers n_width p_fingers p_width}, or none.
 proc ::sizing_test::pick {result name} {
     set row [dict get $result choices $name row]
     if {$row eq ""} {
@@ -132,6 +134,66 @@ test sizing-ratio-edge-inside "a worst arc 1.199 times the fast one meets the mi
     list [dict get $result mixed] [dict get $result choices mixed_lh reasons]
 } -result {mixed_lh {}}
 
+test sizing-ratio-fall-past "a worst fall 1.201 times the fast worst arc fails the mixed rule" -body {
+    set result [sizing::choose_table [::sizing_test::case ratio_fall_past]]
+    list [dict get $result mixed] [dict get $result choices mixed_lh reasons]
+} -result {mixed_hl {{worst arc 1.201 times the fast one at ss}}}
+
+test sizing-ratio-fall-inside "a worst fall 1.199 times the fast worst arc meets the mixed rule" -body {
+    set result [sizing::choose_table [::sizing_test::case ratio_fall_inside]]
+    list [dict get $result mixed] [dict get $result choices mixed_lh reasons]
+} -result {mixed_lh {}}
+
+test sizing-leakage-edge-past "a mean leakage 0.991 times the fast one at tt fails the mixed rule" -body {
+    set result [sizing::choose_table [::sizing_test::case leakage_edge_past]]
+    list [dict get $result mixed] [dict get $result choices mixed_hl reasons]
+} -result {{} {{mean leakage 0.991 times the fast one at tt}}}
+
+test sizing-leakage-edge-past-ss "a mean leakage 0.991 times the fast one at ss fails the mixed rule" -body {
+    set result [sizing::choose_table [::sizing_test::case leakage_edge_past_ss]]
+    list [dict get $result mixed] [dict get $result choices mixed_hl reasons]
+} -result {{} {{mean leakage 0.991 times the fast one at ss}}}
+
+test sizing-leakage-edge-inside "a mean leakage 0.989 times the fast one meets the mixed rule" -body {
+    set result [sizing::choose_table [::sizing_test::case leakage_edge_inside]]
+    list [dict get $result mixed] [dict get $result choices mixed_hl reasons]
+} -result {mixed_hl {}}
+
+foreach order {given reversed} {
+    test sizing-ratio-pick-$order "the ratios decide among a mixed assignment's sizings, table $order" -body {
+        set result [sizing::choose_table [::sizing_test::path ratio_pick $order]]
+        list [dict get $result mixed] [::sizing_test::pick $result mixed_hl]
+    } -result {mixed_hl {1 0.48 2 0.58}}
+}
+
+# NEAREST REFERENCE
+proc ::sizing_test::row {total score} {
+    dict create name slow sizing [list 1 $total 1 0] total $total score $score
+}
+
+foreach {name rows} {
+    nearer-first {{340 0.9} {360 0.5}}
+    nearer-last {{360 0.5} {340 0.9}}
+} {
+    test sizing-nearest-$name "the reference nearest the fast total wins, $name" -body {
+        set found [sizing::nearest [lmap pair $rows {::sizing_test::row {*}$pair}] 320]
+        list [dict get $found total] [dict get $found score]
+    } -result {340 0.9}
+}
+
+foreach {name rows} {
+    better-first {{300 0.4} {340 0.9}}
+    better-last {{340 0.9} {300 0.4}}
+} {
+    test sizing-nearest-tie-$name "at equal distance the lower score wins, $name" -body {
+        dict get [sizing::nearest [lmap pair $rows {::sizing_test::row {*}$pair}] 320] total
+    } -result 300
+}
+
+test sizing-nearest-outside "a reference outside the band or within the total rule is never nearest" -body {
+    sizing::nearest [list [::sizing_test::row 340 1.1] [::sizing_test::row 330 0.5]] 320
+} -result {}
+
 test sizing-total-edge "totals exactly 5% from the fast total count, one grid step further do not" -body {
     set result [sizing::choose_table [::sizing_test::case total_edge]]
     list [sizing::microns [dict get $result target]] [lmap width [dict get $result window] {sizing::microns $width}] \
@@ -176,8 +238,12 @@ foreach {name message} $broken {
 
 # LIMITS FROM THE SPECIFICATION
 test sizing-limits-locked "the band and ratio limits are the locked rows' max" -body {
-    list $::sizing::band_limit $::sizing::delay_ratio_limit
-} -result {{tt 0.1 ss 0.25} 1.2}
+    list $::sizing::band_limit $::sizing::ratio_limit
+} -result {{tt 0.1 ss 0.25} {delay_ratio 1.2 leakage_ratio 0.99}}
+
+test sizing-limits-no-leakage-row "a limits file without the leakage ratio row fails" -body {
+    sizing::load_limits [file join $::sizing_test::root tests cases sizing_limits no_leakage_ratio.toml]
+} -returnCodes error -match glob -result {*has no \[\[spec\]\] row inv_1_mixed_leakage_ratio}
 
 test sizing-limits-no-file "a missing limits file fails" -body {
     sizing::spec_max [file join $::sizing_test::root tests cases sizing_limits nokit.toml] imvt_f__inv_1_edge_band_tt
@@ -206,5 +272,79 @@ test sizing-corners-none "a limits file without corners fails" -body {
 test sizing-corners-no-vdd "a corner without vdd fails" -body {
     sizing::spec_corners [file join $::sizing_test::root tests cases sizing_limits corner_without_vdd.toml]
 } -returnCodes error -match glob -result {*a \[\[corner\]\] has no vdd}
+
+# CHOSEN DEVICES
+proc ::sizing_test::report {name} {
+    return [file join $::sizing_test::root tests cases sizing_reports $name.md]
+}
+
+proc ::sizing_test::netlist {name cell} {
+    set netlist [imvt::netlist::read [file join $::sizing_test::root tests cases netlist $name.spice] $cell]
+    sizing::netlist_devices [dict get $netlist devices]
+}
+
+test sizing-chosen-read "the devices table of a report" -body {
+    sizing::chosen_devices [::sizing_test::report clean]
+} -result {imvt_case__inv_1 {{nfet_01v8_lvt 1 0.420 0.150} {pfet_01v8 2 0.615 0.150}} imvt_case__special_1 {{pfet_01v8_hvt 3 0.435 0.150} {special_nfet_01v8 1 0.380 0.150}}}
+
+foreach {name cell netlist} {
+    inv_clean imvt_case__inv_1 inv_clean
+    inv_merged imvt_case__inv_1 inv_merged
+    special_clean imvt_case__special_1 special_clean
+} {
+    test sizing-chosen-match-$name "the netlist $netlist holds the devices chosen for $cell" -body {
+        expr {[::sizing_test::netlist $netlist $cell] eq [dict get [sizing::chosen_devices [::sizing_test::report clean]] $cell]}
+    } -result 1
+}
+
+foreach {name cell} {
+    inv_one_finger imvt_case__inv_1
+    inv_three_fingers imvt_case__inv_1
+    inv_finger_wide imvt_case__inv_1
+    inv_length imvt_case__inv_1
+    inv_model imvt_case__inv_1
+    special_as_nfet imvt_case__special_1
+} {
+    test sizing-chosen-differ-$name "the netlist $name differs from the devices chosen for $cell" -body {
+        expr {[::sizing_test::netlist $name $cell] eq [dict get [sizing::chosen_devices [::sizing_test::report clean]] $cell]}
+    } -result 0
+}
+
+foreach {name message} {
+    absent {no sizing report *absent.md}
+    no_section {no_section.md has no section '## Chosen sizes'}
+    no_table {no_table.md: no devices table under '## Chosen sizes'}
+    short_row {short_row.md line 8: 4 columns, not 5}
+    garbled_fingers {garbled_fingers.md line 8: 'two' is not a finger count}
+    off_grid {off_grid.md line 8: '0.6175' is not a length on the 0.005 um grid}
+    unknown_device {unknown_device.md line 7: 'nfet_01v8_hvt' is not a device of the template}
+    duplicate {duplicate.md line 11: a second line for imvt_case__special_1 with pfet_01v8_hvt of W 0.435 and L 0.15}
+    empty {empty.md: the devices table under '## Chosen sizes' is empty}
+} {
+    test sizing-chosen-$name "a sizing report with a fault ($name) fails" -body {
+        sizing::chosen_devices [::sizing_test::report $name]
+    } -returnCodes error -match glob -result $message
+}
+
+# SCHEMATICS AGAINST THE SWEEP
+set reports [glob -nocomplain -directory [file join $::sizing_test::root reports] *_sizing.md]
+test sizing-reports "the sweep has written a report" -body {
+    expr {[llength $reports] > 0}
+} -result 1
+
+foreach report $reports {
+    test sizing-report-[file rootname [file tail $report]] "[file tail $report] gives its chosen devices" -body {
+        dict size [sizing::chosen_devices $report]
+    } -match glob -result {[1-9]*}
+    if {[catch {sizing::chosen_devices $report} chosen]} {
+        continue
+    }
+    dict for {cell devices} $chosen {
+        test sizing-schematic-$cell "the schematic of $cell holds the devices of [file tail $report]" -body {
+            set path [file join $::sizing_test::root build netlist $cell.spice]
+            sizing::netlist_devices [dict get [imvt::netlist::read $path $cell] devices]
+        } -result $devices
+    }
+}
 
 ::tcltest::cleanupTests

@@ -2,15 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 configure {*}$argv
 
-# A second simulation of the fast inverter's figures in reports/inv_1_sizing.md: its own deck,
-# each finger an instance of its own, a pulse source for the input and .meas lines in place of the
-# sizing driver's loop. Pre-layout figures on the same models must agree closely, so that a swapped
-# edge, a factor of two or a misread column in the sizing driver shows here.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source tech/template.tcl
-source tech/sizes.tcl
 
 set work [file join $root build tests sizing_cross]
 file delete -force $work
@@ -37,22 +30,18 @@ proc report_row {assignment} {
 }
 
 # DECK
+# The second simulation runs the schematic's own netlist, as xschem exports it, with a pulse
+# source, .meas lines and a 1 ps step, apart from the sizing driver's deck and its loop.
 proc deck {cell corner supply temperature} {
-    set sizes [dict get $::imvt::sizes $cell]
+    set netlist [file join $::root build netlist $cell.spice]
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist: run make netlists first"
+    }
     set lines [list "second simulation of $cell at $corner" \
         ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
-        ".temp $temperature" "VDD vdd 0 $supply" "C1 y 0 10f"]
-    set index 0
-    foreach side {n p} rail {0 vdd} {
-        set device [dict get $sizes $side]
-        set w [dict get $device w]
-        set model [dict get $::imvt::device [dict get $device type] model]
-        for {set finger 0} {$finger < [dict get $device nf]} {incr finger} {
-            lappend lines "X[incr index] y a $rail $rail $model w=$w l=0.15 nf=1 ad=[expr {$w * 0.29}]\
-                as=[expr {$w * 0.29}] pd=[expr {2 * ($w + 0.29)}] ps=[expr {2 * ($w + 0.29)}]\
-                nrd=[expr {0.29 / $w}] nrs=[expr {0.29 / $w}]"
-        }
-    }
+        ".include $netlist" ".temp $temperature" "VDD vdd 0 $supply" "C1 y 0 10f" \
+        "X1 a 0 0 vdd vdd y $cell"]
+
     # 20 to 80% in 0.1 ns, so rail to rail in 0.1 / 0.6 ns
     set edge [expr {0.1e-9 / 0.6}]
     lappend lines "VA a 0 PULSE(0 $supply 0.3n $edge $edge 1.2n 4n)" \
@@ -71,7 +60,13 @@ proc deck {cell corner supply temperature} {
 
 proc simulate {cell corner supply temperature} {
     set path [deck $cell $corner $supply $temperature]
-    set output [exec ngspice -b $path 2>@1]
+    set here [pwd]
+    cd $::work
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $path: $output"
+    }
     set figures [dict create]
     foreach {name pattern} {fall {^fall\s*=\s*(\S+)} rise {^rise\s*=\s*(\S+)} low {^low = (\S+)$} high {^high = (\S+)$}} {
         if {![regexp -line $pattern $output -> value] || ![string is double -strict $value]} {

@@ -2,12 +2,11 @@ namespace eval sizing {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # LIMITS
-    # The band and delay-ratio limits are read from the locked specification below.
     variable limits_file [file join $root signoff central.limits.toml]
     variable band_limit
-    variable delay_ratio_limit
-    variable total_tolerance 5          ;# percent of the fast flavour's total gate width
-    variable columns 3                  ;# gate columns per device that magic/cells/inv_1.tcl draws
+    variable ratio_limit
+    variable total_tolerance
+    variable columns 3                  ;# gate columns per device that magic/cells/inv.tcl draws
     variable corners
     variable corner_settings
 
@@ -20,12 +19,14 @@ namespace eval sizing {
     ]
     variable mixed_names {mixed_lh mixed_hl}
     variable table_fields {assignment nf_n w_n nf_p w_p corner rise fall leakage_low leakage_high}
+    variable chosen_head {cell device fingers {finger W (um)} {L (um)}}
 }
 
 # The cell width comes from the builder's own diffusion length, so the site count follows
 # magic/imvt.tcl. Only its procs are defined on sourcing, so no Magic is needed.
 uplevel #0 [list source [file join $::sizing::root tech template.tcl]]
 uplevel #0 [list source [file join $::sizing::root magic imvt.tcl]]
+set sizing::total_tolerance $::imvt::gate_width_tolerance
 
 # SPECIFICATION LIMITS
 # The max of a locked [[spec]] row, found by its name.
@@ -75,16 +76,21 @@ proc sizing::spec_corners {path} {
     return $corners
 }
 
+# Every limit is read before any is set, so a file that fails leaves the limits as they were.
 proc sizing::load_limits {path} {
-    variable band_limit
-    variable delay_ratio_limit
-    variable corner_settings [spec_corners $path]
-    variable corners [dict keys $corner_settings]
-    set band_limit [dict create]
-    foreach corner $corners {
-        dict set band_limit $corner [expr {[spec_max $path imvt_f__inv_1_edge_band_$corner] / 100.0}]
+    set settings [spec_corners $path]
+    set bands [dict create]
+    foreach corner [dict keys $settings] {
+        dict set bands $corner [expr {[spec_max $path imvt_f__inv_1_edge_band_$corner] / 100.0}]
     }
-    set delay_ratio_limit [spec_max $path inv_1_mixed_delay_ratio]
+    set ratios [dict create \
+        delay_ratio [spec_max $path inv_1_mixed_delay_ratio] \
+        leakage_ratio [spec_max $path inv_1_mixed_leakage_ratio]]
+
+    variable corner_settings $settings
+    variable corners [dict keys $settings]
+    variable band_limit $bands
+    variable ratio_limit $ratios
 }
 
 sizing::load_limits $::sizing::limits_file
@@ -140,29 +146,29 @@ proc sizing::kit_device {type width} {
 
 proc sizing::devices {name sizing} {
     set assignment [dict get $::sizing::assignments $name]
-    lassign $sizing nn wn np wp
-    return [list [kit_device [dict get $assignment n] $wn] [kit_device [dict get $assignment p] $wp]]
+    lassign $sizing n_fingers n_width p_fingers p_width
+    return [list [kit_device [dict get $assignment n] $n_width] [kit_device [dict get $assignment p] $p_width]]
 }
 
 # SIZINGS
-# A sizing is {nn wn np wp}: fingers and finger width of the nfet, then of the pfet, with widths
-# counted in grid steps.
+# A sizing is {n_fingers n_width p_fingers p_width}, the fingers and finger width of the nfet and
+# then of the pfet, with widths counted in grid steps.
 proc sizing::total {sizing} {
-    lassign $sizing nn wn np wp
-    return [expr {$nn * $wn + $np * $wp}]
+    lassign $sizing n_fingers n_width p_fingers p_width
+    return [expr {$n_fingers * $n_width + $p_fingers * $p_width}]
 }
 
-# Sites of the cell as magic/cells/inv_1.tcl frames it.
+# Sites of the cell as magic/cells/inv.tcl frames it.
 proc sizing::sites {sizing} {
-    lassign $sizing nn wn np wp
-    set reach [::imvt::fet_length [expr {max($nn, $np)}] [dict get $::imvt::device nfet_01v8 lmin]]
+    lassign $sizing n_fingers n_width p_fingers p_width
+    set reach [::imvt::fet_length [expr {max($n_fingers, $p_fingers)}] [dict get $::imvt::device nfet_01v8 lmin]]
     set site [dict get $::imvt::row site_width]
     return [expr {int(ceil((2 * [dict get $::imvt::row diff_side_edge] + $reach) / $site - 1e-6))}]
 }
 
 proc sizing::describe {sizing} {
-    lassign $sizing nn wn np wp
-    return [list $nn [microns $wn] $np [microns $wp]]
+    lassign $sizing n_fingers n_width p_fingers p_width
+    return [list $n_fingers [microns $n_width] $p_fingers [microns $p_width]]
 }
 
 # Totals are compared in grid steps, so a total exactly at the tolerance is inside it.
@@ -176,7 +182,7 @@ proc sizing::window {target} {
 }
 
 # RESULT TABLE
-# One line per sizing and corner: the fields of table_fields, widths in um, delays in s and
+# One line per sizing and corner with the fields of table_fields, widths in um, delays in s and
 # supply currents in A.
 proc sizing::table_line {name sizing corner values} {
     return [join [concat [list $name] [describe $sizing] [list $corner] $values]]
@@ -207,11 +213,11 @@ proc sizing::read_table {path} {
         if {[llength $fields] != [llength $table_fields]} {
             error "$where: [llength $fields] fields, not [llength $table_fields] ($table_fields)"
         }
-        lassign $fields name nn wn np wp corner rise fall low high
+        lassign $fields name n_fingers n_width p_fingers p_width corner rise fall low high
         if {![dict exists $assignments $name]} {
             error "$where: unknown assignment '$name'"
         }
-        foreach {side count width} [list n $nn $wn p $np $wp] {
+        foreach {side count width} [list n $n_fingers $n_width p $p_fingers $p_width] {
             set type [dict get $assignments $name $side]
             if {![string is integer -strict $count] || $count < 1 || $count > $columns} {
                 error "$where: $side finger count '$count' is not 1 to $columns"
@@ -232,7 +238,7 @@ proc sizing::read_table {path} {
                 error "$where: '$value' is not a positive number"
             }
         }
-        set key [list $name [list $nn [units $wn] $np [units $wp]]]
+        set key [list $name [list $n_fingers [units $n_width] $p_fingers [units $p_width]]]
         if {[dict exists $found $key $corner]} {
             error "$where: a second $corner line for $name [describe [lindex $key 1]]"
         }
@@ -255,9 +261,9 @@ proc sizing::read_table {path} {
 }
 
 # FIGURES
-# band: (rise - fall) / max, signed so that a slow rise is positive. score: the larger of the two
-# corners' bands over their limits, so a sizing inside both bands scores at most 1. leakage: the
-# mean of the supply currents at A = 0 and A = 1.
+# The band is (rise - fall) / max, signed so that a slow rise is positive. The score is the larger
+# of the two corners' bands over their limits, so a sizing inside both bands scores at most 1.
+# Leakage is the mean of the supply currents at A = 0 and A = 1.
 proc sizing::figures {candidates} {
     variable band_limit
     set rows {}
@@ -345,13 +351,36 @@ proc sizing::band_reasons {row} {
     return $reasons
 }
 
+# Worst arc and mean leakage of a row over those of the fast pick, per corner.
+proc sizing::ratios {row fast} {
+    set ratios [dict create]
+    foreach corner $::sizing::corners {
+        dict set ratios delay_ratio $corner [expr {[dict get $row $corner worst] / [dict get $fast $corner worst]}]
+        dict set ratios leakage_ratio $corner [expr {[dict get $row $corner leakage] / [dict get $fast $corner leakage]}]
+    }
+    return $ratios
+}
+
+proc sizing::ratio_reasons {ratios} {
+    set reasons {}
+    foreach {key label} {delay_ratio "worst arc" leakage_ratio "mean leakage"} {
+        set limit [dict get $::sizing::ratio_limit $key]
+        dict for {corner ratio} [dict get $ratios $key] {
+            if {$ratio > $limit} {
+                lappend reasons [format "%s %.3f times the fast one at %s" $label $ratio $corner]
+            }
+        }
+    }
+    return $reasons
+}
+
 # The fast pick sets the target total. Every other assignment is picked among the sizings within
-# the tolerance, and mixed names the mixed assignment that meets the rule, or is empty.
+# the tolerance. A mixed assignment is picked among those that also meet both ratio limits at
+# every corner, or among all of them when none does, and then carries the reasons of its miss.
+# mixed names the mixed assignment that meets every rule with the least leakage at tt, or is empty.
 proc sizing::choose {rows} {
     variable assignments
     variable mixed_names
-    variable delay_ratio_limit
-    variable corners
     set fast_rows [rows_of $rows fast]
     if {![llength $fast_rows]} {
         error "no fast sizing among the results"
@@ -367,21 +396,23 @@ proc sizing::choose {rows} {
         } else {
             set eligible [lmap row $own {expr {[within [dict get $row total] $target] ? $row : [continue]}}]
         }
-        set row [pick $eligible]
+        set candidates $eligible
+        if {$name in $mixed_names} {
+            set meeting [lmap row $eligible {expr {[llength [ratio_reasons [ratios $row $fast]]] ? [continue] : $row}}]
+            if {[llength $meeting]} {
+                set candidates $meeting
+            }
+        }
+        set row [pick $candidates]
         set choice [dict create row $row eligible [llength $eligible] reasons {} \
             delay_ratio {} leakage_ratio {} nearest [nearest $own $target]]
         if {$row eq ""} {
             dict set choice reasons [list "no sizing within $::sizing::total_tolerance% of the fast total"]
         } else {
+            set choice [dict merge $choice [ratios $row $fast]]
             dict set choice reasons [band_reasons $row]
-            foreach corner $corners {
-                set delay_ratio [expr {[dict get $row $corner worst] / [dict get $fast $corner worst]}]
-                dict set choice delay_ratio $corner $delay_ratio
-                dict set choice leakage_ratio $corner \
-                    [expr {[dict get $row $corner leakage] / [dict get $fast $corner leakage]}]
-                if {$name in $mixed_names && $delay_ratio > $delay_ratio_limit} {
-                    dict lappend choice reasons [format "worst arc %.3f times the fast one at %s" $delay_ratio $corner]
-                }
+            if {$name in $mixed_names} {
+                dict lappend choice reasons {*}[ratio_reasons [ratios $row $fast]]
             }
         }
         dict set result choices $name $choice
@@ -405,4 +436,84 @@ proc sizing::choose {rows} {
 
 proc sizing::choose_table {path} {
     return [choose [figures [read_table $path]]]
+}
+
+# CHOSEN DEVICES
+# The devices table under "## Chosen sizes" of a sizing report, as cell -> sorted list of
+# {type fingers width length}.
+proc sizing::chosen_devices {path} {
+    variable chosen_head
+    if {![file isfile $path]} {
+        error "no sizing report $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set start [lsearch -exact $lines "## Chosen sizes"]
+    if {$start < 0} {
+        error "[file tail $path] has no section '## Chosen sizes'"
+    }
+    set head "| [join $chosen_head { | }] |"
+    set at [lsearch -exact [lrange $lines $start end] $head]
+    set next [lsearch -glob [lrange $lines [expr {$start + 1}] end] "## *"]
+    if {$at < 0 || ($next >= 0 && $at > $next)} {
+        error "[file tail $path]: no devices table under '## Chosen sizes'"
+    }
+    set number [expr {$start + $at + 2}]
+    set chosen [dict create]
+    foreach line [lrange $lines $number end] {
+        incr number
+        if {[string index $line 0] ne "|"} {
+            break
+        }
+        set where "[file tail $path] line $number"
+        if {[string match |---* $line]} {
+            continue
+        }
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[llength $cells] != [llength $chosen_head]} {
+            error "$where: [llength $cells] columns, not [llength $chosen_head]"
+        }
+        lassign $cells cell type fingers width length
+        if {![dict exists $::imvt::device $type]} {
+            error "$where: '$type' is not a device of the template"
+        }
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "$where: '$fingers' is not a finger count"
+        }
+        foreach value [list $width $length] {
+            if {![on_grid $value]} {
+                error "$where: '$value' is not a length on the $::imvt::grid um grid"
+            }
+        }
+        set device [list $type $fingers [::imvt::snap $width] [::imvt::snap $length]]
+        if {[dict exists $chosen $cell] && [list $type [lindex $device 2] [lindex $device 3]] in
+                [lmap entry [dict get $chosen $cell] {lreplace $entry 1 1}]} {
+            error "$where: a second line for $cell with $type of W $width and L $length"
+        }
+        dict lappend chosen $cell $device
+    }
+    if {![dict size $chosen]} {
+        error "[file tail $path]: the devices table under '## Chosen sizes' is empty"
+    }
+    dict for {cell devices} $chosen {
+        dict set chosen $cell [lsort $devices]
+    }
+    return $chosen
+}
+
+# The devices of an exported netlist in the same form, one entry per type, finger width and L.
+proc sizing::netlist_devices {devices} {
+    set groups [dict create]
+    foreach device $devices {
+        set key [list [dict get $device type] [dict get $device w] [dict get $device l]]
+        dict incr groups $key [dict get $device fingers]
+    }
+    set result {}
+    dict for {key fingers} $groups {
+        lassign $key type width length
+        lappend result [list $type $fingers $width $length]
+    }
+    return [lsort $result]
 }

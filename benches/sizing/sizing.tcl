@@ -2,23 +2,22 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set deck [file join $root benches sizing inv_1.sp]
-set report [file join $root reports inv_1_sizing.md]
-set sizes_file [file join $root tech sizes.tcl]
-set work [file join $root build sizing]
-set table [file join $work inv_1_results.txt]
 
-# A folder given on the command line receives the report and the sizes in place of reports/ and
-# tech/, so that the build can be compared with the committed files.
+# A folder given on the command line receives the report in place of reports/, so that the build
+# can be compared with the committed file. Every run works in a folder of its own below.
 if {$argc > 1} {
     puts stderr "usage: tclsh benches/sizing/sizing.tcl \[FOLDER\]"
     exit 2
 }
 if {$argc == 1} {
     set out [file normalize [lindex $argv 0]]
-    file mkdir $out
     set report [file join $out inv_1_sizing.md]
-    set sizes_file [file join $out sizes.tcl]
+} else {
+    set out [file join $root build sizing update]
+    set report [file join $root reports inv_1_sizing.md]
 }
+set work [file join $out runs]
+set table [file join $out inv_1_results.txt]
 
 proc fail {message} {
     puts stderr "sizing: $message"
@@ -30,8 +29,7 @@ if {[catch {source [file join $root benches sizing choice.tcl]} error]} {
 }
 
 # SWEEP SETTINGS
-# The budget bounds each assignment's list within the total tolerance. With the fast sweep and
-# the reference sizings it keeps a run to about two and a half minutes on one core.
+# The budget bounds each assignment's list within the total tolerance.
 set window_budget 450
 
 # Each ngspice run holds at most chunk_size candidates. Every run spends about 4 s loading the
@@ -55,14 +53,14 @@ proc steps {low high step} {
 # of target when a target is given.
 proc sweep {name step {target {}}} {
     set assignment [dict get $::sizing::assignments $name]
-    lassign [sizing::finger_range [dict get $assignment n]] nlow nhigh
-    lassign [sizing::finger_range [dict get $assignment p]] plow phigh
+    lassign [sizing::finger_range [dict get $assignment n]] n_low n_high
+    lassign [sizing::finger_range [dict get $assignment p]] p_low p_high
     set sizings {}
-    for {set nn 1} {$nn <= $::sizing::columns} {incr nn} {
-        for {set np 1} {$np <= $::sizing::columns} {incr np} {
-            foreach wn [steps $nlow $nhigh $step] {
-                foreach wp [steps $plow $phigh $step] {
-                    set sizing [list $nn $wn $np $wp]
+    for {set n_fingers 1} {$n_fingers <= $::sizing::columns} {incr n_fingers} {
+        for {set p_fingers 1} {$p_fingers <= $::sizing::columns} {incr p_fingers} {
+            foreach n_width [steps $n_low $n_high $step] {
+                foreach p_width [steps $p_low $p_high $step] {
+                    set sizing [list $n_fingers $n_width $p_fingers $p_width]
                     if {$target eq "" || [sizing::within [sizing::total $sizing] $target]} {
                         lappend sizings $sizing
                     }
@@ -77,11 +75,11 @@ proc sweep {name step {target {}}} {
 # lies beyond the tolerance. These are never chosen and show how far a missed band lies.
 proc references {name target} {
     set assignment [dict get $::sizing::assignments $name]
-    lassign [sizing::finger_range [dict get $assignment p]] plow phigh
+    lassign [sizing::finger_range [dict get $assignment p]] p_low p_high
     set sizings {}
-    foreach wn [sizing::model_floors [dict get $assignment n]] {
-        foreach wp [steps $plow $phigh 1] {
-            set sizing [list 1 $wn $::sizing::columns $wp]
+    foreach n_width [sizing::model_floors [dict get $assignment n]] {
+        foreach p_width [steps $p_low $p_high 1] {
+            set sizing [list 1 $n_width $::sizing::columns $p_width]
             if {![sizing::within [sizing::total $sizing] $target]} {
                 lappend sizings $sizing
             }
@@ -118,12 +116,12 @@ proc corner_deck {template corner candidates} {
     foreach candidate $candidates {
         incr index
         lassign $candidate name sizing
-        lassign [sizing::describe $sizing] nn wn np wp
+        lassign [sizing::describe $sizing] n_fingers n_width p_fingers p_width
         set name [subckt $name $sizing]
         if {![regexp "\n\\.subckt $name " $text]} {
             fail "benches/sizing/inv_1.sp: no subcircuit $name"
         }
-        lappend lines "X$index A Y$index S$index 0 $name wn=$wn nn=$nn wp=$wp np=$np"
+        lappend lines "X$index A Y$index S$index 0 $name n_width=$n_width n_fingers=$n_fingers p_width=$p_width p_fingers=$p_fingers"
         lappend lines "C$index Y$index 0 10f" "VDD$index S$index 0 {supply}"
     }
     regexp $pattern $text -> head tail
@@ -140,8 +138,10 @@ proc number {text what} {
 }
 
 # SIMULATION
-# Runs one stage at every corner in decks of at most chunk_size candidates, two ngspice
-# processes at a time, and returns corner -> index -> {rise fall low high}.
+# Runs one stage at every corner in decks of at most chunk_size candidates, the corners of a deck
+# side by side, and returns corner -> index -> {rise fall low high}. Each run has a folder
+# of its own, because ngspice writes its BSIM4 parameter warnings (bsim4v5.out) into the working
+# folder.
 proc simulate {stage candidates} {
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not installed"
@@ -149,7 +149,6 @@ proc simulate {stage candidates} {
     set template_handle [open $::deck]
     set template [read $template_handle]
     close $template_handle
-    file mkdir $::work
 
     set results {}
     set part 0
@@ -157,21 +156,23 @@ proc simulate {stage candidates} {
         incr part
         set chunk [lrange $candidates $start [expr {$start + $::chunk_size - 1}]]
 
-        # ngspice writes its BSIM4 parameter warnings (bsim4v5.out) into the working folder.
         set here [pwd]
-        cd $::work
         set runs {}
         dict for {corner setting} $::corners {
             set name inv_1_${stage}_${corner}_$part
-            set path [file join $::work $name.sp]
-            set log [file join $::work $name.log]
+            set folder [file join $::work $name]
+            file delete -force $folder
+            file mkdir $folder
+            set path [file join $folder $name.sp]
+            set log [file join $folder $name.log]
             set handle [open $path.tmp w]
             puts -nonewline $handle [corner_deck $template $corner $chunk]
             close $handle
             file rename -force $path.tmp $path
+            cd $folder
             lappend runs $corner $log [open "|ngspice -b [list $path] 2>@1" r]
+            cd $here
         }
-        cd $here
 
         foreach {corner log channel} $runs {
             set output [read $channel]
@@ -179,7 +180,7 @@ proc simulate {stage candidates} {
             puts -nonewline $handle $output
             close $handle
             if {[catch {close $channel} error]} {
-                fail "ngspice failed on the $stage stage at $corner: $error (see build/sizing/[file tail $log])"
+                fail "ngspice failed on the $stage stage at $corner: $error (see $log)"
             }
             set values [parse_log $log [llength $chunk] "$stage stage at $corner, part $part"]
             dict for {index value} $values {
@@ -250,7 +251,7 @@ proc write_file {path lines} {
 
 proc choose {} {
     if {[catch {sizing::choose_table $::table} result]} {
-        fail "build/sizing/[file tail $::table]: $result"
+        fail "$::table: $result"
     }
     return $result
 }
@@ -314,8 +315,8 @@ proc devices {name row} {
 }
 
 proc sizing_cells {row} {
-    lassign [sizing::describe [dict get $row sizing]] nn wn np wp
-    return [list "$nn / $np" "$wn / $wp" [microns [dict get $row total]] [dict get $row sites]]
+    lassign [sizing::describe [dict get $row sizing]] n_fingers n_width p_fingers p_width
+    return [list "$n_fingers / $p_fingers" "$n_width / $p_width" [microns [dict get $row total]] [dict get $row sites]]
 }
 
 proc row_cells {row} {
@@ -367,16 +368,34 @@ lappend text "We size each flavour for equal worst rise and worst fall at consta
     flavour is swept over every sizing the row allows, and its pick sets the reference total gate width\
     (all nfet and pfet fingers together, [microns $target] um). We take constant input capacitance to mean\
     that the total gate width of every other flavour lies within $tolerance% of that reference, which is\
-    [microns $window_low] to [microns $window_high] um here." ""
+    [microns $window_low] to [microns $window_high] um here. The $tolerance% is our own rule\
+    (gate_width_tolerance in tech/template.tcl), not a limit of the specification. The measured input\
+    capacitance of each flavour will replace the total gate width once the characteriser writes it." ""
 lappend text "Within an assignment we keep the sizings inside the band at both corners and among them those\
     of the fewest sites. Two gate columns per device fit in three sites and a third column takes a\
     fourth, so four sites are used only when no three-site sizing meets the band. Of these we keep the\
     centred sizing, the one whose larger band-to-limit ratio over the two corners is least, so that both\
     corners keep the most room after extraction. When no sizing within the tolerance meets the band,\
     the centred one is kept and listed under Misses." ""
-lappend text [table_line {cell {devices (n, p)} {nf (n / p)} {finger W (n / p, um)} {total W (um)} sites
-    {cell width (um)} {tt band (%)} {ss band (%)} {leakage tt (pA)}}]
-lappend text [rule_line 10]
+lappend text "The first table gives the devices that each cell's schematic must hold, one line per device\
+    type, with its fingers, finger width and L. tests/sizing.test holds every schematic to it. The\
+    second gives the figures of each pick." ""
+lappend text [table_line $sizing::chosen_head]
+lappend text [rule_line [llength $sizing::chosen_head]]
+dict for {cell name} $cells {
+    if {$name eq "" || [dict get $choices $name row] eq ""} {
+        continue
+    }
+    set row [dict get $choices $name row]
+    lassign [sizing::describe [dict get $row sizing]] n_fingers n_width p_fingers p_width
+    lassign [sizing::devices $name [dict get $row sizing]] n_type p_type
+    foreach type [list $n_type $p_type] fingers [list $n_fingers $p_fingers] width [list $n_width $p_width] {
+        lappend text [table_line [list $cell $type $fingers $width [dict get $::imvt::device $type lmin]]]
+    }
+}
+lappend text ""
+lappend text [table_line {cell {total W (um)} sites {cell width (um)} {tt band (%)} {ss band (%)} {leakage tt (pA)}}]
+lappend text [rule_line 7]
 set special 0
 dict for {cell name} $cells {
     if {$name eq "" || [dict get $choices $name row] eq ""} {
@@ -386,16 +405,14 @@ dict for {cell name} $cells {
     if {"special_nfet_01v8" in [sizing::devices $name [dict get $row sizing]]} {
         set special 1
     }
-    lappend text [table_line [concat [list $cell [devices $name $row]] [sizing_cells $row] \
-        [list [cell_width $row] [percent [dict get $row tt band]] [percent [dict get $row ss band]] \
-        [picoamperes [dict get $row tt leakage]]]]]
+    lappend text [table_line [list $cell [microns [dict get $row total]] [dict get $row sites] [cell_width $row] \
+        [percent [dict get $row tt band]] [percent [dict get $row ss band]] [picoamperes [dict get $row tt leakage]]]]
 }
 lappend text ""
 if {$special} {
-    lappend text "An nfet_01v8 finger narrower than\
-        [dict get $::imvt::device nfet_01v8 wmin] um is drawn by magic/cells/inv_1.tcl as special_nfet_01v8\
-        (scnfet under areaid.standardc) at L 0.15 um. tech/sizes.tcl keeps the type nfet_01v8 for it, and\
-        the schematic names the special model on the instance." ""
+    lappend text "An nfet_01v8 finger narrower than [dict get $::imvt::device nfet_01v8 wmin] um is drawn by\
+        magic/cells/inv.tcl as special_nfet_01v8 (scnfet under areaid.standardc), and the schematic names\
+        that device." ""
 }
 
 lappend text "## Assignments" ""
@@ -412,10 +429,13 @@ foreach name {fast slow mixed_lh mixed_hl} {
 lappend text ""
 
 lappend text "## Mixed flavour" ""
-lappend text "The mixed flavour keeps the assignment with the least mean leakage at tt whose pick is inside\
-    the band and whose worst arc is within [format %.1f $sizing::delay_ratio_limit] times that of the fast\
-    flavour at both corners (\"Integrating a Dual-Vth Design Flow Using Mixed Vth Cell Libraries in EDA\
-    Tool\", chapter 4, section A)." ""
+lappend text "Within each mixed assignment the pick is made among the sizings whose worst arc is within\
+    [format %.2f [dict get $sizing::ratio_limit delay_ratio]] times that of the fast flavour and whose mean\
+    leakage is at most [format %.2f [dict get $sizing::ratio_limit leakage_ratio]] times the fast flavour's\
+    at both corners, or among all when none is. The mixed flavour then keeps the assignment with the\
+    least mean leakage at tt whose pick meets the band and both ratios (\"Integrating a Dual-Vth Design\
+    Flow Using Mixed Vth Cell Libraries in EDA Tool\", chapter 4, section A). Both ratio limits are the\
+    specification's." ""
 lappend text "| assignment | worst arc over fast, tt | worst arc over fast, ss | leakage over fast, tt | leakage over fast, ss | result |"
 lappend text [rule_line 6]
 foreach name $sizing::mixed_names {
@@ -456,9 +476,9 @@ foreach name [concat fast slow $mixed] {
     if {![llength $reasons]} {
         continue
     }
-    lassign [sizing::describe [dict get $row sizing]] nn wn np wp
-    set miss "$label: no sizing within the total rule meets the band. The centred one, $nn x $wn um of\
-        [lindex [sizing::devices $name [dict get $row sizing]] 0] with $np x $wp um of\
+    lassign [sizing::describe [dict get $row sizing]] n_fingers n_width p_fingers p_width
+    set miss "$label: no sizing within the total rule meets the band. The centred one, $n_fingers x $n_width um of\
+        [lindex [sizing::devices $name [dict get $row sizing]] 0] with $p_fingers x $p_width um of\
         [lindex [sizing::devices $name [dict get $row sizing]] 1] (total [microns [dict get $row total]] um,\
         [dict get $row sites] sites), has a band of [percent [dict get $row tt band]]% at tt and\
         [percent [dict get $row ss band]]% at ss against limits of\
@@ -466,8 +486,8 @@ foreach name [concat fast slow $mixed] {
         [format %.0f [expr {[dict get $sizing::band_limit ss] * 100}]]%."
     set nearest [dict get $choice nearest]
     if {$nearest ne ""} {
-        lassign [sizing::describe [dict get $nearest sizing]] nn wn np wp
-        append miss " The nearest reference sizing inside the band, $nn x $wn um with $np x $wp um, has a total\
+        lassign [sizing::describe [dict get $nearest sizing]] n_fingers n_width p_fingers p_width
+        append miss " The nearest reference sizing inside the band, $n_fingers x $n_width um with $p_fingers x $p_width um, has a total\
             of [microns [dict get $nearest total]] um ([over_target [dict get $nearest total]]% against the fast\
             total) and a band of [percent [dict get $nearest tt band]]% at tt and\
             [percent [dict get $nearest ss band]]% at ss."
@@ -535,38 +555,15 @@ foreach name {fast slow mixed_lh mixed_hl} {
     set special [lmap row $own {expr {"special_nfet_01v8" in [sizing::devices $name [dict get $row sizing]] ? $row : [continue]}}]
     if {[llength $special]} {
         set row [lindex $special 0]
-        lassign [sizing::describe [dict get $row sizing]] nn wn np wp
-        lappend text "The best sizing with special_nfet_01v8 fingers, $nn x $wn um with $np x $wp um, scores\
+        lassign [sizing::describe [dict get $row sizing]] n_fingers n_width p_fingers p_width
+        lappend text "The best sizing with special_nfet_01v8 fingers, $n_fingers x $n_width um with $p_fingers x $p_width um, scores\
             [format %.2f [dict get $row score]] with a band of [percent [dict get $row tt band]]% at tt and\
             [percent [dict get $row ss band]]% at ss." ""
     }
 }
 write_file $report [lrange $text 0 end-1]
 
-# SIZES
-set missing {}
-set lines {}
-lappend lines "# Written by benches/sizing/sizing.tcl with reports/inv_1_sizing.md." ""
-lappend lines "namespace eval imvt {" "    variable sizes" "}" ""
-lappend lines "set imvt::sizes \[dict create \\"
-dict for {cell name} $cells {
-    if {$name eq "" || [dict get $choices $name row] eq ""} {
-        lappend missing $cell
-        continue
-    }
-    set assignment [dict get $sizing::assignments $name]
-    lassign [sizing::describe [dict get $choices $name row sizing]] nn wn np wp
-    lappend lines "    $cell \[dict create \\"
-    lappend lines "        n \[dict create type [dict get $assignment n] w $wn nf $nn\] \\"
-    lappend lines "        p \[dict create type [dict get $assignment p] w $wp nf $np\]\] \\"
-}
-lappend lines "\]"
-
 foreach miss $misses {
     puts "miss: $miss"
 }
-if {[llength $missing]} {
-    fail "[join $missing {, }] has no sizing, so tech/sizes.tcl is left as it was (see reports/inv_1_sizing.md)"
-}
-write_file $sizes_file $lines
-puts "sizing: wrote [file tail $report] and [file tail $sizes_file] in [file dirname $sizes_file]"
+puts "sizing: wrote $report"

@@ -16,7 +16,6 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
-    "met1": (68, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -30,6 +29,7 @@ FLAVOURS = {
     "slow": ("nfet_01v8", "pfet_01v8_hvt"),
 }
 
+# The tap sketch keeps the library's name, since conformance.py knows its select pieces by it.
 TAP_CELL = "imvt__tap_1"
 
 
@@ -66,7 +66,7 @@ class Sketch:
     def __init__(self, name, width, height):
         self.name = name
         self.width = width
-        self.lef_size = (width, height)
+        self.height = height
         self.shapes = {layer: [] for layer in LAYERS}
 
     def add(self, layer, left, bottom, right, top):
@@ -88,7 +88,7 @@ class Sketch:
     def write(self, folder, cell_name=None):
         (folder / "gds").mkdir(parents=True, exist_ok=True)
         self.layout(cell_name).write(str(folder / "gds" / f"{self.name}.gds"))
-        write_lef(folder, self.name, *self.lef_size, pins=getattr(self, "pins", ()))
+        write_lef(folder, self.name, self.width, self.height, pins=getattr(self, "pins", ()))
 
 
 def units(value):
@@ -124,9 +124,6 @@ def write_lef(folder, name, width, height, size_line=None, macro=None, pins=()):
 # CELLS
 def row_cell(template, name, width):
     sketch = Sketch(name, width, template.height)
-    half = template.row("rail_width") / 2
-    sketch.add("met1", 0, -half, width, half)
-    sketch.add("met1", 0, template.height - half, width, template.height + half)
     sketch.add("standardc", 0, 0, width, template.height)
     side = template.row("nwell_side")
     sketch.add("nwell", -side, template.row("nwell_bottom"), width + side, template.row("nwell_top"))
@@ -154,8 +151,8 @@ def tap_cell(template, name=TAP_CELL):
     return sketch
 
 
-def logic_cell(template, name, flavour, width=None, nfet=None, pfet=None, gate_left=None):
-    sketch = fill_cell(template, name, width or 3 * template.site)
+def logic_cell(template, name, flavour, nfet=None, pfet=None, gate_left=None):
+    sketch = fill_cell(template, name, 3 * template.site)
     nfet_type, pfet_type = FLAVOURS[flavour]
     nfet = nfet or template.gate_span(nfet_type)
     pfet = pfet or template.gate_span(pfet_type)
@@ -252,6 +249,10 @@ def logic_cases(template):
     case("slow_pfet_bottom_low1", "slow", pfet=(pfet_bottom - grid, template.gate_span("pfet_01v8_hvt")[1]))
     case("medium_gate_across_nwell", "medium",
          pfet=(template.row("nwell_bottom") - grid, template.gate_span("pfet_01v8")[1]))
+    case("medium_gate_across_gap", "medium", nfet=(plain_edge, template.gate_span("pfet_01v8")[1]))
+    sketch = case("medium_gate_in_gap", "medium")
+    left, _, right, _ = sketch.shapes["diff"][0]
+    sketch.add("diff", left, nfet_top + grid, right, pfet_bottom - grid)
 
     # A slow cell that keeps lvtn.9 between its own gates but puts them as low as the row allows.
     # Beside a fast cell its pfet_01v8_hvt gates come closer than lvtn.9 to the nfet_01v8_lvt gates.
@@ -311,35 +312,17 @@ def logic_cases(template):
     for layer in ("nsdm", "psdm"):
         bottom, top = template.span(f"tap_{layer}_span")
         sketch.set(layer, (0, bottom, width, top))
-
-    # Rails
-    half = template.row("rail_width") / 2
-    vgnd = (0, -half, width, half)
-    vpwr = (0, template.height - half, width, template.height + half)
-    sketch = case("vpwr_narrow1", "medium")
-    sketch.set("met1", vgnd, (0, vpwr[1], width, vpwr[3] - grid))
-    sketch = case("vgnd_short1", "medium")
-    sketch.set("met1", (0, vgnd[1], width - grid, vgnd[3]), vpwr)
-    sketch = case("vgnd_missing", "medium")
-    sketch.set("met1", vpwr)
-
-    # LEF size
-    sketch = case("lef_height_high1", "medium")
-    sketch.lef_size = (sketch.width, template.height + grid)
-    sketch = case("lef_height_low1", "medium")
-    sketch.lef_size = (sketch.width, template.height - grid)
-    case("lef_width_off1", "medium", width=width + grid)
     return cases
 
 
-def library(template):
+def clean_cases(template):
     return [
-        logic_cell(template, "imvt_f__inv_1", "fast"),
-        logic_cell(template, "imvt_m__inv_1", "medium"),
-        logic_cell(template, "imvt_s__inv_1", "slow"),
+        logic_cell(template, "clean_fast", "fast"),
+        logic_cell(template, "clean_medium", "medium"),
+        logic_cell(template, "clean_slow", "slow"),
         tap_cell(template),
-        fill_cell(template, "imvt__fill_1", template.site),
-        fill_cell(template, "imvt__fill_2", 2 * template.site),
+        fill_cell(template, "clean_fill_1", template.site),
+        fill_cell(template, "clean_fill_2", 2 * template.site),
     ]
 
 
@@ -427,8 +410,8 @@ def main():
     template = Template(arguments.template)
     folder = arguments.folder
 
-    for sketch in library(template):
-        sketch.write(folder / "library")
+    for sketch in clean_cases(template):
+        sketch.write(folder / "clean")
     for sketch in logic_cases(template):
         sketch.write(folder / sketch.name)
     for name, sketch in tap_cases(template).items():

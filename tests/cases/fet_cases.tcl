@@ -1,6 +1,3 @@
-# Runs imvt::fet on each case in a fresh cell and prints one line per case:
-#   CASE name ok {type nf gates w}   or   CASE name error {message}
-
 source tech/template.tcl
 namespace eval ::imvt::cell {}
 source magic/imvt.tcl
@@ -25,16 +22,13 @@ set cases {
     hvt_below         {pfet_01v8_hvt 0.415 0.15 1 none}
     hvt_two           {pfet_01v8_hvt 0.48 0.15 2 none}
 }
-if {[info exists env(IMVT_SIZES)]} {
-    source $env(IMVT_SIZES)
-    dict for {cell sizes} $imvt::sizes {
-        foreach side {n p} {
-            set device [dict get $sizes $side]
-            dict set cases $cell/$side [list [dict get $device type] [dict get $device w] 0.15 [dict get $device nf] none]
-        }
-    }
+
+# The library's own points come from the test as a dict of name and arguments.
+if {[info exists env(IMVT_POINTS)]} {
+    set cases [dict merge $cases $env(IMVT_POINTS)]
 }
 
+# One line per case, CASE name ok {type nf gates w} or CASE name error {message}
 set index 0
 dict for {name arguments} $cases {
     load case[incr index] -silent

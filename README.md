@@ -12,11 +12,11 @@ any two cells abut:
 | slow | `imvt_s__` | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8_hvt |
 
 The row is set once in `tech/template.tcl`: rails, tracks, select, well and threshold bands, and
-the gate keep-outs. Cells are drawn by Magic Tcl builders (`magic/cells/`) on the primitives of
-`magic/imvt.tcl`, their circuits are xschem schematics (`xschem/`), and their Verilog models are
-in `verilog/`. Design notes are in
-`doc/`, and the findings against the plan with the test that covers each are in
-`doc/design_review.rst`.
+the gate keep-outs. Cells are drawn by Magic Tcl builders on the primitives of `magic/imvt.tcl`,
+one builder per function for every flavour and drive (`magic/cells/inv.tcl` draws each inverter).
+Their circuits are xschem schematics (`xschem/`), and their Verilog models are in `verilog/`.
+Design notes are in `doc/`, and the findings against the plan with the test that covers each are
+in `doc/design_review.rst`.
 
 ## Cells built
 
@@ -45,17 +45,22 @@ failing item is on `signoff/pending`, so nothing is released from such a run.
 
 On a fresh machine, from the top of a clone:
 
-    make          # netlists, layouts, LEF and the template conformance test, under build/
+    make          # netlists, layouts, LEF, the conformance and tie checks and the sizing sweep
     make test     # every signoff configuration in order, then the unit tests
 
 `make test` stops at the first configuration whose verdict is neither SIGNOFF PASS nor SIGNOFF
 OPEN, and closes on the unit tests' line `N passed, N failed`. CI runs `.ci/run`, which installs
 what is missing, prints `signoff/pending` and calls `make test`.
 
-Committed LEF (`lef/`) must equal the rebuilt views. After a change to a builder or the template,
-run `make update-views` and commit `lef/`. Likewise `tech/sizes.tcl` and
-`reports/inv_1_sizing.md` must equal what the sizing sweep writes under `build/` (`make sizes`).
-`make sizing` runs the sweep and rewrites both.
+Everything that `make` writes goes under `build/`. Committed LEF (`lef/`) must equal the rebuilt
+views. After a change to a builder or the template, run `make update-views` and commit `lef/`.
+Likewise `reports/inv_1_sizing.md` must equal what the sizing sweep writes under `build/` (`make
+sizes`, which `make` runs). `make sizing` runs the sweep again and rewrites the report.
+
+Each cell's devices (type, W, L and fingers) are written only in its schematic, and the builders
+read them from the netlist that xschem exports. When the sweep picks new sizes, edit the
+schematics to match the devices listed in the report, because `tests/sizing.test` holds each
+schematic to them.
 
 ## CI timing
 

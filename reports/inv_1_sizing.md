@@ -11,15 +11,26 @@ Delays are taken at 50% of the supply with a straight 0.1 ns input ramp (20 to 8
 
 ## Chosen sizes
 
-We size each flavour for equal worst rise and worst fall at constant input capacitance. The fast flavour is swept over every sizing the row allows, and its pick sets the reference total gate width (all nfet and pfet fingers together, 1.65 um). We take constant input capacitance to mean that the total gate width of every other flavour lies within 5% of that reference, which is 1.57 to 1.73 um here.
+We size each flavour for equal worst rise and worst fall at constant input capacitance. The fast flavour is swept over every sizing the row allows, and its pick sets the reference total gate width (all nfet and pfet fingers together, 1.65 um). We take constant input capacitance to mean that the total gate width of every other flavour lies within 5% of that reference, which is 1.57 to 1.73 um here. The 5% is our own rule (gate_width_tolerance in tech/template.tcl), not a limit of the specification. The measured input capacitance of each flavour will replace the total gate width once the characteriser writes it.
 
 Within an assignment we keep the sizings inside the band at both corners and among them those of the fewest sites. Two gate columns per device fit in three sites and a third column takes a fourth, so four sites are used only when no three-site sizing meets the band. Of these we keep the centred sizing, the one whose larger band-to-limit ratio over the two corners is least, so that both corners keep the most room after extraction. When no sizing within the tolerance meets the band, the centred one is kept and listed under Misses.
 
-| cell | devices (n, p) | nf (n / p) | finger W (n / p, um) | total W (um) | sites | cell width (um) | tt band (%) | ss band (%) | leakage tt (pA) |
-|---|---|---|---|---|---|---|---|---|---|
-| imvt_f__inv_1 | nfet_01v8_lvt, pfet_01v8 | 1 / 2 | 0.42 / 0.615 | 1.65 | 3 | 1.38 | +7.9 | -9.1 | 97.4 |
-| imvt_m__inv_1 | nfet_01v8, pfet_01v8 | 1 / 2 | 0.49 / 0.61 | 1.71 | 3 | 1.38 | +3.7 | -10.3 | 94.3 |
-| imvt_s__inv_1 | nfet_01v8, pfet_01v8_hvt | 1 / 3 | 0.42 / 0.435 | 1.725 | 4 | 1.84 | +12.9 | +6.7 | 6.8 |
+The first table gives the devices that each cell's schematic must hold, one line per device type, with its fingers, finger width and L. tests/sizing.test holds every schematic to it. The second gives the figures of each pick.
+
+| cell | device | fingers | finger W (um) | L (um) |
+|---|---|---|---|---|
+| imvt_f__inv_1 | nfet_01v8_lvt | 1 | 0.42 | 0.15 |
+| imvt_f__inv_1 | pfet_01v8 | 2 | 0.615 | 0.15 |
+| imvt_m__inv_1 | nfet_01v8 | 1 | 0.49 | 0.15 |
+| imvt_m__inv_1 | pfet_01v8 | 2 | 0.61 | 0.15 |
+| imvt_s__inv_1 | nfet_01v8 | 1 | 0.42 | 0.15 |
+| imvt_s__inv_1 | pfet_01v8_hvt | 3 | 0.435 | 0.15 |
+
+| cell | total W (um) | sites | cell width (um) | tt band (%) | ss band (%) | leakage tt (pA) |
+|---|---|---|---|---|---|---|
+| imvt_f__inv_1 | 1.65 | 3 | 1.38 | +7.9 | -9.1 | 97.4 |
+| imvt_m__inv_1 | 1.71 | 3 | 1.38 | +3.7 | -10.3 | 94.3 |
+| imvt_s__inv_1 | 1.725 | 4 | 1.84 | +12.9 | +6.7 | 6.8 |
 
 ## Assignments
 
@@ -34,7 +45,7 @@ Each row is the pick of one assignment of thresholds. An nfet_01v8 finger below 
 
 ## Mixed flavour
 
-The mixed flavour keeps the assignment with the least mean leakage at tt whose pick is inside the band and whose worst arc is within 1.2 times that of the fast flavour at both corners ("Integrating a Dual-Vth Design Flow Using Mixed Vth Cell Libraries in EDA Tool", chapter 4, section A).
+Within each mixed assignment the pick is made among the sizings whose worst arc is within 1.20 times that of the fast flavour and whose mean leakage is at most 0.99 times the fast flavour's at both corners, or among all when none is. The mixed flavour then keeps the assignment with the least mean leakage at tt whose pick meets the band and both ratios ("Integrating a Dual-Vth Design Flow Using Mixed Vth Cell Libraries in EDA Tool", chapter 4, section A). Both ratio limits are the specification's.
 
 | assignment | worst arc over fast, tt | worst arc over fast, ss | leakage over fast, tt | leakage over fast, ss | result |
 |---|---|---|---|---|---|
