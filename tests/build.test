@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases build]
+set cases [file join $root tests cases builder]
 set scratch [file join $root build tests build]
 
 # TREES
