@@ -3,11 +3,12 @@ import argparse
 import re
 import sys
 import tkinter
-import traceback
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import klayout.db as db
+
+from gds_cell import LAYERS, ROOT, GdsCell, Unreadable, check_cells, run
 
 TAP_CELL = "imvt__tap_1"
 
@@ -16,27 +17,11 @@ SELECT_PIECES = {
     TAP_CELL: {"psdm": "tap_psdm_span", "nsdm": "tap_nsdm_span"},
 }
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "lvtn": (125, 44),
-    "hvtp": (78, 44),
-}
-
 # Threshold implants with their band and edge rule
 THRESHOLD_BANDS = {
     "lvtn": ("lvtn_band", "lvtn.2"),
     "hvtp": ("hvtp_band", "hvtp.2"),
 }
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-class Unreadable(Exception):
-    pass
 
 
 # TEMPLATE
@@ -156,25 +141,12 @@ def lef_pins(path, name):
 
 
 # CELL UNDER CHECK
-class Cell:
+class Cell(GdsCell):
     def __init__(self, name, template, gds, lef):
-        self.name = name
         self.template = template
-        self.findings = []
         self.lef_width = lef_width(lef, name)
         self.pins = lef_pins(lef, name)
-
-        if not gds.is_file():
-            raise Unreadable(f"GDS {gds}: no such file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(gds))
-        except RuntimeError as error:
-            raise Unreadable(f"GDS {gds} is not readable: {error}")
-        self.cell = self.layout.cell(name)
-        if self.cell is None:
-            raise Unreadable(f"GDS {gds} has no top cell {name}")
-        self.dbu = Decimal(repr(self.layout.dbu))
+        super().__init__(name, gds)
 
         self.width = self.units(self.lef_width)
         self.height = self.units(template.length("height"))
@@ -186,9 +158,6 @@ class Cell:
             raise Unreadable(f"{value} um is off the GDS grid of {self.dbu} um")
         return int(count)
 
-    def microns(self, value):
-        return f"{Decimal(value) * self.dbu:.3f}"
-
     def region(self, layer):
         if layer not in self.regions:
             index = self.layout.find_layer(*LAYERS[layer])
@@ -198,14 +167,11 @@ class Cell:
                 self.regions[layer] = db.Region(self.cell.begin_shapes_rec(index)).merged()
         return self.regions[layer]
 
+    # A finding without a shape is placed on the whole cell.
     def place(self, box):
         if box is None:
             box = db.Box(0, 0, self.width, self.height)
-        return (f"({self.microns(box.left)}, {self.microns(box.bottom)})"
-                f" to ({self.microns(box.right)}, {self.microns(box.top)})")
-
-    def report(self, rule, message, box=None):
-        self.findings.append(f"{self.name} {rule}: {message} at {self.place(box)}")
+        return super().place(box)
 
 
 # CHECKS
@@ -366,34 +332,15 @@ def main():
         print(f"conformance: {error}", file=sys.stderr)
         return 2
 
-    findings = 0
-    unreadable = 0
-    for name in arguments.cells:
-        try:
-            cell = Cell(name, template,
-                        arguments.gds_dir / f"{name}.gds", arguments.lef_dir / f"{name}.lef")
-            for check in CHECKS:
-                check(cell)
-        except Unreadable as error:
-            print(f"{name} error: {error}", file=sys.stderr)
-            unreadable += 1
-            continue
-        for line in cell.findings:
-            print(line)
-        findings += len(cell.findings)
+    def checked(name):
+        cell = Cell(name, template,
+                    arguments.gds_dir / f"{name}.gds", arguments.lef_dir / f"{name}.lef")
+        for check in CHECKS:
+            check(cell)
+        return cell
 
-    if unreadable:
-        print(f"conformance: {unreadable} of {len(arguments.cells)} cells could not be checked",
-              file=sys.stderr)
-        return 2
-    print(f"conformance: {len(arguments.cells)} cells, {findings} findings")
-    return 1 if findings else 0
+    return check_cells("conformance", arguments.cells, checked)
 
 
 if __name__ == "__main__":
-    # A crash exits 2 like an unreadable input, so it never reads as a list of findings.
-    try:
-        sys.exit(main())
-    except Exception:
-        traceback.print_exc()
-        sys.exit(2)
+    run(main)

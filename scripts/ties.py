@@ -1,27 +1,18 @@
 #!/usr/bin/env python3
 import argparse
-import sys
-import traceback
-from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20),
-    "tap": (65, 44),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+from gds_cell import LAYERS, ROOT, GdsCell, check_cells, run
+
+# Layers that type the taps and join them to the rails
+TIE_LAYERS = ("nwell", "tap", "licon", "li1", "mcon", "met1", "nsdm", "psdm")
 
 # Port labels as Magic writes them, on the label and pin purposes of each conductor
 LABELS = {
-    "li1": [(67, 5), (67, 16)],
-    "met1": [(68, 5), (68, 16)],
+    "li1": ["li1_label", "li1_pin"],
+    "met1": ["met1_label", "met1_pin"],
 }
 
 # Each tap type with the rail it must reach and the rail it must not
@@ -30,41 +21,12 @@ TIES = {
     "ntap": ("VPWR", "VGND"),
 }
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-class Unreadable(Exception):
-    pass
-
 
 # CELL UNDER CHECK
-class Cell:
+class Cell(GdsCell):
     def __init__(self, name, gds):
-        self.name = name
-        self.findings = []
+        super().__init__(name, gds)
         self.ties = []
-
-        if not gds.is_file():
-            raise Unreadable(f"GDS {gds}: no such file")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(gds))
-        except RuntimeError as error:
-            raise Unreadable(f"GDS {gds} is not readable: {error}")
-        self.cell = self.layout.cell(name)
-        if self.cell is None:
-            raise Unreadable(f"GDS {gds} has no top cell {name}")
-        self.dbu = Decimal(repr(self.layout.dbu))
-
-    def microns(self, value):
-        return f"{Decimal(value) * self.dbu:.3f}"
-
-    def place(self, box):
-        return (f"({self.microns(box.left)}, {self.microns(box.bottom)})"
-                f" to ({self.microns(box.right)}, {self.microns(box.top)})")
-
-    def report(self, rule, message, box):
-        self.findings.append(f"{self.name} {rule}: {message} at {self.place(box)}")
 
 
 # CONNECTIVITY
@@ -73,11 +35,11 @@ def extract(cell):
     # Flatten, so that every shape lands on a net of the top circuit.
     cell.cell.flatten(-1, True)
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.cell, []))
-    regions = {name: netlist.make_polygon_layer(cell.layout.layer(*pair), name)
-               for name, pair in LAYERS.items()}
-    labels = {conductor: [netlist.make_text_layer(cell.layout.layer(*pair), "label_%d_%d" % pair)
-                          for pair in pairs]
-              for conductor, pairs in LABELS.items()}
+    regions = {name: netlist.make_polygon_layer(cell.layout.layer(*LAYERS[name]), name)
+               for name in TIE_LAYERS}
+    labels = {conductor: [netlist.make_text_layer(cell.layout.layer(*LAYERS[name]), name)
+                          for name in names]
+              for conductor, names in LABELS.items()}
 
     # Tap types
     tap = regions["tap"]
@@ -141,34 +103,16 @@ def main():
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args()
 
-    findings = 0
-    unreadable = 0
-    for name in arguments.cells:
-        try:
-            cell = Cell(name, arguments.gds_dir / f"{name}.gds")
-            check_ties(cell)
-        except Unreadable as error:
-            print(f"{name} error: {error}", file=sys.stderr)
-            unreadable += 1
-            continue
+    def checked(name):
+        cell = Cell(name, arguments.gds_dir / f"{name}.gds")
+        check_ties(cell)
         if arguments.verbose:
             for line in cell.ties:
                 print(line)
-        for line in cell.findings:
-            print(line)
-        findings += len(cell.findings)
+        return cell
 
-    if unreadable:
-        print(f"ties: {unreadable} of {len(arguments.cells)} cells could not be checked", file=sys.stderr)
-        return 2
-    print(f"ties: {len(arguments.cells)} cells, {findings} findings")
-    return 1 if findings else 0
+    return check_cells("ties", arguments.cells, checked)
 
 
 if __name__ == "__main__":
-    # A crash exits 2 like an unreadable input, so it never reads as a list of findings.
-    try:
-        sys.exit(main())
-    except Exception:
-        traceback.print_exc()
-        sys.exit(2)
+    run(main)

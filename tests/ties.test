@@ -79,8 +79,8 @@ test ties-message {the finding names the wrong rail and the tap's place} -body {
     {ties: 1 cells, 1 findings}
 } \n]
 
-# Nets counted by hand on the drawing of imvt__tap_1
-test ties-hand-count {the clean tap's ptap lies on VGND and its ntap on VPWR} -body {
+# Expected nets, as read off the template's drawing of imvt__tap_1
+test ties-tap-nets {the clean tap's ptap lies on VGND and its ntap on VPWR} -body {
     ties $cases --verbose tap_clean
 } -result [list 0 [join {
     {tap_clean ntap reaches VPWR at (0.145, 1.650) to (0.315, 2.065)}

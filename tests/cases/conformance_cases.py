@@ -1,27 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import random
-import tkinter
 from decimal import Decimal
-from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[2]
-DBU = Decimal("0.001")
-SEED = 7
-
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "lvtn": (125, 44),
-    "hvtp": (78, 44),
-    "standardc": (81, 4),
-}
+from sketch_template import DBU, LAYERS, SEED, Template, case_arguments, units
 
 FLAVOURS = {
     "fast": ("nfet_01v8_lvt", "pfet_01v8"),
@@ -31,34 +14,6 @@ FLAVOURS = {
 
 # The tap sketch keeps the library's name, since conformance.py knows its select pieces by it.
 TAP_CELL = "imvt__tap_1"
-
-
-# TEMPLATE
-class Template:
-    def __init__(self, path):
-        self.tcl = tkinter.Tcl()
-        self.tcl.call("source", str(path))
-        self.grid = Decimal(self.tcl.eval("set imvt::grid"))
-        self.height = self.row("height")
-        self.site = self.row("site_width")
-
-    def row(self, key):
-        return Decimal(self.tcl.eval(f"dict get $imvt::row {key}"))
-
-    def span(self, key):
-        return tuple(Decimal(part) for part in self.tcl.eval(f"dict get $imvt::row {key}").split())
-
-    def rule(self, key):
-        return Decimal(self.tcl.eval(f"dict get $imvt::rule {key}"))
-
-    def device(self, kind, key):
-        return self.tcl.eval(f"dict get $imvt::device {kind} {key}")
-
-    def gate_span(self, kind):
-        return tuple(Decimal(part) for part in self.tcl.eval(f"imvt::gate_span {kind}").split())
-
-    def snap_down(self, value):
-        return (value / self.grid).to_integral_value(rounding="ROUND_FLOOR") * self.grid
 
 
 # DRAWING
@@ -89,13 +44,6 @@ class Sketch:
         (folder / "gds").mkdir(parents=True, exist_ok=True)
         self.layout(cell_name).write(str(folder / "gds" / f"{self.name}.gds"))
         write_lef(folder, self.name, self.width, self.height, pins=getattr(self, "pins", ()))
-
-
-def units(value):
-    count = value / DBU
-    if count != count.to_integral_value():
-        raise ValueError(f"{value} is off the {DBU} um grid")
-    return int(count)
 
 
 def write_lef(folder, name, width, height, size_line=None, macro=None, pins=()):
@@ -403,10 +351,7 @@ def broken_templates(source, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the GDS and LEF cases of the conformance test.")
-    parser.add_argument("--template", type=Path, default=ROOT / "tech" / "template.tcl")
-    parser.add_argument("folder", type=Path)
-    arguments = parser.parse_args()
+    arguments = case_arguments("Write the GDS and LEF cases of the conformance test.")
     template = Template(arguments.template)
     folder = arguments.folder
 

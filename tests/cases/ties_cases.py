@@ -1,53 +1,12 @@
 #!/usr/bin/env python3
-import argparse
 import random
-import tkinter
 from decimal import Decimal
-from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[2]
-DBU = Decimal("0.001")
-SEED = 7
-
-LAYERS = {
-    "nwell": (64, 20),
-    "tap": (65, 44),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "li1_label": (67, 5),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met1_label": (68, 5),
-    "met1_pin": (68, 16),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-}
+from sketch_template import DBU, LAYERS, SEED, Template, case_arguments, units
 
 RAILS = {"ptap": "VGND", "ntap": "VPWR"}
-
-
-# TEMPLATE
-class Template:
-    def __init__(self, path):
-        self.tcl = tkinter.Tcl()
-        self.tcl.call("source", str(path))
-        self.grid = Decimal(self.tcl.eval("set imvt::grid"))
-        self.height = self.row("height")
-        self.site = self.row("site_width")
-
-    def row(self, key):
-        return Decimal(self.tcl.eval(f"dict get $imvt::row {key}"))
-
-    def span(self, key):
-        return tuple(Decimal(part) for part in self.tcl.eval(f"dict get $imvt::row {key}").split())
-
-    def rule(self, key):
-        return Decimal(self.tcl.eval(f"dict get $imvt::rule {key}"))
-
-    def down(self, value):
-        return Decimal(self.tcl.eval(f"imvt::down {value}"))
 
 
 # DRAWING
@@ -86,13 +45,6 @@ class Sketch:
         layout.dbu = float(DBU)
         self.draw(layout, cell_name)
         layout.write(str(folder / f"{self.name}.gds"))
-
-
-def units(value):
-    count = value / DBU
-    if count != count.to_integral_value():
-        raise ValueError(f"{value} is off the {DBU} um grid")
-    return int(count)
 
 
 # CELLS
@@ -214,10 +166,7 @@ def unreadable_cases(template, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the GDS cases of the tap tie test.")
-    parser.add_argument("--template", type=Path, default=ROOT / "tech" / "template.tcl")
-    parser.add_argument("folder", type=Path)
-    arguments = parser.parse_args()
+    arguments = case_arguments("Write the GDS cases of the tap tie test.")
     template = Template(arguments.template)
     folder = arguments.folder
     folder.mkdir(parents=True, exist_ok=True)
