@@ -32,8 +32,8 @@ if {[catch {source [file join $root benches sizing choice.tcl]} error]} {
 # The budget bounds each assignment's list within the total tolerance.
 set window_budget 450
 
-# Each ngspice run holds at most chunk_size candidates. Every run spends about 4 s loading the
-# models, but the transient of a larger deck grows faster than its candidate count.
+# Each ngspice run holds at most chunk_size candidates. Every run loads the models once, but the
+# transient of a larger deck grows faster than its candidate count.
 set chunk_size 200
 set coarse_steps {1 2 3 4 5 6}
 

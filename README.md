@@ -66,17 +66,18 @@ schematic to them.
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-df06aa3 on an 8-core machine. CI must end within 60 minutes.
+f359e7d on an 8-core machine. CI must end within 60 minutes.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
-| netlists | 0.4 | 0.3 |
-| layouts and LEF | 1.5 | 0.8 |
-| conformance test | 0.4 | 0.4 |
-| sizing sweep | 69.5 | 71.6 |
-| signoff run signoff/central.toml | 18.6 | 12.8 |
-| unit tests | 30.0 | 30.0 |
-| total | 120.5 | 115.9 |
+| netlists | 0.6 | 0.3 |
+| layouts and LEF | 1.9 | 0.8 |
+| conformance test | 0.6 | 0.5 |
+| tie check | 0.5 | 0.5 |
+| sizing sweep | 83.3 | 83.9 |
+| signoff run signoff/central.toml | 22.5 | 15.5 |
+| unit tests | 47.4 | 46.5 |
+| total | 156.7 | 147.9 |
 
-`make test` runs all of these stages. The signoff stage includes its three planted faults, each of
+`make test` runs all of these stages. The signoff stage includes its four planted faults, each of
 which rebuilds the layouts in a copy of the project.
