@@ -181,6 +181,17 @@ proc sizing::window {target} {
     return [list [expr {int(ceil($target - $reach - 1e-9))}] [expr {int(floor($target + $reach + 1e-9))}]]
 }
 
+# The lines of a file, or an error that names what is missing.
+proc sizing::lines_of {path what} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    return $lines
+}
+
 # RESULT TABLE
 # One line per sizing and corner with the fields of table_fields, widths in um, delays in s and
 # supply currents in A.
@@ -193,12 +204,7 @@ proc sizing::read_table {path} {
     variable columns
     variable corners
     variable table_fields
-    if {![file isfile $path]} {
-        error "no result table $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [lines_of $path "result table"]
 
     set found [dict create]
     set number 0
@@ -443,12 +449,7 @@ proc sizing::choose_table {path} {
 # {type fingers width length}.
 proc sizing::chosen_devices {path} {
     variable chosen_head
-    if {![file isfile $path]} {
-        error "no sizing report $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [lines_of $path "sizing report"]
 
     set start [lsearch -exact $lines "## Chosen sizes"]
     if {$start < 0} {
