@@ -106,7 +106,7 @@ def logic_cell(template, name, flavour, nfet=None, pfet=None, gate_left=None):
     pfet = pfet or template.gate_span(pfet_type)
     length = Decimal(template.device(nfet_type, "lmin"))
     if gate_left is None:
-        gate_left = template.snap_down((sketch.width - length) / 2)
+        gate_left = template.down((sketch.width - length) / 2)
 
     for kind in (nfet_type, pfet_type):
         implant = template.device(kind, "implant")

@@ -37,9 +37,6 @@ class Template:
     def gate_span(self, kind):
         return tuple(Decimal(part) for part in self.tcl.eval(f"imvt::gate_span {kind}").split())
 
-    def snap_down(self, value):
-        return (value / self.grid).to_integral_value(rounding="ROUND_FLOOR") * self.grid
-
     def down(self, value):
         return Decimal(self.tcl.eval(f"imvt::down {value}"))
 
