@@ -13,13 +13,22 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 BUILDERS := magic/build.tcl magic/imvt.tcl magic/netlist.tcl tech/template.tcl
 
+CORNERS := $(shell tclsh char/run.tcl corners)
+GROUPS := $(sort $(foreach cell,$(CELLS),$(firstword $(subst __, ,$(cell)))))
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CHAR := $(BUILD)/char
+CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl signoff/central.limits.toml
+LIBERTY := $(foreach corner,$(CORNERS),$(GROUPS:%=$(BUILD)/lib/%__$(corner).lib))
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+
 SIZING := $(BUILD)/sizing/check
 SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp \
-    tech/template.tcl magic/imvt.tcl signoff/central.limits.toml
+    tech/template.tcl tech/limits.tcl magic/imvt.tcl signoff/central.limits.toml
 
-.PHONY: all cells netlists layouts lef conformance ties sizes signoff test unit update-views sizing clean
+.PHONY: all cells netlists layouts lef conformance ties extracted characterise liberty verilog sizes \
+    signoff test unit update-views sizing clean
 
-all: netlists layouts lef conformance ties sizes
+all: netlists layouts lef conformance ties liberty verilog sizes
 
 cells:
 	@echo $(CELLS)
@@ -46,9 +55,46 @@ lef: $(SITE_LEF) $(CELLS:%=$(BUILD)/lef/%.lef)
 $(SITE_LEF): scripts/site_lef.tcl tech/template.tcl
 	tclsh scripts/site_lef.tcl $@
 
+# CHARACTERISATION
+# signoff extract writes every cell of a configuration in one run.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUTS) $(NETLISTS)
+	@for config in $(CONFIGS); do signoff extract signoff/$$config.toml || exit 1; done
+
+characterise: $(foreach corner,$(CORNERS),$(CELLS:%=$(CHAR)/$(corner)/%.tcl))
+
+define corner_rules
+$(CHAR)/$(1)/%.tcl: $(BUILD)/extracted/%.spice $(CHAR_SOURCES)
+	tclsh char/run.tcl characterise $$* $(1) $$< $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+# One library per flavour and corner, the cells without flavour in imvt__CORNER.lib
+liberty: $(LIBERTY)
+
+define library_rules
+$(BUILD)/lib/$(1)__$(2).lib: $(patsubst %,$(CHAR)/$(2)/%.tcl,$(filter $(1)__%,$(CELLS))) \
+    $(patsubst %,$(BUILD)/lef/%.lef,$(filter $(1)__%,$(CELLS))) char/liberty.tcl
+	tclsh char/run.tcl liberty $(2) $$@ $(BUILD)/lef $(patsubst %,$(CHAR)/$(2)/%.tcl,$(filter $(1)__%,$(CELLS)))
+endef
+$(foreach corner,$(CORNERS),$(foreach group,$(GROUPS),$(eval $(call library_rules,$(group),$(corner)))))
+
+# Verilog delays come from the tt Liberty.
+verilog: $(VERILOG)
+
+define verilog_rules
+$(BUILD)/verilog/$(1).v: $(BUILD)/lib/$(firstword $(subst __, ,$(1)))__tt.lib char/verilog.tcl
+	tclsh char/run.tcl verilog $(1) $$< $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call verilog_rules,$(cell))))
+
 # Committed views are refreshed only on request, so that [[rebuilt]] compares them with the build.
-update-views: lef
+update-views: lef liberty verilog
 	cp $(SITE_LEF) $(CELLS:%=$(BUILD)/lef/%.lef) lef/
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 # CHECKS
 conformance: layouts lef

@@ -7,6 +7,8 @@ stages=(
     "layouts and LEF|make layouts lef"
     "conformance test|make conformance"
     "tie check|make ties"
+    "signoff extract|make extracted"
+    "characterisation, Liberty and Verilog|make liberty verilog"
     "sizing sweep|make sizes"
     "signoff run signoff/central.toml|make signoff"
     "unit tests|make unit"

@@ -246,19 +246,19 @@ test sizing-limits-no-leakage-row "a limits file without the leakage ratio row f
 } -returnCodes error -match glob -result {*has no \[\[spec\]\] row inv_1_mixed_leakage_ratio}
 
 test sizing-limits-no-file "a missing limits file fails" -body {
-    sizing::spec_max [file join $::sizing_test::root tests cases sizing_limits nokit.toml] imvt_f__inv_1_edge_band_tt
+    limits::max [file join $::sizing_test::root tests cases sizing_limits nokit.toml] imvt_f__inv_1_edge_band_tt
 } -returnCodes error -match glob -result "no limits file *"
 
 test sizing-limits-no-row "a limits file without the row fails" -body {
-    sizing::spec_max [file join $::sizing_test::root signoff central.limits.toml] nokit_edge_band_tt
+    limits::max [file join $::sizing_test::root signoff central.limits.toml] nokit_edge_band_tt
 } -returnCodes error -match glob -result {*has no \[\[spec\]\] row nokit_edge_band_tt}
 
 test sizing-limits-no-max "a row without max fails" -body {
-    sizing::spec_max [file join $::sizing_test::root tests cases sizing_limits no_max.toml] imvt_f__inv_1_edge_band_tt
+    limits::max [file join $::sizing_test::root tests cases sizing_limits no_max.toml] imvt_f__inv_1_edge_band_tt
 } -returnCodes error -match glob -result "*row imvt_f__inv_1_edge_band_tt has no max"
 
 test sizing-limits-garbled-max "a row whose max is no number fails" -body {
-    sizing::spec_max [file join $::sizing_test::root tests cases sizing_limits garbled_max.toml] imvt_f__inv_1_edge_band_tt
+    limits::max [file join $::sizing_test::root tests cases sizing_limits garbled_max.toml] imvt_f__inv_1_edge_band_tt
 } -returnCodes error -match glob -result "*row imvt_f__inv_1_edge_band_tt has no max"
 
 test sizing-corners-locked "the corners are the locked corner tables" -body {
@@ -266,11 +266,11 @@ test sizing-corners-locked "the corners are the locked corner tables" -body {
 } -result {tt {section tt supply 1.8 temperature 25} ss {section ss supply 1.6 temperature 100}}
 
 test sizing-corners-none "a limits file without corners fails" -body {
-    sizing::spec_corners [file join $::sizing_test::root tests cases sizing_limits no_corner.toml]
+    limits::corners [file join $::sizing_test::root tests cases sizing_limits no_corner.toml]
 } -returnCodes error -match glob -result {*has no \[\[corner\]\]}
 
 test sizing-corners-no-vdd "a corner without vdd fails" -body {
-    sizing::spec_corners [file join $::sizing_test::root tests cases sizing_limits corner_without_vdd.toml]
+    limits::corners [file join $::sizing_test::root tests cases sizing_limits corner_without_vdd.toml]
 } -returnCodes error -match glob -result {*a \[\[corner\]\] has no vdd}
 
 # CHOSEN DEVICES

@@ -26,66 +26,19 @@ namespace eval sizing {
 # magic/imvt.tcl. Only its procs are defined on sourcing, so no Magic is needed.
 uplevel #0 [list source [file join $::sizing::root tech template.tcl]]
 uplevel #0 [list source [file join $::sizing::root magic imvt.tcl]]
+uplevel #0 [list source [file join $::sizing::root tech limits.tcl]]
 set sizing::total_tolerance $::imvt::gate_width_tolerance
-
-# SPECIFICATION LIMITS
-# The max of a locked [[spec]] row, found by its name.
-proc sizing::spec_max {path row} {
-    if {[catch {open $path} handle]} {
-        error "no limits file $path"
-    }
-    set text [read $handle]
-    close $handle
-    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
-        if {[regexp -line {^name = "([^"]+)"$} $block -> name] && $name eq $row} {
-            if {![regexp -line {^max = (\S+)$} $block -> value] || ![string is double -strict $value]} {
-                error "$path: row $row has no max"
-            }
-            return $value
-        }
-    }
-    error "$path has no \[\[spec\]\] row $row"
-}
-
-# The locked [[corner]] tables as corner -> {section supply temperature}.
-proc sizing::spec_corners {path} {
-    if {[catch {open $path} handle]} {
-        error "no limits file $path"
-    }
-    set text [read $handle]
-    close $handle
-    set corners [dict create]
-    foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
-        set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
-        set values {}
-        foreach key {name process vdd temp} {
-            if {![regexp -line "^$key = \"?(\[^\"\n\]+)\"?\$" $block -> value]} {
-                error "$path: a \[\[corner\]\] has no $key"
-            }
-            lappend values [string trim $value]
-        }
-        lassign $values name process vdd temp
-        if {![string is double -strict $vdd] || ![string is double -strict $temp]} {
-            error "$path: corner $name has no number for vdd or temp"
-        }
-        dict set corners $name [dict create section $process supply $vdd temperature $temp]
-    }
-    if {![dict size $corners]} {
-        error "$path has no \[\[corner\]\]"
-    }
-    return $corners
-}
 
 # Every limit is read before any is set, so a file that fails leaves the limits as they were.
 proc sizing::load_limits {path} {
-    set settings [spec_corners $path]
+    set settings [limits::corners $path]
     set bands [dict create]
     foreach corner [dict keys $settings] {
-        dict set bands $corner [expr {[spec_max $path imvt_f__inv_1_edge_band_$corner] / 100.0}]
+        dict set bands $corner [expr {[limits::max $path imvt_f__inv_1_edge_band_$corner] / 100.0}]
     }
     set ratios [dict create \
-        delay_ratio [spec_max $path inv_1_mixed_delay_ratio] \
-        leakage_ratio [spec_max $path inv_1_mixed_leakage_ratio]]
+        delay_ratio [limits::max $path inv_1_mixed_delay_ratio] \
+        leakage_ratio [limits::max $path inv_1_mixed_leakage_ratio]]
 
     variable corner_settings $settings
     variable corners [dict keys $settings]

@@ -1,0 +1,519 @@
+namespace eval char {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable edge_keys {delay slew charge input_charge settled}
+    variable step_ps 1                  ;# largest transient step
+    variable settle_window_ns 2         ;# after the ramp, before the load's share
+    variable settle_ns_per_pf 100
+    variable settle_tolerance 0.02      ;# share of the supply
+}
+source [file join $char::root char cells.tcl]
+source [file join $char::root tech limits.tcl]
+
+# NAMES
+proc char::parse_name {cell} {
+    if {![regexp {^imvt(?:_([fms]))?__([a-z0-9_]+)_([0-9]+)$} $cell -> flavour function drive]} {
+        error "'$cell' is not a cell name of the form imvt_F__FUNCTION_DRIVE or imvt__FUNCTION_DRIVE"
+    }
+    return [list $flavour $function $drive]
+}
+
+proc char::function_of {cell} {
+    variable functions
+    lassign [parse_name $cell] flavour function drive
+    if {![dict exists $functions $function]} {
+        error "$cell: no function '$function' in the cell table (char/cells.tcl)"
+    }
+    return [dict get $functions $function]
+}
+
+proc char::grid_of {cell} {
+    variable slews
+    variable loads
+    variable spec_slew
+    variable spec_loads
+    lassign [parse_name $cell] flavour function drive
+    if {![dict exists $loads $drive] || ![dict exists $spec_loads $drive]} {
+        error "$cell: no load grid for drive $drive in the cell table (char/cells.tcl)"
+    }
+    set grid [dict create slews $slews loads [dict get $loads $drive] \
+        spec_slew $spec_slew spec_load [dict get $spec_loads $drive]]
+    foreach {axis point} {slews spec_slew loads spec_load} {
+        if {[lsearch -real [dict get $grid $axis] [dict get $grid $point]] < 0} {
+            error "$cell: the spec point [dict get $grid $point] is not on the $axis grid"
+        }
+    }
+    return $grid
+}
+
+# LOGIC
+# A function string is evaluated by expr with each pin replaced by 0 or 1.
+proc char::evaluate {expression values} {
+    set map {}
+    dict for {pin value} $values {
+        lappend map $pin $value
+    }
+    set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]]
+    foreach pin $pins {
+        if {![dict exists $values $pin]} {
+            error "function '$expression' reads $pin, which has no value"
+        }
+    }
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]}]
+    if {[catch {expr [subst $text]} value] || ![string is integer -strict $value]} {
+        error "function '$expression' does not evaluate to 0 or 1"
+    }
+    return [expr {$value ? 1 : 0}]
+}
+
+# Every input vector as a pin -> value dict, the first input as the most significant bit.
+proc char::vectors {inputs} {
+    set count [llength $inputs]
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector [dict create]
+        set index 0
+        foreach pin $inputs {
+            dict set vector $pin [expr {($code >> ($count - 1 - $index)) & 1}]
+            incr index
+        }
+        lappend result $vector
+    }
+    return $result
+}
+
+proc char::state_index {inputs vector} {
+    set code 0
+    foreach pin $inputs {
+        set code [expr {($code << 1) | [dict get $vector $pin]}]
+    }
+    return $code
+}
+
+proc char::when {vector} {
+    set terms {}
+    dict for {pin value} $vector {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# Each arc is a dict: input, output, sense, and the side states under which the input switches
+# the output, each with the output's direction when the input rises.
+proc char::arcs {function} {
+    set inputs [dict get $function inputs]
+    set arcs {}
+    foreach {output expression} [dict get $function outputs] {
+        foreach pin $inputs {
+            set sides [lsearch -all -inline -not -exact $inputs $pin]
+            set states {}
+            set senses {}
+            foreach side [vectors $sides] {
+                set low [evaluate $expression [dict merge $side [dict create $pin 0]]]
+                set high [evaluate $expression [dict merge $side [dict create $pin 1]]]
+                if {$low == $high} {
+                    continue
+                }
+                lappend states [dict create side $side on_rise [expr {$high ? "rise" : "fall"}]]
+                lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
+            }
+            if {![llength $states]} {
+                continue
+            }
+            set senses [lsort -unique $senses]
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            lappend arcs [dict create input $pin output $output sense $sense states $states]
+        }
+    }
+    return $arcs
+}
+
+# NETLIST
+proc char::ports {path cell} {
+    if {[catch {open $path} handle]} {
+        error "$cell: no extracted netlist $path"
+    }
+    set text [read $handle]
+    close $handle
+    set text [string map {"\n+" " "} $text]
+    if {![regexp -line -nocase "^\\.subckt\\s+[string map {_ \\_} $cell]\\s+(\[^\n\]*)\$" $text -> ports]} {
+        error "$cell: $path has no .subckt $cell"
+    }
+    if {![regexp -line -nocase {^\.ends} $text]} {
+        error "$cell: $path has no .ends"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# The signal pins must be those of the cell table. VPWR and VGND are needed, and the body pins VPB
+# and VNB only where the cell has transistors.
+proc char::check_ports {cell ports function} {
+    variable power
+    variable ground
+    set signals [concat [dict get $function inputs] [dict keys [dict get $function outputs]]]
+    set supplies [lmap port $ports {expr {$port in [concat $power $ground] ? $port : [continue]}}]
+    set others [lmap port $ports {expr {$port in $supplies ? [continue] : $port}}]
+    if {[lsort $others] ne [lsort $signals] || "VPWR" ni $supplies || "VGND" ni $supplies} {
+        error "$cell: the extracted netlist has ports {$ports}, while the cell table has signals\
+            {$signals} and the supplies VPWR and VGND"
+    }
+    return [lsort $supplies]
+}
+
+# DECK
+proc char::node {port} {
+    variable power
+    variable ground
+    if {$port in $power} {
+        return vpwr
+    }
+    if {$port in $ground} {
+        return 0
+    }
+    return [string tolower $port]
+}
+
+proc char::number {value} {
+    return [format %.6g $value]
+}
+
+# The PWL of an input that rests at level from time zero.
+proc char::level_source {pin level} {
+    return "alter @v[string tolower $pin]\[pwl\] = \[ 0 $level 1 $level \]"
+}
+
+proc char::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $path]} {
+        error "no model library $path"
+    }
+    return $path
+}
+
+proc char::deck {cell corner setting netlist} {
+    variable step_ps
+    variable settle_window_ns
+    variable settle_ns_per_pf
+    set function [function_of $cell]
+    set grid [grid_of $cell]
+    set ports [ports $netlist $cell]
+    check_ports $cell $ports $function
+    set inputs [dict get $function inputs]
+    set vdd [dict get $setting supply]
+    set high [number $vdd]
+    set half [number [expr {$vdd * 0.5}]]
+    set low20 [number [expr {$vdd * 0.2}]]
+    set high80 [number [expr {$vdd * 0.8}]]
+
+    set lines [list "$cell characterisation at $corner" \
+        ".lib [models] [dict get $setting section]" \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $setting temperature]" "" \
+        "* SUPPLY AND INPUTS" \
+        "VPWR vpwr 0 $high"]
+    foreach pin $inputs {
+        lappend lines "V[string tolower $pin] [node $pin] 0 PWL(0 0 1 0)"
+    }
+    lappend lines "" "* CELL AND LOADS"
+    set nodes {}
+    foreach port $ports {
+        lappend nodes [node $port]
+    }
+    lappend lines "Xcell $nodes $cell"
+    foreach output [dict keys [dict get $function outputs]] {
+        lappend lines "Cload_[string tolower $output] [node $output] 0 [dict get $grid spec_load]p"
+    }
+
+    lappend lines "" ".control" "set num_threads=1" "" "* LEAKAGE"
+    set index 0
+    foreach vector [vectors $inputs] {
+        dict for {pin value} $vector {
+            lappend lines [level_source $pin [expr {$value ? $high : 0}]]
+        }
+        lappend lines "op" "let power = -i(vpwr) * $high" \
+            "echo \"leakage state=$index power=\$&power\"" "destroy all"
+        incr index
+    }
+
+    # ARCS
+    # The input rises at t1 and falls at t2, so one transient gives both edges of the arc.
+    lappend lines "" "* ARCS"
+    foreach arc [arcs $function] {
+        set pin [dict get $arc input]
+        set source v[string tolower $pin]
+        set output [node [dict get $arc output]]
+        set load Cload_$output
+        set state 0
+        foreach entry [dict get $arc states] {
+            dict for {side value} [dict get $entry side] {
+                lappend lines [level_source $side [expr {$value ? $high : 0}]]
+            }
+            set first [dict get $entry on_rise]
+            set second [expr {$first eq "rise" ? "fall" : "rise"}]
+            set id "[dict get $arc input]:[dict get $arc output]:$state"
+            lappend lines "foreach s [dict get $grid slews]" " foreach c [dict get $grid loads]" \
+                "  let ramp = \$s * 1e-9 / 0.6" \
+                "  let window = ${settle_window_ns}e-9 + ${settle_ns_per_pf}e-9 * \$c + ramp" \
+                "  let t1 = 0.2e-9" "  let t1e = t1 + ramp" "  let t2 = t1e + window" \
+                "  let t2e = t2 + ramp" "  let tend = t2e + window" "  let stop = tend + 10e-12" \
+                "  alter $load = \$c * 1e-12" \
+                "  alter @$source\[pwl\] = \[ 0 0 \$&t1 0 \$&t1e $high \$&t2 $high \$&t2e 0 \]" \
+                "  tran ${step_ps}p \$&stop 0 ${step_ps}p"
+            foreach {edge in_edge out_edge from to} [list 1 rise $first t1 t2 2 fall $second t2 tend] {
+                lappend lines \
+                    "  meas tran delay$edge trig v([node $pin]) val=$half $in_edge=1 td=\$&$from targ v($output) val=$half $out_edge=1 td=\$&$from" \
+                    [expr {$out_edge eq "rise"
+                        ? "  meas tran slew$edge trig v($output) val=$low20 rise=1 td=\$&$from targ v($output) val=$high80 rise=1 td=\$&$from"
+                        : "  meas tran slew$edge trig v($output) val=$high80 fall=1 td=\$&$from targ v($output) val=$low20 fall=1 td=\$&$from"}] \
+                    "  meas tran charge$edge integ i(vpwr) from=\$&$from to=\$&$to" \
+                    "  meas tran input_charge$edge integ i($source) from=\$&$from to=\$&$to" \
+                    "  meas tran settled$edge find v($output) at=\$&$to"
+            }
+            set fields {}
+            foreach edge {1 2} {
+                foreach key {delay slew charge input_charge settled} {
+                    lappend fields "$key$edge=\$&$key$edge"
+                }
+            }
+            lappend lines "  let span = window + ramp" \
+                "  echo \"arc id=$id slew=\$s load=\$c span=\$&span [join $fields { }]\"" \
+                "  destroy all" " end" "end"
+            incr state
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# RESULTS
+# Parses the log of a deck into leakage and arc records. Every record that the deck must print is
+# checked for, and a missing record or field, or one that is not a number, names the point.
+proc char::fields {line what} {
+    set values [dict create]
+    foreach token [lrange [split [string trim $line] " "] 1 end] {
+        if {$token eq ""} {
+            continue
+        }
+        if {![regexp {^([a-z_0-9]+)=(.*)$} $token -> key value]} {
+            error "$what: unparsed field '$token' in '$line'"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+proc char::need_number {values key what} {
+    if {![dict exists $values $key]} {
+        error "$what: no $key"
+    }
+    set value [dict get $values $key]
+    if {![string is double -strict $value]} {
+        error "$what: $key is '$value', not a number (a failed measure)"
+    }
+    return $value
+}
+
+proc char::parse_log {text cell function grid} {
+    set inputs [dict get $function inputs]
+    set leakage [dict create]
+    set records [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^leakage } $line]} {
+            set values [fields $line "$cell leakage"]
+            set state [need_number $values state "$cell leakage"]
+            dict set leakage $state [need_number $values power "$cell leakage state $state"]
+        } elseif {[regexp {^arc } $line]} {
+            set values [fields $line "$cell arc"]
+            foreach key {id slew load} {
+                if {![dict exists $values $key]} {
+                    error "$cell: an arc record has no $key: '$line'"
+                }
+            }
+            set key [list [dict get $values id] [number [dict get $values slew]] [number [dict get $values load]]]
+            if {[dict exists $records $key]} {
+                error "$cell: arc record $key printed twice"
+            }
+            dict set records $key $values
+        }
+    }
+
+    set count [llength [vectors $inputs]]
+    for {set state 0} {$state < $count} {incr state} {
+        if {![dict exists $leakage $state]} {
+            error "$cell: no leakage for state $state"
+        }
+    }
+
+    set arcs {}
+    foreach arc [arcs $function] {
+        set index 0
+        set states {}
+        foreach entry [dict get $arc states] {
+            set id "[dict get $arc input]:[dict get $arc output]:$index"
+            set points [dict create]
+            foreach slew [dict get $grid slews] {
+                foreach load [dict get $grid loads] {
+                    set key [list $id [number $slew] [number $load]]
+                    set what "$cell arc $id at slew $slew ns, load $load pF"
+                    if {![dict exists $records $key]} {
+                        error "$what: no record"
+                    }
+                    set values [dict get $records $key]
+                    set point [dict create span [need_number $values span $what]]
+                    foreach edge {1 2} {
+                        foreach field {delay slew charge input_charge settled} {
+                            dict set point $field$edge [need_number $values $field$edge $what]
+                        }
+                    }
+                    dict set points [list $slew $load] $point
+                }
+            }
+            lappend states [dict merge $entry [dict create points $points]]
+            incr index
+        }
+        lappend arcs [dict merge $arc [dict create states $states]]
+    }
+    return [dict create leakage $leakage arcs $arcs]
+}
+
+# FIGURES
+# Turns the raw records of one arc state into per-edge figures in Liberty's units (ns, pJ, pF),
+# keyed by the output's direction. Energy is that drawn from the supply less leakage, and less the
+# load's C V^2 when the output rises.
+proc char::edge_figures {cell entry vdd leakage_after grid} {
+    variable settle_tolerance
+    set first [dict get $entry on_rise]
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    set figures [dict create]
+    dict for {point values} [dict get $entry points] {
+        lassign $point slew load
+        foreach edge {1 2} direction [list $first $second] in_edge {rise fall} {
+            set target [expr {$direction eq "rise" ? $vdd : 0.0}]
+            set settled [dict get $values settled$edge]
+            if {abs($settled - $target) > $settle_tolerance * $vdd} {
+                error "$cell: at slew $slew ns, load $load pF the output is at $settled V, not\
+                    settled at $target V, at the end of the $direction edge"
+            }
+            set delay [dict get $values delay$edge]
+            set slew_out [dict get $values slew$edge]
+            # A slow input into a light load can give a negative delay, which Liberty allows.
+            if {$slew_out <= 0} {
+                error "$cell: at slew $slew ns, load $load pF the $direction edge has slew $slew_out"
+            }
+            set state_power [dict get $leakage_after $in_edge]
+            set energy [expr {-[dict get $values charge$edge] * $vdd - $state_power * [dict get $values span]}]
+            if {$direction eq "rise"} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            set input [expr {abs([dict get $values input_charge$edge]) / $vdd}]
+            dict set figures $direction $point [dict create delay [expr {$delay * 1e9}] \
+                slew [expr {$slew_out * 1e9}] energy [expr {$energy * 1e12}] \
+                capacitance [expr {$input * 1e12}] input_edge $in_edge]
+        }
+    }
+    return $figures
+}
+
+# For each output direction and grid point, the figures of the side state with the largest delay.
+# A tie keeps the earlier state.
+proc char::worst {states} {
+    set result [dict create]
+    foreach figures $states {
+        dict for {direction points} $figures {
+            dict for {point values} $points {
+                if {![dict exists $result $direction $point]
+                        || [dict get $values delay] > [dict get $result $direction $point delay]} {
+                    dict set result $direction $point $values
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc char::figures {cell parsed vdd} {
+    set function [function_of $cell]
+    set grid [grid_of $cell]
+    set inputs [dict get $function inputs]
+    set vectors [vectors $inputs]
+
+    set leakage [dict create]
+    set total 0.0
+    set index 0
+    foreach vector $vectors {
+        set power [expr {[dict get $parsed leakage $index] * 1e9}]
+        dict set leakage $index [dict create when [when $vector] power $power vector $vector]
+        set total [expr {$total + $power}]
+        incr index
+    }
+
+    set arcs {}
+    set capacitance [dict create]
+    foreach arc [dict get $parsed arcs] {
+        set pin [dict get $arc input]
+        set states {}
+        foreach entry [dict get $arc states] {
+            # Leakage of the state that each input edge leaves behind
+            set after [dict create]
+            foreach {in_edge value} {rise 1 fall 0} {
+                set vector [dict merge [dict get $entry side] [dict create $pin $value]]
+                dict set after $in_edge [dict get $parsed leakage [state_index $inputs $vector]]
+            }
+            lappend states [edge_figures $cell $entry $vdd $after $grid]
+        }
+        set tables [worst $states]
+        lappend arcs [dict create input $pin output [dict get $arc output] sense [dict get $arc sense] \
+            tables $tables]
+
+        # Pin capacitance at the spec point, the largest over the arc's states and outputs
+        set point [list [dict get $grid spec_slew] [dict get $grid spec_load]]
+        foreach figures $states {
+            dict for {direction points} $figures {
+                set edge [dict get $points $point input_edge]
+                set value [dict get $points $point capacitance]
+                if {![dict exists $capacitance $pin $edge] || $value > [dict get $capacitance $pin $edge]} {
+                    dict set capacitance $pin $edge $value
+                }
+            }
+        }
+    }
+    foreach pin $inputs {
+        if {![dict exists $capacitance $pin]} {
+            error "$cell: input $pin switches no output, so its capacitance was not measured"
+        }
+    }
+    return [dict create leakage $leakage mean_leakage [expr {$total / [llength $vectors]}] \
+        arcs $arcs capacitance $capacitance grid $grid]
+}
+
+# RUN
+# Writes the deck into its own folder, runs ngspice once, and returns the figures. A failed run,
+# an error line or a failed measure stops it with a message naming the cell, corner and log.
+proc char::characterise {cell corner setting netlist folder} {
+    file mkdir $folder
+    set deck [file join $folder $cell.sp]
+    set log [file join $folder $cell.log]
+    set handle [open $deck w]
+    puts -nonewline $handle [deck $cell $corner $setting $netlist]
+    close $handle
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "$cell at $corner: ngspice failed ($message), see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set errors [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $text]
+    if {[llength $errors]} {
+        error "$cell at $corner: ngspice reported '[lindex $errors 0]', see $log"
+    }
+    set function [function_of $cell]
+    if {[catch {parse_log $text $cell $function [grid_of $cell]} message]} {
+        error "$message (at $corner, see $log)"
+    }
+    set figures [figures $cell [parse_log $text $cell $function [grid_of $cell]] [dict get $setting supply]]
+    dict set figures supplies [check_ports $cell [ports $netlist $cell] $function]
+    return $figures
+}

@@ -1,0 +1,48 @@
+namespace eval limits {}
+
+# The max of a locked [[spec]] row, found by its name.
+proc limits::max {path row} {
+    if {[catch {open $path} handle]} {
+        error "no limits file $path"
+    }
+    set text [read $handle]
+    close $handle
+    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
+        if {[regexp -line {^name = "([^"]+)"$} $block -> name] && $name eq $row} {
+            if {![regexp -line {^max = (\S+)$} $block -> value] || ![string is double -strict $value]} {
+                error "$path: row $row has no max"
+            }
+            return $value
+        }
+    }
+    error "$path has no \[\[spec\]\] row $row"
+}
+
+# The locked [[corner]] tables as corner -> {section supply temperature}.
+proc limits::corners {path} {
+    if {[catch {open $path} handle]} {
+        error "no limits file $path"
+    }
+    set text [read $handle]
+    close $handle
+    set corners [dict create]
+    foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
+        set values {}
+        foreach key {name process vdd temp} {
+            if {![regexp -line "^$key = \"?(\[^\"\n\]+)\"?\$" $block -> value]} {
+                error "$path: a \[\[corner\]\] has no $key"
+            }
+            lappend values [string trim $value]
+        }
+        lassign $values name process vdd temp
+        if {![string is double -strict $vdd] || ![string is double -strict $temp]} {
+            error "$path: corner $name has no number for vdd or temp"
+        }
+        dict set corners $name [dict create section $process supply $vdd temperature $temp]
+    }
+    if {![dict size $corners]} {
+        error "$path has no \[\[corner\]\]"
+    }
+    return $corners
+}
