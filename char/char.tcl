@@ -310,7 +310,7 @@ proc char::need_number {values key what} {
         error "$what: no $key"
     }
     set value [dict get $values $key]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "$what: $key is '$value', not a number (a failed measure)"
     }
     return $value
@@ -324,6 +324,9 @@ proc char::parse_log {text cell function grid} {
         if {[regexp {^leakage } $line]} {
             set values [fields $line "$cell leakage"]
             set state [need_number $values state "$cell leakage"]
+            if {[dict exists $leakage $state]} {
+                error "$cell: leakage state $state printed twice"
+            }
             dict set leakage $state [need_number $values power "$cell leakage state $state"]
         } elseif {[regexp {^arc } $line]} {
             set values [fields $line "$cell arc"]
@@ -496,10 +499,16 @@ proc char::characterise {cell corner setting netlist folder} {
     file mkdir $folder
     set deck [file join $folder $cell.sp]
     set log [file join $folder $cell.log]
+    set text [deck $cell $corner $setting $netlist]
     set handle [open $deck w]
-    puts -nonewline $handle [deck $cell $corner $setting $netlist]
+    puts -nonewline $handle $text
     close $handle
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    # ngspice writes side files into its working folder, so it runs in the cell's own.
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2>@1} message]
+    cd $here
+    if {$failed} {
         error "$cell at $corner: ngspice failed ($message), see $log"
     }
     set handle [open $log]

@@ -42,6 +42,7 @@ proc char::liberty_tokens {text path} {
     return $tokens
 }
 
+# closing is the line of the group's opening brace, or 0 at the top level.
 proc char::liberty_statements {tokensName indexName path {closing 0}} {
     upvar 1 $tokensName tokens $indexName index
     set statements {}
@@ -91,7 +92,7 @@ proc char::liberty_statements {tokensName indexName path {closing 0}} {
             lassign [lindex $tokens $index] kind value line
             if {$kind eq "\{"} {
                 incr index
-                lappend statements [list group $name $arguments [liberty_statements tokens index $path 1]]
+                lappend statements [list group $name $arguments [liberty_statements tokens index $path $line]]
             } elseif {$kind eq ";"} {
                 incr index
                 lappend statements [list complex $name $arguments {}]
@@ -103,7 +104,7 @@ proc char::liberty_statements {tokensName indexName path {closing 0}} {
         }
     }
     if {$closing} {
-        error "$path: a group is not closed"
+        error "$path:$closing: a group is not closed"
     }
     return $statements
 }

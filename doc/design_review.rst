@@ -29,9 +29,9 @@ Findings of the design review
        plan committed Liberty, skipped characterisation in CI and allowed 120 minutes.
      - high
      - CI rebuilds every view and signs off each configuration in order. Committed LEF is held to
-       the build by ``[[rebuilt]]``. Characterisation joins CI with the characteriser (step 2),
-       one ngspice process per cell and corner. Each stage is timed on two cores and on all
-       cores.
+       the build by ``[[rebuilt]]``, and so are Liberty and Verilog, which CI characterises from
+       the netlists of ``signoff extract`` in one ngspice process per cell and corner. Each stage
+       is timed on two cores and on all cores.
      - The timing table in ``README.md`` (``scripts/time_stages.sh``), kept current with each step.
    * - 2
      - CI must run the central cells with their routed block first, then the sequential cells,

@@ -1,0 +1,5 @@
+* imvt_f__inv_1 stand-in whose output is held low
+.subckt imvt_f__inv_1 A VGND VNB VPB VPWR Y
+R1 Y VGND 1k
+C1 A VGND 1f
+.ends imvt_f__inv_1

@@ -1,0 +1,365 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+namespace eval ::char_test {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases char]
+    variable scratch [file join $root build tests char]
+}
+foreach file {char.tcl liberty.tcl verilog.tcl} {
+    uplevel #0 [list source [file join $::char_test::root char $file]]
+}
+
+# HELPERS
+proc ::char_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+# An empty folder of its own for each run
+proc ::char_test::folder {name} {
+    variable scratch
+    set path [file join $scratch $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+proc ::char_test::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Numbers to six significant digits, so that a hand calculation compares as text
+proc ::char_test::rounded {value} {
+    if {[string is double -strict $value]} {
+        return [format %.6g $value]
+    }
+    if {[llength $value] > 1 && [llength $value] % 2 == 0} {
+        return [dict map {key item} $value {rounded $item}]
+    }
+    return $value
+}
+
+# Worst-case figures with rise before fall and the points in order
+proc ::char_test::ordered {figures} {
+    set result {}
+    foreach direction {rise fall} {
+        set points [dict get $figures $direction]
+        foreach point [lsort -real -index 0 [lsort -real -index 1 [dict keys $points]]] {
+            lappend result $direction $point [dict get $points $point]
+        }
+    }
+    return $result
+}
+
+# The cell_rise table of imvt_f__inv_1 in small.lib
+proc ::char_test::rise_table {} {
+    set library [char::read_liberty [case small.lib]]
+    set cell [lindex [lsearch -all -inline -index 2 [char::groups $library cell] imvt_f__inv_1] 0]
+    set pin [lindex [lsearch -all -inline -index 2 [char::groups $cell pin] Y] 0]
+    return [lindex [char::groups [lindex [char::groups $pin timing] 0] cell_rise] 0]
+}
+
+proc ::char_test::specify {text} {
+    return [string trim [lindex [regexp -all -inline -line {^\s*\(.* => .*\) = .*;$} $text] 0]]
+}
+
+proc ::char_test::one_point {} {
+    return [dict create slews {0.1} loads {0.01} spec_slew 0.1 spec_load 0.01]
+}
+
+proc ::char_test::parse {name} {
+    return [char::parse_log [read_text [case $name.txt]] imvt_f__inv_1 \
+        [char::function_of imvt_f__inv_1] [one_point]]
+}
+
+# exec adds its own line to the output of a command that exits with a status other than 0.
+proc ::char_test::quiet {output} {
+    return [regsub {\nchild process exited abnormally$} $output {}]
+}
+
+# TABLE LOOKUP
+foreach {name slew load message} {
+    first-slew 0.0399 0.01 {imvt_f__inv_1 A to Y cell_rise slew: 0.0399 lies past the table's edge (0.04 to 0.4)}
+    last-slew 0.4001 0.01 {imvt_f__inv_1 A to Y cell_rise slew: 0.4001 lies past the table's edge (0.04 to 0.4)}
+    first-load 0.1 0.0024 {imvt_f__inv_1 A to Y cell_rise load: 0.0024 lies past the table's edge (0.0025 to 0.03)}
+    last-load 0.1 0.0301 {imvt_f__inv_1 A to Y cell_rise load: 0.0301 lies past the table's edge (0.0025 to 0.03)}
+} {
+    test char-lookup-past-$name "a point just past the $name edge is refused" -body {
+        char::lookup [::char_test::rise_table] $slew $load "imvt_f__inv_1 A to Y cell_rise"
+    } -returnCodes error -result $message
+}
+
+test char-bracket-past "bracket refuses a value just past either end of an axis" -body {
+    list [catch {char::bracket {0.04 0.1 0.4} 0.0399 axis} first] $first \
+        [catch {char::bracket {0.04 0.1 0.4} 0.4001 axis} last] $last
+} -result {1 {axis: 0.0399 lies past the table's edge (0.04 to 0.4)} 1 {axis: 0.4001 lies past the table's edge (0.04 to 0.4)}}
+
+test char-lookup-corners "the four corners of a table give their own values" -body {
+    set table [::char_test::rise_table]
+    lmap {slew load} {0.04 0.0025 0.04 0.03 0.4 0.0025 0.4 0.03} {
+        ::char_test::rounded [char::lookup $table $slew $load corner]
+    }
+} -result {0.02 0.13 0.07 0.18}
+
+# At slew 0.16 ns (a fifth of the way from 0.1 to 0.4) and load 0.005 pF (a third of the way from
+# 0.0025 to 0.01) the value is 0.8 * (2/3 * 0.03 + 1/3 * 0.06) + 0.2 * (2/3 * 0.07 + 1/3 * 0.10).
+test char-lookup-between "a point between grid points is the bilinear value" -body {
+    set table [::char_test::rise_table]
+    list [::char_test::rounded [char::lookup $table 0.16 0.005 between]] \
+        [::char_test::rounded [char::lookup $table 0.25 0.02 between]]
+} -result {0.048 0.12}
+
+# WORST SIDE STATE
+set ::char_test::slow {
+    rise {{0.1 0.01} {delay 0.3 slew 0.1 energy 0.01} {0.4 0.03} {delay 0.5 slew 0.2 energy 0.02}}
+    fall {{0.1 0.01} {delay 0.4 slew 0.1 energy 0.03} {0.4 0.03} {delay 0.6 slew 0.2 energy 0.04}}
+}
+set ::char_test::fast {
+    rise {{0.1 0.01} {delay 0.2 slew 0.3 energy 0.05} {0.4 0.03} {delay 0.4 slew 0.4 energy 0.06}}
+    fall {{0.1 0.01} {delay 0.3 slew 0.3 energy 0.07} {0.4 0.03} {delay 0.5 slew 0.4 energy 0.08}}
+}
+set ::char_test::riser {
+    rise {{0.1 0.01} {delay 0.3 slew 0.1 energy 0.01} {0.4 0.03} {delay 0.5 slew 0.2 energy 0.02}}
+    fall {{0.1 0.01} {delay 0.2 slew 0.1 energy 0.03} {0.4 0.03} {delay 0.3 slew 0.2 energy 0.04}}
+}
+set ::char_test::faller {
+    rise {{0.1 0.01} {delay 0.2 slew 0.3 energy 0.05} {0.4 0.03} {delay 0.4 slew 0.4 energy 0.06}}
+    fall {{0.1 0.01} {delay 0.4 slew 0.3 energy 0.07} {0.4 0.03} {delay 0.6 slew 0.4 energy 0.08}}
+}
+set ::char_test::mixed {
+    rise {{0.1 0.01} {delay 0.2 slew 0.1 energy 0.01} {0.4 0.03} {delay 0.7 slew 0.2 energy 0.02}}
+    fall {{0.1 0.01} {delay 0.3 slew 0.1 energy 0.03} {0.4 0.03} {delay 0.8 slew 0.2 energy 0.04}}
+}
+set ::char_test::tied {
+    rise {{0.1 0.01} {delay 0.3 slew 0.9 energy 0.09} {0.4 0.03} {delay 0.5 slew 0.8 energy 0.08}}
+    fall {{0.1 0.01} {delay 0.4 slew 0.7 energy 0.07} {0.4 0.03} {delay 0.6 slew 0.6 energy 0.06}}
+}
+
+foreach {order states} {first {slow fast} last {fast slow}} {
+    test char-worst-slower-$order "the slower state's delay, slew and energy, slower state $order" -body {
+        ::char_test::ordered [char::worst [lmap state $states {set ::char_test::$state}]]
+    } -result [::char_test::ordered $::char_test::slow]
+}
+
+foreach {order states} {first {riser faller} last {faller riser}} {
+    test char-worst-direction-$order "rise and fall are taken from different states, riser $order" -body {
+        ::char_test::ordered [char::worst [lmap state $states {set ::char_test::$state}]]
+    } -result [::char_test::ordered [dict create rise [dict get $::char_test::riser rise] \
+        fall [dict get $::char_test::faller fall]]]
+}
+
+# The mixed state is faster than the slow one at the first point and slower at the second.
+foreach {order states} {first {mixed slow} last {slow mixed}} {
+    test char-worst-point-$order "each grid point is taken from its own slower state, mixed $order" -body {
+        ::char_test::ordered [char::worst [lmap state $states {set ::char_test::$state}]]
+    } -result [::char_test::ordered [dict map {direction points} $::char_test::slow {
+        dict set points {0.4 0.03} [dict get $::char_test::mixed $direction {0.4 0.03}]
+    }]]
+}
+
+foreach {order states} {first {tied slow} last {slow tied}} {
+    test char-worst-tie-$order "a tie keeps the earlier state, tied state $order" -body {
+        ::char_test::ordered [char::worst [lmap state $states {set ::char_test::$state}]]
+    } -result [::char_test::ordered [set ::char_test::[lindex $states 0]]]
+}
+
+# SIDE STATES
+test char-arcs-nand3 "an input of a three-input NAND has one side state" -body {
+    set arcs [char::arcs [dict create inputs {A B C} outputs {Y "!(A&B&C)"}]]
+    lindex $arcs 0
+} -result {input A output Y sense negative_unate states {{side {B 1 C 1} on_rise fall}}}
+
+test char-arcs-aoi22 "side states of A1 in an AOI22, in vector order" -body {
+    set arcs [char::arcs [dict create inputs {A1 A2 B1 B2} outputs {Y "!(A1&A2|B1&B2)"}]]
+    set arc [lindex $arcs 0]
+    list [dict get $arc input] [dict get $arc sense] [lmap state [dict get $arc states] {dict get $state side}] \
+        [lsort -unique [lmap state [dict get $arc states] {dict get $state on_rise}]]
+} -result {A1 negative_unate {{A2 1 B1 0 B2 0} {A2 1 B1 0 B2 1} {A2 1 B1 1 B2 0}} fall}
+
+test char-arcs-xor "an exclusive OR is non-unate with two side states" -body {
+    lindex [char::arcs [dict create inputs {A B} outputs {X "A^B"}]] 0
+} -result {input A output X sense non_unate states {{side {B 0} on_rise rise} {side {B 1} on_rise fall}}}
+
+test char-arcs-unused-input "an input that switches no output gets no arc" -body {
+    lmap arc [char::arcs [dict create inputs {A B} outputs {Y "!A"}]] {dict get $arc input}
+} -result {A}
+
+test char-evaluate-unknown-pin "a function that reads a pin without a value fails" -body {
+    char::evaluate "!(A&C)" {A 1 B 0}
+} -returnCodes error -result {function '!(A&C)' reads C, which has no value}
+
+test char-arcs-unknown-pin "arcs of a function that reads a pin that is not an input fail" -body {
+    char::arcs [dict create inputs {A B} outputs {Y "!(A&C)"}]
+} -returnCodes error -result {function '!(A&C)' reads C, which has no value}
+
+# FAILED MEASURE
+test char-characterise-stuck-output "an output that never switches stops the run at its measure" -body {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set setting [dict create section tt supply 1.8 temperature 25]
+    set folder [::char_test::folder stuck_output]
+    char::characterise imvt_f__inv_1 tt $setting [::char_test::case stuck_output.spice] $folder
+} -returnCodes error -match glob \
+    -result {imvt_f__inv_1 at tt: ngspice reported 'Error: measure  delay1 *', see */build/tests/char/stuck_output/imvt_f__inv_1.log}
+
+# NETLIST
+test char-ports "ports of a netlist, continuation lines joined" -body {
+    list [char::ports [::char_test::case stuck_output.spice] imvt_f__inv_1] \
+        [char::ports [::char_test::case continued.spice] imvt_f__inv_1]
+} -result {{A VGND VNB VPB VPWR Y} {A VGND VNB VPB VPWR Y}}
+
+foreach {name file message} {
+    missing missing.spice {imvt_f__inv_1: no extracted netlist */tests/cases/char/missing.spice}
+    no-subckt no_subckt.spice {imvt_f__inv_1: */tests/cases/char/no_subckt.spice has no .subckt imvt_f__inv_1}
+    no-ends no_ends.spice {imvt_f__inv_1: */tests/cases/char/no_ends.spice has no .ends}
+} {
+    test char-ports-$name "ports of $file fail" -body {
+        char::ports [::char_test::case $file] imvt_f__inv_1
+    } -returnCodes error -match glob -result $message
+}
+
+test char-check-ports "the supplies of a netlist that matches the cell table" -body {
+    char::check_ports imvt_f__inv_1 {A VGND VNB VPB VPWR Y} [char::function_of imvt_f__inv_1]
+} -result {VGND VNB VPB VPWR}
+
+foreach {name ports} {
+    extra-port {A VGND VNB VPB VPWR Y Z}
+    no-vgnd {A VNB VPB VPWR Y}
+} {
+    test char-check-ports-$name "ports {$ports} do not match the cell table" -body {
+        char::check_ports imvt_f__inv_1 $ports [char::function_of imvt_f__inv_1]
+    } -returnCodes error -match glob -result "imvt_f__inv_1: the extracted netlist has ports {$ports}, *"
+}
+
+test char-run-missing-netlist "run.tcl on a missing netlist exits with its name and writes nothing" -body {
+    set folder [::char_test::folder missing_netlist]
+    set out [file join $folder imvt_f__inv_1.tcl]
+    set status [catch {exec [info nameofexecutable] [file join $::char_test::root char run.tcl] characterise \
+        imvt_f__inv_1 tt [::char_test::case missing.spice] $out 2>@1} output]
+    list $status [::char_test::quiet $output] [file exists $out] [file exists $out.part]
+} -match glob -result {1 {char: imvt_f__inv_1: no extracted netlist */tests/cases/char/missing.spice} 0 0}
+
+# LOG PARSING
+test char-parse-complete "a complete log of one grid point parses" -body {
+    set parsed [::char_test::parse complete]
+    set arc [lindex [dict get $parsed arcs] 0]
+    set state [lindex [dict get $arc states] 0]
+    set point [dict get $state points {0.1 0.01}]
+    list [dict get $parsed leakage] [dict get $arc input] [dict get $arc output] [dict get $arc sense] \
+        [dict get $state side] [dict get $state on_rise] \
+        [dict get $point span] [dict get $point delay1] [dict get $point settled2]
+} -result {{0 4.73448E-12 1 3.45951E-10} A Y negative_unate {} fall 3.33333E-09 8.68407E-11 1.8}
+
+foreach {name message} {
+    no_arc {imvt_f__inv_1 arc A:Y:0 at slew 0.1 ns, load 0.01 pF: no record}
+    empty_field {imvt_f__inv_1 arc A:Y:0 at slew 0.1 ns, load 0.01 pF: delay1 is '', not a number (a failed measure)}
+    not_number {imvt_f__inv_1 arc A:Y:0 at slew 0.1 ns, load 0.01 pF: slew2 is 'failed', not a number (a failed measure)}
+    nan_field {imvt_f__inv_1 arc A:Y:0 at slew 0.1 ns, load 0.01 pF: charge2 is 'nan', not a number (a failed measure)}
+    arc_twice {imvt_f__inv_1: arc record A:Y:0 0.1 0.01 printed twice}
+    no_leakage {imvt_f__inv_1: no leakage for state 1}
+    leakage_twice {imvt_f__inv_1: leakage state 0 printed twice}
+} {
+    test char-parse-[string map {_ -} $name] "the log $name.txt is refused" -body {
+        ::char_test::parse $name
+    } -returnCodes error -result $message
+}
+
+# FIGURES
+# A supply of 2 V, a span of 10 ns and leakage of 1 uW after the input rises and 2 uW after it
+# falls. The first edge draws 0.1 pC and the second 0.05 pC, and the load's C V^2 is 0.04 pJ. An
+# output that rises on the first edge takes 0.2 - 0.01 - 0.04 = 0.15 pJ and falls on the second
+# with 0.1 - 0.02 = 0.08 pJ. With the edges the other way round they are 0.19 and 0.04 pJ.
+proc ::char_test::entry {on_rise settled1 settled2} {
+    return [dict create side {} on_rise $on_rise points [dict create {0.1 0.01} [dict create \
+        span 1e-8 \
+        delay1 1e-10 slew1 2e-10 charge1 -1e-13 input_charge1 -2e-15 settled1 $settled1 \
+        delay2 3e-10 slew2 4e-10 charge2 -5e-14 input_charge2 3e-15 settled2 $settled2]]]
+}
+
+proc ::char_test::edges {on_rise settled1 settled2} {
+    return [char::edge_figures imvt_f__inv_1 [entry $on_rise $settled1 $settled2] 2.0 \
+        {rise 1e-6 fall 2e-6} [one_point]]
+}
+
+test char-figures-energy "figures in ns, pJ and pF against a hand calculation" -body {
+    list [::char_test::rounded [::char_test::edges rise 2.0 0.0]] \
+        [::char_test::rounded [::char_test::edges fall 0.0 2.0]]
+} -result [list \
+    {rise {{0.1 0.01} {delay 0.1 slew 0.2 energy 0.15 capacitance 0.001 input_edge rise}} fall {{0.1 0.01} {delay 0.3 slew 0.4 energy 0.08 capacitance 0.0015 input_edge fall}}} \
+    {fall {{0.1 0.01} {delay 0.1 slew 0.2 energy 0.19 capacitance 0.001 input_edge rise}} rise {{0.1 0.01} {delay 0.3 slew 0.4 energy 0.04 capacitance 0.0015 input_edge fall}}}]
+
+foreach {name on_rise settled1 settled2 message} {
+    rise rise 1.94 0.0 {imvt_f__inv_1: at slew 0.1 ns, load 0.01 pF the output is at 1.94 V, not settled at 2.0 V, at the end of the rise edge}
+    fall rise 2.0 0.06 {imvt_f__inv_1: at slew 0.1 ns, load 0.01 pF the output is at 0.06 V, not settled at 0.0 V, at the end of the fall edge}
+} {
+    test char-figures-unsettled-$name "an output 3% of the supply off its rail on the $name edge fails" -body {
+        ::char_test::edges $on_rise $settled1 $settled2
+    } -returnCodes error -result $message
+}
+
+test char-figures-settled "an output 1% of the supply off its rail is settled" -body {
+    dict keys [::char_test::edges rise 1.98 0.02]
+} -result {rise fall}
+
+# LIBERTY READER AND VERILOG
+test char-verilog-specify "the specify line gives cell_rise then cell_fall at the spec point" -body {
+    ::char_test::specify [char::verilog imvt_f__inv_1 [::char_test::case small.lib]]
+} -result {(A => Y) = (0.0600, 0.0400);}
+
+test char-verilog-missing-cell "a cell that the Liberty lacks fails" -body {
+    char::verilog imvt_m__inv_1 [::char_test::case small.lib]
+} -returnCodes error -match glob -result {*/tests/cases/char/small.lib has 0 cells imvt_m__inv_1}
+
+test char-verilog-no-cell-fall "a timing group without cell_fall fails" -body {
+    char::verilog imvt_f__inv_1 [::char_test::case no_fall.lib]
+} -returnCodes error -result {imvt_f__inv_1: A to Y has 0 cell_fall tables}
+
+foreach {name message} {
+    unclosed {*/tests/cases/char/unclosed.lib:[0-9]*: *}
+    no_semicolon {*/tests/cases/char/no_semicolon.lib:3: time_unit : 1ns is not closed by ';'}
+    stray {*/tests/cases/char/stray.lib:13: unexpected character '@'}
+} {
+    test char-read-liberty-[string map {_ -} $name] "$name.lib fails with its file and line" -body {
+        char::read_liberty [::char_test::case $name.lib]
+    } -returnCodes error -match glob -result $message
+}
+
+# LIBERTY WRITER
+test char-liberty-other-corner "figures of another corner are refused" -body {
+    char::liberty tt imvt_f__tt [list [::char_test::case figures_tt.tcl] [::char_test::case figures_ss.tcl]] \
+        [::char_test::case lef]
+} -returnCodes error -match glob -result {*/tests/cases/char/figures_ss.tcl is of corner ss, not tt}
+
+test char-read-figures-garbled "a figures file cut short is refused" -body {
+    char::read_figures [::char_test::case garbled_figures.tcl]
+} -returnCodes error -match glob -result {*/tests/cases/char/garbled_figures.tcl is not a figures file of char/run.tcl}
+
+test char-lef-size "the SIZE of a cell's MACRO" -body {
+    char::lef_size [::char_test::case lef/imvt_f__inv_1.lef] imvt_f__inv_1
+} -result {1.380 2.380}
+
+test char-lef-size-no-macro "a LEF without the cell's MACRO fails" -body {
+    char::lef_size [::char_test::case other_macro.lef] imvt_f__inv_1
+} -returnCodes error -match glob -result {imvt_f__inv_1: */tests/cases/char/other_macro.lef has no MACRO imvt_f__inv_1 with a SIZE}
+
+test char-liberty-round-trip "written Liberty reads back with the figures' spec-point delays" -body {
+    set folder [::char_test::folder round_trip]
+    set path [file join $folder imvt_f__tt.lib]
+    set handle [open $path w]
+    puts -nonewline $handle [char::liberty tt imvt_f__tt [list [::char_test::case figures_tt.tcl]] \
+        [::char_test::case lef]]
+    close $handle
+    set cell [lindex [char::groups [char::read_liberty $path] cell] 0]
+    list [char::attribute $cell area] [::char_test::specify [char::verilog imvt_f__inv_1 $path]]
+} -result {3.2844 {(A => Y) = (0.0620, 0.0470);}}
+
+cleanupTests

@@ -14,7 +14,10 @@ any two cells abut:
 The row is set once in `tech/template.tcl`: rails, tracks, select, well and threshold bands, and
 the gate keep-outs. Cells are drawn by Magic Tcl builders on the primitives of `magic/imvt.tcl`,
 one builder per function for every flavour and drive (`magic/cells/inv.tcl` draws each inverter).
-Their circuits are xschem schematics (`xschem/`), and their Verilog models are in `verilog/`.
+Their circuits are xschem schematics (`xschem/`). Liberty for each flavour and corner is in `lib/`
+(`imvt_f__tt.lib`, `imvt_f__ss.lib` and so on, with the cells without flavour in `imvt__tt.lib`
+and `imvt__ss.lib`), and the Verilog models with specify delays from the tt Liberty are in
+`verilog/`.
 Design notes are in `doc/`, and the findings against the plan with the test that covers each are
 in `doc/design_review.rst`.
 
@@ -45,15 +48,17 @@ failing item is on `signoff/pending`, so nothing is released from such a run.
 
 On a fresh machine, from the top of a clone:
 
-    make          # netlists, layouts, LEF, the conformance and tie checks and the sizing sweep
+    make          # netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog and the sizing sweep
     make test     # every signoff configuration in order, then the unit tests
 
 `make test` stops at the first configuration whose verdict is neither SIGNOFF PASS nor SIGNOFF
 OPEN, and closes on the unit tests' line `N passed, N failed`. CI runs `.ci/run`, which installs
 what is missing, prints `signoff/pending` and calls `make test`.
 
-Everything that `make` writes goes under `build/`. Committed LEF (`lef/`) must equal the rebuilt
-views. After a change to a builder or the template, run `make update-views` and commit `lef/`.
+Everything that `make` writes goes under `build/`. Committed LEF (`lef/`), Liberty (`lib/`) and
+Verilog (`verilog/`) must equal the rebuilt views, Liberty figures within 1%. After a change to a
+builder, a schematic, the template or the characteriser, run `make update-views` and commit `lef/`,
+`lib/` and `verilog/`.
 Likewise `reports/inv_1_sizing.md` must equal what the sizing sweep writes under `build/` (`make
 sizes`, which `make` runs). `make sizing` runs the sweep again and rewrites the report.
 
@@ -61,6 +66,19 @@ Each cell's devices (type, W, L and fingers) are written only in its schematic, 
 read them from the netlist that xschem exports. When the sweep picks new sizes, edit the
 schematics to match the devices listed in the report, because `tests/sizing.test` holds each
 schematic to them.
+
+## Characterisation
+
+The characteriser (`char/`) simulates the netlist that `signoff extract` writes for each cell
+(`build/extracted/CELL.spice`) with the kit's combined models, in one ngspice run per cell and
+corner. The corners are those of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
+Every input ramp is straight, its slew measured from 20 to 80%, and delays are taken at 50%. Each
+arc is swept over a grid of five input slews and five output loads, and a delay is that of the
+slowest side state that the arc allows. Pin capacitance is the charge over the swing at the spec
+point (0.1 ns, 10 fF), and leakage is given per input state. The internal energy of an edge is
+what the supply delivers less leakage and, on a rising output, less the load's C V^2. A cell is added to the
+characteriser by a line in the cell table, `char/cells.tcl`, which holds each function in the
+form that Liberty, Verilog and Tcl all read.
 
 ## CI timing
 
