@@ -17,13 +17,14 @@ CORNERS := $(shell tclsh char/run.tcl corners)
 GROUPS := $(sort $(foreach cell,$(CELLS),$(firstword $(subst __, ,$(cell)))))
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CHAR := $(BUILD)/char
-CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl signoff/central.limits.toml
+CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl signoff/central.limits.toml \
+    signoff/central.toml
 LIBERTY := $(foreach corner,$(CORNERS),$(GROUPS:%=$(BUILD)/lib/%__$(corner).lib))
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 SIZING := $(BUILD)/sizing/check
 SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp \
-    tech/template.tcl tech/limits.tcl magic/imvt.tcl signoff/central.limits.toml
+    tech/template.tcl tech/limits.tcl magic/imvt.tcl signoff/central.limits.toml signoff/central.toml
 
 .PHONY: all cells netlists layouts lef conformance ties extracted characterise liberty verilog sizes \
     signoff test unit update-views sizing clean
@@ -120,6 +121,12 @@ signoff: all
 	    signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt; \
 	    tail -n 1 $(BUILD)/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# REPORTS
+# Written from the spec folder of the last signoff run of signoff/central.toml
+.PHONY: report
+report:
+	tclsh scripts/central_report.tcl build/signoff/central/spec/values.csv reports/central.md
 
 unit:
 	tclsh tests/all.tcl

@@ -1,5 +1,6 @@
 namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable configuration signoff/central.toml
     variable edge_keys {delay slew charge input_charge settled}
     variable step_ps 1                  ;# largest transient step
     variable settle_window_ns 2         ;# after the ramp, before the load's share
@@ -194,6 +195,8 @@ proc char::models {} {
 }
 
 proc char::deck {cell corner setting netlist} {
+    variable root
+    variable configuration
     variable step_ps
     variable settle_window_ns
     variable settle_ns_per_pf
@@ -211,9 +214,14 @@ proc char::deck {cell corner setting netlist} {
     set lines [list "$cell characterisation at $corner" \
         ".lib [models] [dict get $setting section]" \
         ".include [file normalize $netlist]" \
-        ".temp [dict get $setting temperature]" "" \
+        ".temp [dict get $setting temperature]"]
+    set options [limits::spice_options [file join $root $configuration]]
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
+    lappend lines "" \
         "* SUPPLY AND INPUTS" \
-        "VPWR vpwr 0 $high"]
+        "VPWR vpwr 0 $high"
     foreach pin $inputs {
         lappend lines "V[string tolower $pin] [node $pin] 0 PWL(0 0 1 0)"
     }

@@ -261,6 +261,8 @@ Findings while drawing
        three fingers per device and special_nfet_01v8 widths. In ``reports/inv_1_sizing.md``
        (made by ``make sizing``) the slow inverter is still +12.9% at tt pre-layout within 5% of
        the fast cell's gate width, and stays a listed miss (``imvtgen:sizing:imvt_s__inv_1``).
+       After extraction the edges bench measures 12.1% at tt and 5.9% at ss
+       (``reports/central.md``).
        The low-leakage mixed candidate is 1.23 times the fast cell at tt, so the mixed inverter
        uses nfet_01v8 and pfet_01v8.
      - ``reports/inv_1_sizing.md`` (``make sizing``), ``tests/sizing.test``, and the edge and
@@ -276,3 +278,25 @@ Findings while drawing
      - ``tests/ties.test`` and the fault ``tap_tie`` of ``signoff/central.toml``. The routed
        check, which compares each transistor's body, will judge it in a row once the central
        tour exists (pending as ``imvtgen:fault:tap_tie_routed``).
+   * - D8
+     - Leakage simulated at ngspice's default gmin of 1e-12 S, which adds about 1.8 pA per
+       reverse-biased junction at 1.8 V. The extracted slow inverter read 6.85 pA at tt against
+       3.25 pA at 1e-15 S, while the fast and mixed inverters moved by about 3%.
+     - medium
+     - ``signoff/central.toml`` sets gmin to 1e-15 S in its ``[spice]`` options, which signoff
+       applies to every simulation, and the characteriser and the sizing sweep read the same
+       options. Below 1e-15 S leakage no longer moves. The mixed-over-fast leakage ratio did not
+       change.
+     - ``tests/benches.test`` (a second simulation at 1e-18 S), the leakage items of signoff's
+       arcs check, and ``tests/char.test`` (the options reader).
+   * - D9
+     - Constant input capacitance was held by total gate width within 5% of the fast cell's. The
+       characterised pin capacitance at tt is +6.3% for ``imvt_m__inv_1`` and +8.9% for
+       ``imvt_s__inv_1`` over the fast cell's 2.49 fF (+6.2% and +7.1% at ss), with gate widths
+       of +3.6% and +4.5%.
+     - medium
+     - None yet. The sizing sweep runs before layout and has no pin capacitance to judge, so gate
+       width stays its rule, and the measured figures are listed misses until a sweep on
+       extracted cells replaces it (``imvtgen:sizing:input_capacitance``).
+     - ``tests/liberty.test``, which holds every flavour's pin capacitance in ``lib/`` to the
+       fast flavour's.

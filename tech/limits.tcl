@@ -46,3 +46,24 @@ proc limits::corners {path} {
     }
     return $corners
 }
+
+# The [spice] options of the configuration, so that our own simulations run as signoff's do.
+proc limits::spice_options {path} {
+    if {[catch {open $path} handle]} {
+        error "no configuration $path"
+    }
+    set text [read $handle]
+    close $handle
+    set options ""
+    set table ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> name]} {
+            set table $name
+        } elseif {$table eq "spice" && [regexp {^\s*options\s*=} $line]} {
+            if {![regexp {^\s*options\s*=\s*"([^"]*)"\s*$} $line -> options]} {
+                error "$path: unparsed \[spice\] options '$line'"
+            }
+        }
+    }
+    return $options
+}

@@ -362,4 +362,21 @@ test char-liberty-round-trip "written Liberty reads back with the figures' spec-
     list [char::attribute $cell area] [::char_test::specify [char::verilog imvt_f__inv_1 $path]]
 } -result {3.2844 {(A => Y) = (0.0620, 0.0470);}}
 
+# SPICE OPTIONS
+test char-options-read "the options of the \[spice\] table, not those of another table" -body {
+    limits::spice_options [::char_test::case options.toml]
+} -result {gmin=1e-15 reltol=1e-4}
+
+test char-options-none "a configuration without \[spice\] gives no options" -body {
+    limits::spice_options [::char_test::case no_spice.toml]
+} -result {}
+
+test char-options-unquoted "unquoted options fail naming the file" -body {
+    limits::spice_options [::char_test::case options_unquoted.toml]
+} -returnCodes error -match glob -result {*options_unquoted.toml: unparsed \[spice\] options*}
+
+test char-options-missing "a missing configuration fails" -body {
+    limits::spice_options [::char_test::case nokit.toml]
+} -returnCodes error -match glob -result {no configuration *nokit.toml}
+
 cleanupTests

@@ -105,6 +105,10 @@ proc corner_deck {template corner candidates} {
     regexp $pattern $template -> head library
     set block "$head.lib $library [dict get $setting section]\n"
     append block ".param supply=[dict get $setting supply]\n.temp [dict get $setting temperature]\n"
+    set options [limits::spice_options [file join $sizing::root signoff central.toml]]
+    if {$options ne ""} {
+        append block ".options $options\n"
+    }
     regsub $pattern $template [string map {\\ \\\\ & \\&} $block] text
 
     set pattern {(\* CANDIDATES\n(?:\*[^\n]*\n)*).*?(\* END CANDIDATES\n)}

@@ -1,0 +1,11 @@
+* The fast stand-in rises slower than it falls, the mixed one falls slower and the slow one rises
+* a little slower.
+.subckt imvt_f__inv_1 A VGND VNB VPB VPWR Y
+X1 A VGND VNB VPB VPWR Y switch_inverter up=12k down=8k input=2f low=100p high=20p
+.ends imvt_f__inv_1
+.subckt imvt_m__inv_1 A VGND VNB VPB VPWR Y
+X1 A VGND VNB VPB VPWR Y switch_inverter up=6k down=10k input=3f low=10p high=50p
+.ends imvt_m__inv_1
+.subckt imvt_s__inv_1 A VGND VNB VPB VPWR Y
+X1 A VGND VNB VPB VPWR Y switch_inverter up=10k down=9k input=4f low=1p high=3p
+.ends imvt_s__inv_1

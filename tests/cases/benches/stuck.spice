@@ -1,0 +1,12 @@
+* The mixed stand-in holds its output at 30% of the supply, so its output never crosses half.
+.subckt imvt_f__inv_1 A VGND VNB VPB VPWR Y
+X1 A VGND VNB VPB VPWR Y switch_inverter up=12k down=8k input=2f low=100p high=20p
+.ends imvt_f__inv_1
+.subckt imvt_m__inv_1 A VGND VNB VPB VPWR Y
+Cin A VGND 3f
+Ehold Y VGND VPWR VGND 0.3
+Rleak VPWR VGND 1G
+.ends imvt_m__inv_1
+.subckt imvt_s__inv_1 A VGND VNB VPB VPWR Y
+X1 A VGND VNB VPB VPWR Y switch_inverter up=9k down=9k input=4f low=1p high=3p
+.ends imvt_s__inv_1

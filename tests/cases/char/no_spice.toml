@@ -1,0 +1,4 @@
+include = "signoff/central.limits.toml"
+
+[library]
+cells = ["imvt_f__inv_1"]

@@ -1,0 +1,4 @@
+include = "signoff/central.limits.toml"
+
+[spice]
+options = gmin=1e-15
