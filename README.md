@@ -80,6 +80,10 @@ what the supply delivers less leakage and, on a rising output, less the load's C
 characteriser by a line in the cell table, `char/cells.tcl`, which holds each function in the
 form that Liberty, Verilog and Tcl all read.
 
+The edges and flavours benches (`benches/`) measure the specification's figures at its spec
+point, and signoff runs them at both corners. After a signoff run, `make report` writes
+`reports/central.md` from that run's figures and names the run.
+
 ## CI timing
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under

@@ -2,7 +2,7 @@
 
 The central configuration holds inv_1 as imvt_f__inv_1 (fast), imvt_m__inv_1 (mixed) and imvt_s__inv_1 (slow), with imvt__tap_1, imvt__fill_1 and imvt__fill_2, which have no logic. The figures come from the edges and flavours benches (benches/edges.sp and benches/flavours.sp), which signoff runs in ngspice at every corner on the netlists that signoff extract writes, with the kit's combined models.
 
-The figures below were made by `signoff run signoff/central.toml` on 2026-12-19 22:48 UTC, which ended SIGNOFF FAIL. This note was written at commit 1957144, with uncommitted changes in the tree.
+The figures below were made by `signoff run signoff/central.toml` on 2026-12-19 23:03 UTC, which ended SIGNOFF OPEN. This note was written at commit 19bdab3, from a clean tree.
 
 Each delay runs from 50% of the input to 50% of the output, with a straight input ramp of 0.1 ns from 20 to 80% and a 10 fF load, and is the worst over side states. The band of an arc is abs(rise - fall) / max(rise, fall) of its worst rise and fall, and a cell's band is the worst over its arcs. Mean leakage is the supply voltage times the supply current at DC with the inputs at the rails, averaged over every input vector. Input capacitance is the charge drawn from the input source over a full edge divided by the swing, rise and fall averaged, with the 10 fF load on the output, and the largest over side states.
 
