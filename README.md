@@ -88,18 +88,20 @@ point, and signoff runs them at both corners. After a signoff run, `make report`
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-f359e7d on an 8-core machine. CI must end within 60 minutes.
+0b32487 on an 8-core machine. CI must end within 60 minutes.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
 | netlists | 0.6 | 0.3 |
-| layouts and LEF | 1.9 | 0.8 |
-| conformance test | 0.6 | 0.5 |
-| tie check | 0.5 | 0.5 |
-| sizing sweep | 83.3 | 83.9 |
-| signoff run signoff/central.toml | 22.5 | 15.5 |
-| unit tests | 47.4 | 46.5 |
-| total | 156.7 | 147.9 |
+| layouts and LEF | 2.0 | 0.8 |
+| conformance test | 0.6 | 0.4 |
+| tie check | 0.5 | 0.4 |
+| signoff extract | 2.5 | 1.7 |
+| characterisation, Liberty and Verilog | 53.2 | 20.3 |
+| sizing sweep | 80.6 | 87.6 |
+| signoff run signoff/central.toml | 23.1 | 18.3 |
+| unit tests | 72.8 | 77.5 |
+| total | 235.9 | 207.4 |
 
 `make test` runs all of these stages. The signoff stage includes its four planted faults, each of
 which rebuilds the layouts in a copy of the project.
