@@ -17,7 +17,8 @@ CORNERS := $(shell tclsh char/run.tcl corners)
 GROUPS := $(sort $(foreach cell,$(CELLS),$(firstword $(subst __, ,$(cell)))))
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CHAR := $(BUILD)/char
-CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl signoff/central.limits.toml \
+CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl tech/template.tcl \
+    signoff/central.limits.toml \
     signoff/central.toml
 LIBERTY := $(foreach corner,$(CORNERS),$(GROUPS:%=$(BUILD)/lib/%__$(corner).lib))
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)

@@ -1,7 +1,7 @@
 namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable configuration signoff/central.toml
-    variable edge_keys {delay slew charge input_charge settled}
+    variable edge_keys {delay slew charge input_charge settled}   ;# measured on each edge
     variable step_ps 1                  ;# largest transient step
     variable settle_window_ns 2         ;# after the ramp, before the load's share
     variable settle_ns_per_pf 100
@@ -9,18 +9,12 @@ namespace eval char {
 }
 source [file join $char::root char cells.tcl]
 source [file join $char::root tech limits.tcl]
+source [file join $char::root tech template.tcl]
 
 # NAMES
-proc char::parse_name {cell} {
-    if {![regexp {^imvt(?:_([fms]))?__([a-z0-9_]+)_([0-9]+)$} $cell -> flavour function drive]} {
-        error "'$cell' is not a cell name of the form imvt_F__FUNCTION_DRIVE or imvt__FUNCTION_DRIVE"
-    }
-    return [list $flavour $function $drive]
-}
-
 proc char::function_of {cell} {
     variable functions
-    lassign [parse_name $cell] flavour function drive
+    lassign [imvt::cell_name $cell] flavour function drive
     if {![dict exists $functions $function]} {
         error "$cell: no function '$function' in the cell table (char/cells.tcl)"
     }
@@ -32,7 +26,7 @@ proc char::grid_of {cell} {
     variable loads
     variable spec_slew
     variable spec_loads
-    lassign [parse_name $cell] flavour function drive
+    lassign [imvt::cell_name $cell] flavour function drive
     if {![dict exists $loads $drive] || ![dict exists $spec_loads $drive]} {
         error "$cell: no load grid for drive $drive in the cell table (char/cells.tcl)"
     }
@@ -49,10 +43,6 @@ proc char::grid_of {cell} {
 # LOGIC
 # A function string is evaluated by expr with each pin replaced by 0 or 1.
 proc char::evaluate {expression values} {
-    set map {}
-    dict for {pin value} $values {
-        lappend map $pin $value
-    }
     set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]]
     foreach pin $pins {
         if {![dict exists $values $pin]} {
@@ -130,11 +120,7 @@ proc char::arcs {function} {
 
 # NETLIST
 proc char::ports {path cell} {
-    if {[catch {open $path} handle]} {
-        error "$cell: no extracted netlist $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $path "$cell: no extracted netlist $path"]
     set text [string map {"\n+" " "} $text]
     if {![regexp -line -nocase "^\\.subckt\\s+[string map {_ \\_} $cell]\\s+(\[^\n\]*)\$" $text -> ports]} {
         error "$cell: $path has no .subckt $cell"
@@ -196,6 +182,7 @@ proc char::models {} {
 
 proc char::deck {cell corner setting netlist} {
     variable root
+    variable edge_keys
     variable configuration
     variable step_ps
     variable settle_window_ns
@@ -282,7 +269,7 @@ proc char::deck {cell corner setting netlist} {
             }
             set fields {}
             foreach edge {1 2} {
-                foreach key {delay slew charge input_charge settled} {
+                foreach key $edge_keys {
                     lappend fields "$key$edge=\$&$key$edge"
                 }
             }
@@ -325,6 +312,7 @@ proc char::need_number {values key what} {
 }
 
 proc char::parse_log {text cell function grid} {
+    variable edge_keys
     set inputs [dict get $function inputs]
     set leakage [dict create]
     set records [dict create]
@@ -375,7 +363,7 @@ proc char::parse_log {text cell function grid} {
                     set values [dict get $records $key]
                     set point [dict create span [need_number $values span $what]]
                     foreach edge {1 2} {
-                        foreach field {delay slew charge input_charge settled} {
+                        foreach field $edge_keys {
                             dict set point $field$edge [need_number $values $field$edge $what]
                         }
                     }
@@ -519,18 +507,16 @@ proc char::characterise {cell corner setting netlist folder} {
     if {$failed} {
         error "$cell at $corner: ngspice failed ($message), see $log"
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $log "$cell at $corner: ngspice left no log $log"]
     set errors [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $text]
     if {[llength $errors]} {
         error "$cell at $corner: ngspice reported '[lindex $errors 0]', see $log"
     }
     set function [function_of $cell]
-    if {[catch {parse_log $text $cell $function [grid_of $cell]} message]} {
-        error "$message (at $corner, see $log)"
+    if {[catch {parse_log $text $cell $function [grid_of $cell]} parsed]} {
+        error "$parsed (at $corner, see $log)"
     }
-    set figures [figures $cell [parse_log $text $cell $function [grid_of $cell]] [dict get $setting supply]]
+    set figures [figures $cell $parsed [dict get $setting supply]]
     dict set figures supplies [check_ports $cell [ports $netlist $cell] $function]
     return $figures
 }

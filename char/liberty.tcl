@@ -22,11 +22,7 @@ proc char::corner_name {setting} {
 }
 
 proc char::read_figures {path} {
-    if {[catch {open $path} handle]} {
-        error "no figures $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $path "no figures $path"]
     if {[catch {dict size $text}] || ![dict exists $text cell] || ![dict exists $text setting]
             || ![dict exists $text arcs] || ![dict exists $text leakage]} {
         error "$path is not a figures file of char/run.tcl"
@@ -35,11 +31,7 @@ proc char::read_figures {path} {
 }
 
 proc char::lef_size {path cell} {
-    if {[catch {open $path} handle]} {
-        error "$cell: no LEF $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $path "$cell: no LEF $path"]
     if {![regexp -line "^MACRO $cell\$" $text]
             || ![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$cell: $path has no MACRO $cell with a SIZE"

@@ -110,11 +110,7 @@ proc char::liberty_statements {tokensName indexName path {closing 0}} {
 }
 
 proc char::read_liberty {path} {
-    if {[catch {open $path} handle]} {
-        error "no Liberty $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $path "no Liberty $path"]
     set tokens [liberty_tokens $text $path]
     set index 0
     set statements [liberty_statements tokens index $path]

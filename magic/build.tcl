@@ -16,11 +16,8 @@ proc main {} {
     }
     set cell $env(IMVT_CELL)
     set build $env(IMVT_BUILD)
-    if {![regexp {^imvt(_[fms])?__([a-z0-9_]+)_([0-9]+)$} $cell -> flavour function drive]} {
-        error "'$cell' is not a cell name of the form imvt_F__FUNCTION_DRIVE or imvt__FUNCTION_DRIVE"
-    }
-
     source tech/template.tcl
+    lassign [imvt::cell_name $cell] flavour function drive
     namespace eval ::imvt::cell {}
     source magic/imvt.tcl
     source magic/netlist.tcl

@@ -1,12 +1,18 @@
 namespace eval limits {}
 
-# The max of a locked [[spec]] row, found by its name.
-proc limits::max {path row} {
+# The whole text of a file, or the given message where it cannot be opened.
+proc limits::read_text {path message} {
     if {[catch {open $path} handle]} {
-        error "no limits file $path"
+        error $message
     }
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# The max of a locked [[spec]] row, found by its name.
+proc limits::max {path row} {
+    set text [limits::read_text $path "no limits file $path"]
     foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
         if {[regexp -line {^name = "([^"]+)"$} $block -> name] && $name eq $row} {
             if {![regexp -line {^max = (\S+)$} $block -> value] || ![string is double -strict $value]} {
@@ -20,11 +26,7 @@ proc limits::max {path row} {
 
 # The locked [[corner]] tables as corner -> {section supply temperature}.
 proc limits::corners {path} {
-    if {[catch {open $path} handle]} {
-        error "no limits file $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $path "no limits file $path"]
     set corners [dict create]
     foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
         set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
@@ -49,11 +51,7 @@ proc limits::corners {path} {
 
 # The [spice] options of the configuration, so that our own simulations run as signoff's do.
 proc limits::spice_options {path} {
-    if {[catch {open $path} handle]} {
-        error "no configuration $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [limits::read_text $path "no configuration $path"]
     set options ""
     set table ""
     foreach line [split $text \n] {

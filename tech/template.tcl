@@ -181,6 +181,14 @@ namespace eval imvt {
 }
 
 # Lowest and highest gate edge of each device type in a row cell.
+# A cell name as {flavour function drive}, the flavour empty for cells without one.
+proc imvt::cell_name {cell} {
+    if {![regexp {^imvt(?:_([fms]))?__([a-z0-9_]+)_([0-9]+)$} $cell -> flavour function drive]} {
+        error "'$cell' is not a cell name of the form imvt_F__FUNCTION_DRIVE or imvt__FUNCTION_DRIVE"
+    }
+    return [list $flavour $function $drive]
+}
+
 proc imvt::gate_span {type} {
     variable row
     variable device
