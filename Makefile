@@ -7,7 +7,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 BUILD := build
 CONFIGS := central
 
-CELLS := $(shell python3 scripts/cells.py $(CONFIGS:%=signoff/%.toml))
+CELLS := $(shell tclsh scripts/cells.tcl $(CONFIGS:%=signoff/%.toml))
+ifeq ($(CELLS),)
+$(error no cells read from $(CONFIGS:%=signoff/%.toml))
+endif
 SITE_LEF := $(BUILD)/lef/imvt7t.lef
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -23,14 +26,22 @@ CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl tech/t
 LIBERTY := $(foreach corner,$(CORNERS),$(GROUPS:%=$(BUILD)/lib/%__$(corner).lib))
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
+TOURS := $(CONFIGS:%=%_tour)
+FLOW := $(BUILD)/flow
+TOUR_RESULTS := results/imvt
+TOUR_SOURCES := block/tour.mk block/tour.sdc $(wildcard block/hooks/*.tcl) $(wildcard platform/imvt/*) \
+    tech/template.tcl
+TOUR_GDS := $(foreach tour,$(TOURS),$(FLOW)/$(tour)/$(TOUR_RESULTS)/$(tour)/base/6_final.gds)
+PICTURES := $(TOURS:%=$(BUILD)/pictures/%.png)
+
 SIZING := $(BUILD)/sizing/check
 SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp \
     tech/template.tcl tech/limits.tcl magic/imvt.tcl signoff/central.limits.toml signoff/central.toml
 
 .PHONY: all cells netlists layouts lef conformance ties extracted characterise liberty verilog sizes \
-    signoff test unit update-views sizing clean
+    tours pictures signoff test unit update-views sizing clean
 
-all: netlists layouts lef conformance ties liberty verilog sizes
+all: netlists layouts lef conformance ties liberty verilog sizes tours
 
 cells:
 	@echo $(CELLS)
@@ -104,6 +115,31 @@ conformance: layouts lef
 
 ties: layouts
 	$(PYTHON) scripts/ties.py --gds-dir $(BUILD)/gds $(CELLS)
+
+# TOURS
+# Each configuration's tour uses every cell of its list, placed and routed by ORFS on
+# platform/imvt with the views just built. A tour is flowed from scratch every time.
+tours: $(TOUR_GDS)
+
+$(BUILD)/tour/%_tour.v: signoff/%.toml block/tour.tcl char/cells.tcl tech/limits.tcl tech/template.tcl
+	tclsh block/tour.tcl $< $*_tour $@
+
+define tour_rules
+$(FLOW)/$(1)/$(TOUR_RESULTS)/$(1)/base/6_final.gds: $(BUILD)/tour/$(1).v block/$(1)/config.mk $(TOUR_SOURCES) \
+    $(SITE_LEF) $(CELLS:%=$(BUILD)/lef/%.lef) $(LAYOUTS) $(filter %__tt.lib,$(LIBERTY))
+	@test -d "$(FLOW_HOME)/platforms/sky130hd" || { echo "tours: no ORFS platforms under FLOW_HOME '$(FLOW_HOME)'"; exit 1; }
+	rm -rf $(FLOW)/$(1)
+	mkdir -p $(FLOW)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk \
+	    WORK_HOME=$(CURDIR)/$(FLOW)/$(1) > $(FLOW)/$(1).log 2>&1 || { tail -30 $(FLOW)/$(1).log; exit 1; }
+endef
+$(foreach tour,$(TOURS),$(eval $(call tour_rules,$(tour))))
+
+# make pictures draws each routed tour in the kit's layer colours.
+pictures: $(PICTURES)
+
+$(BUILD)/pictures/%.png: $(FLOW)/%/$(TOUR_RESULTS)/%/base/6_final.gds scripts/picture.py
+	$(PYTHON) scripts/picture.py $< $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp $@
 
 # SIZING
 # make sizing rewrites reports/inv_1_sizing.md. make sizes runs the same sweep into build/, where

@@ -40,8 +40,9 @@ Findings of the design review
      - Three library configurations (``central``, ``sequential``, ``extra``), each with its own
        routed tour block, run in that order by ``make test``, which stops at the first verdict
        other than SIGNOFF PASS or SIGNOFF OPEN.
-     - ``.ci/run``. The ``sequential`` and ``extra`` configurations and the routed tour are
-       pending (steps 3, 6 and 7).
+     - ``.ci/run``. The central tour is placed and routed by ``make tours`` and judged by the
+       routed check of ``signoff/central.toml``. The ``sequential`` and ``extra`` configurations
+       with their tours are pending (steps 6 and 7).
    * - 3
      - Diffusion 0.135 um from the row edge puts gate poly 0.005 um from it, so mirrored rows
        break poly.2 and lvtn.3a.
@@ -72,7 +73,8 @@ Findings of the design review
      - high
      - ``imvt__fill_1`` and ``imvt__fill_2`` carry the nwell and select bands, and are built in the
        first step. Tour blocks are flowed with DONT_BUFFER_PORTS=1 and dont_touch instances.
-     - The routed check of each configuration (step 3, pending as ``central:routed``).
+     - The routed check of ``signoff/central.toml`` on ``block/central_tour``, whose filler step
+       places both fill cells in the gaps between the tour's cells and taps.
    * - 7
      - The register file's configuration is a block, which has no benches, so nothing simulated
        read skew or clock-to-Q at transistor level.
@@ -275,9 +277,9 @@ Findings while drawing
      - ``scripts/ties.py`` (``make ties``) traces every ptap to VGND and every ntap to VPWR
        through licon, li1, mcon and met1 in each cell's GDS. The fault ``tap_tie`` plants the
        mutant.
-     - ``tests/ties.test`` and the fault ``tap_tie`` of ``signoff/central.toml``. The routed
-       check, which compares each transistor's body, will judge it in a row once the central
-       tour exists (pending as ``imvtgen:fault:tap_tie_routed``).
+     - ``tests/ties.test`` and the fault ``tap_tie`` of ``signoff/central.toml``. In the routed
+       tour the same patch fails the routed check's lvs, because the nfet bodies land on VPWR
+       (fault ``tap_tie_routed``).
    * - D8
      - Leakage simulated at ngspice's default gmin of 1e-12 S, which adds about 1.8 pA per
        reverse-biased junction at 1.8 V. The extracted slow inverter read 6.85 pA at tt against
@@ -300,3 +302,22 @@ Findings while drawing
        extracted cells replaces it (``imvtgen:sizing:input_capacitance``).
      - ``tests/liberty.test``, which holds every flavour's pin capacitance in ``lib/`` to the
        fast flavour's.
+   * - D10
+     - The ORFS flow stopped on the tour at three steps: repair_timing in floorplan and
+       repair_design after global placement with RSZ-0022 (no buffers found), and
+       clock_tree_synthesis with RSZ-0110 (no clock buffer), because the library has no buffer
+       yet. Timing-driven global placement stopped the same way.
+     - medium
+     - A tour keeps its netlist as written, so ``block/tour.mk`` sets REMOVE_ABC_BUFFERS,
+       SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR and GPL_TIMING_DRIVEN=0, and the hooks in
+       ``block/hooks/`` leave out repair_design and CTS, which have no clock net to build on a
+       tour. The register file (step 8) needs buf_2 (step 7) for both.
+     - ``make tours`` in CI, and the routed check of ``signoff/central.toml``.
+   * - D11
+     - With every instance dont_touch from the start of floorplan, global_connect skipped them
+       (ODB-0383), so the tour's cells had no supply net, and a dont_touch supply net made pdngen
+       stop (ODB-0376).
+     - high
+     - The floorplan hook joins VPWR, VPB, VGND and VNB with the platform's own
+       ``global_connect.tcl`` before it marks the instances dont_touch. Nets are left free.
+     - The routed check's lvs of the central tour, which matches each transistor's body.

@@ -10,6 +10,7 @@ stages=(
     "signoff extract|make extracted"
     "characterisation, Liberty and Verilog|make liberty verilog"
     "sizing sweep|make sizes"
+    "tour place and route|make tours"
     "signoff run signoff/central.toml|make signoff"
     "unit tests|make unit"
 )

@@ -65,3 +65,44 @@ proc limits::spice_options {path} {
     }
     return $options
 }
+
+# The cells of a configuration's [library] table, in order.
+proc limits::cells {path} {
+    set text [limits::read_text $path "no configuration $path"]
+    set table ""
+    set collecting 0
+    set array ""
+    foreach line [split $text \n] {
+        regsub {\s*#.*$} $line {} line
+        if {$collecting} {
+            append array " " $line
+            if {[string first \] $line] >= 0} {
+                set collecting 0
+            }
+            continue
+        }
+        if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> name]} {
+            set table $name
+        } elseif {$table eq "library" && [regexp {^\s*cells\s*=\s*(.*)$} $line -> array]} {
+            set collecting [expr {[string first \] $array] < 0}]
+        }
+    }
+    if {$collecting || ![regexp {^\s*\[(.*)\]\s*$} $array -> items]} {
+        error "$path: no \[library\] cells array"
+    }
+    set cells {}
+    foreach item [split $items ,] {
+        set item [string trim $item]
+        if {$item eq ""} {
+            continue
+        }
+        if {![regexp {^"([^"]+)"$} $item -> cell]} {
+            error "$path: unparsed \[library\] cell '$item'"
+        }
+        lappend cells $cell
+    }
+    if {![llength $cells]} {
+        error "$path: the \[library\] cell list is empty"
+    }
+    return $cells
+}

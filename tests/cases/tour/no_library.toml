@@ -1,0 +1,2 @@
+[routed]
+odb = "build/block.odb"

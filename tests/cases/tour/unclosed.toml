@@ -1,0 +1,3 @@
+[library]
+cells = [
+    "imvt_f__inv_1",

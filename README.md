@@ -39,8 +39,9 @@ The sizes come from the pre-layout sweep in `benches/sizing/` (`make sizing`), w
 ## Tools
 
 The project needs the machine's EDA tools and the sky130A PDK under `$PDK_ROOT`: Magic, netgen,
-KLayout (with `$PYTHON_EXE` holding its Python module), xschem, ngspice, tclsh with tcltest, and
-`signoff`, the project's sign-off command. `signoff run signoff/NAME.toml` judges one
+KLayout (with `$PYTHON_EXE` holding its Python module), xschem, ngspice, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh with tcltest, and `signoff`, the project's
+sign-off command. `signoff run signoff/NAME.toml` judges one
 configuration. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is on `signoff/pending`, so nothing is released from such a run.
 
@@ -48,7 +49,7 @@ failing item is on `signoff/pending`, so nothing is released from such a run.
 
 On a fresh machine, from the top of a clone:
 
-    make          # netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog and the sizing sweep
+    make          # netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog, the sizing sweep and the tours
     make test     # every signoff configuration in order, then the unit tests
 
 `make test` stops at the first configuration whose verdict is neither SIGNOFF PASS nor SIGNOFF
@@ -84,6 +85,29 @@ The edges and flavours benches (`benches/`) measure the specification's figures 
 point, and signoff runs them at both corners. After a signoff run, `make report` writes
 `reports/central.md` from that run's figures and names the run.
 
+## Tour blocks
+
+Each library configuration has a tour block that places and routes every cell of its list, and
+signoff's routed check judges its GDS in DRC and LVS. `block/tour.tcl` writes the tour's netlist
+from the configuration (`build/tour/central_tour.v`). Cells with inputs form one chain from port
+`tour_in` to port `tour_out`, further inputs and outputs get ports of their own, and cells without
+signal pins are placed unconnected. `make tours` runs the ORFS flow on it from scratch into
+`build/flow/central_tour/`.
+
+The flow runs on the project's platform, `platform/imvt/`. It reads the library's LEF, Liberty
+(tt) and GDS from `build/`, and the tech LEF, RC, layer map and metal fill rules of
+`$FLOW_HOME/platforms/sky130hd` where they lie. Its tracks on li1, met1 and met2 come from the
+template, and its power grid joins the met1 rails with met4 straps that carry the block's supply
+pins. Taps are placed at the LU.2 distance. A tour keeps its netlist as written, so every instance
+is dont_touch, ports are not buffered, and the resizer and CTS steps are left out (the hooks in
+`block/hooks/`).
+
+`make pictures` draws each routed tour with KLayout into `build/pictures/` (`central_tour.png`),
+in the layer colours of the sky130hd platform. Any image viewer shows it. To look at the layout
+itself, open the GDS in KLayout with those colours:
+
+    klayout -l $FLOW_HOME/platforms/sky130hd/sky130hd.lyp build/flow/central_tour/results/imvt/central_tour/base/6_final.gds
+
 ## CI timing
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
@@ -103,5 +127,6 @@ Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh`
 | unit tests | 72.8 | 77.5 |
 | total | 235.9 | 207.4 |
 
-`make test` runs all of these stages. The signoff stage includes its four planted faults, each of
-which rebuilds the layouts in a copy of the project.
+`make test` runs all of these stages. The signoff stage includes its five planted faults. Each
+rebuilds the layouts in a copy of the project, and `tap_tie_routed` also characterises the cells
+and flows the tour again.
