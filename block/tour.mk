@@ -1,5 +1,3 @@
-# Settings shared by every tour. A tour's config.mk names its design and includes this file.
-
 IMVT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 export PLATFORM = imvt
 export PLATFORM_DIR = $(IMVT_ROOT)/platform/imvt

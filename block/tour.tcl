@@ -1,7 +1,3 @@
-# Writes the tour netlist of a configuration: every cell of its list once, the cells with inputs
-# in one chain from port tour_in to port tour_out. Further inputs and outputs get ports of their
-# own, so nothing is tied to a constant or left unread.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
 source [file join $root tech limits.tcl]
@@ -19,7 +15,9 @@ proc tour::pins {cell} {
     return [list [dict get $entry inputs] [dict keys [dict get $entry outputs]]]
 }
 
-# The Verilog module as a string.
+# The tour as a Verilog module. Cells with inputs form one chain from port tour_in to port
+# tour_out, and further inputs and outputs get ports of their own, so nothing is tied to a
+# constant or left unread.
 proc tour::netlist {module cells} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $module]} {
         error "'$module' is not a Verilog module name"

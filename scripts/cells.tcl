@@ -1,4 +1,3 @@
-# Prints the cells of the [library] tables of signoff configurations, each once, in order.
 source [file join [file dirname [info script]] .. tech limits.tcl]
 
 if {![llength $argv]} {

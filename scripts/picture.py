@@ -1,4 +1,3 @@
-"""Writes a PNG of a GDS top cell with KLayout, in the layer colours of a .lyp file."""
 import os
 import sys
 

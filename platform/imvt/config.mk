@@ -1,12 +1,11 @@
-# The imvtgen library on SKY130, with the tech LEF, RC and KLayout layers of the sky130hd platform.
-# IMVT_VIEWS holds the library's built views, which the project's make writes before any flow.
-
 export PROCESS = 130
 IMVT_ROOT := $(abspath $(PLATFORM_DIR)/../..)
 KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
-export IMVT_VIEWS ?= $(IMVT_ROOT)/build
+IMVT_VIEWS ?= $(IMVT_ROOT)/build
 
 # TECH AND LIBRARY
+# The sky130hd platform's tech LEF, RC and layer map are read where they lie. The library's views
+# are the ones that the project's make has just built.
 export TECH_LEF = $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef
 export SC_LEF = $(IMVT_VIEWS)/lef/imvt7t.lef
 export ADDITIONAL_LEFS += $(sort $(filter-out $(SC_LEF),$(wildcard $(IMVT_VIEWS)/lef/*.lef)))

@@ -112,21 +112,22 @@ itself, open the GDS in KLayout with those colours:
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-0b32487 on an 8-core machine. CI must end within 60 minutes.
+c14c769 on an 8-core machine. CI must end within 60 minutes.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
-| netlists | 0.6 | 0.3 |
-| layouts and LEF | 2.0 | 0.8 |
-| conformance test | 0.6 | 0.4 |
-| tie check | 0.5 | 0.4 |
-| signoff extract | 2.5 | 1.7 |
-| characterisation, Liberty and Verilog | 53.2 | 20.3 |
-| sizing sweep | 80.6 | 87.6 |
-| signoff run signoff/central.toml | 23.1 | 18.3 |
-| unit tests | 72.8 | 77.5 |
-| total | 235.9 | 207.4 |
+| netlists | 0.3 | 0.1 |
+| layouts and LEF | 1.8 | 0.7 |
+| conformance test | 0.4 | 0.4 |
+| tie check | 0.3 | 0.3 |
+| signoff extract | 2.9 | 1.7 |
+| characterisation, Liberty and Verilog | 63.3 | 22.7 |
+| sizing sweep | 85.6 | 84.3 |
+| tour place and route | 27.9 | 34.4 |
+| signoff run signoff/central.toml | 104.8 | 68.9 |
+| unit tests | 78.7 | 76.2 |
+| total | 366.0 | 289.8 |
 
 `make test` runs all of these stages. The signoff stage includes its five planted faults. Each
-rebuilds the layouts in a copy of the project, and `tap_tie_routed` also characterises the cells
+rebuilds the layouts in a copy of the project, and `tap_tie_routed` also characterises the cells at tt
 and flows the tour again.
