@@ -121,7 +121,7 @@ ties: layouts
 # platform/imvt with the views just built. A tour is flowed from scratch every time.
 tours: $(TOUR_GDS)
 
-$(BUILD)/tour/%_tour.v: signoff/%.toml block/tour.tcl char/cells.tcl tech/limits.tcl tech/template.tcl
+$(BUILD)/tour/%_tour.v: signoff/%.toml block/tour.tcl char/char.tcl char/cells.tcl tech/limits.tcl tech/template.tcl
 	tclsh block/tour.tcl $< $*_tour $@
 
 define tour_rules

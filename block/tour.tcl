@@ -1,18 +1,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tech template.tcl]
-source [file join $root tech limits.tcl]
-source [file join $root char cells.tcl]
+source [file join $root char char.tcl]
 
 namespace eval tour {}
 
 # The inputs and outputs of a cell, from the function table of the characteriser.
 proc tour::pins {cell} {
-    lassign [imvt::cell_name $cell] flavour function drive
-    if {![dict exists $char::functions $function]} {
-        error "$cell: no function $function in char/cells.tcl"
-    }
-    set entry [dict get $char::functions $function]
-    return [list [dict get $entry inputs] [dict keys [dict get $entry outputs]]]
+    set function [char::function_of $cell]
+    return [list [dict get $function inputs] [dict keys [dict get $function outputs]]]
 }
 
 # The tour as a Verilog module. Cells with inputs form one chain from port tour_in to port

@@ -35,83 +35,28 @@ proc read_text {path} {
 }
 
 # CONFIGURATION
-# The cells of [library] and the limits file that the configuration includes.
-set text [read_text $configuration]
-if {![regexp {\ncells = \[([^\]]*)\]} $text -> listed]} {
-    fail "[shown $configuration] has no \[library\] cells"
-}
-set cells [regexp -all -inline {[A-Za-z0-9_]+} [regsub -all {#[^\n]*} $listed {}]]
-if {![regexp -line {^include = "([^"]+)"$} $text -> include]} {
-    fail "[shown $configuration] includes no limits file"
-}
-set limits_path [file join $root $include]
-
-# LIMITS
-# Only the one-line forms that the locked limits use are read: strings, numbers and lists of
-# strings.
-proc value_of {path key text} {
-    if {[regexp {^"([^"]*)"$} $text -> inner]} {
-        return $inner
+# The cells of [library], the limits file that the configuration includes, and its corners and
+# spec rows.
+source [file join $root tech limits.tcl]
+if {[catch {
+    set cells [limits::cells $configuration]
+    set top [lindex [limits::tables $configuration "no file [shown $configuration]"] 1]
+    if {![dict exists $top include]} {
+        error "[shown $configuration] includes no limits file"
     }
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        return [lmap item [split $inner ,] {string trim [string trim $item] \"}]
-    }
-    if {[string is double -strict $text] || $text in {true false}} {
-        return $text
-    }
-    fail "[shown $path]: $key = $text is not a string, number or list"
-}
-
-proc tables {path} {
-    set tables {}
-    set current {}
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            if {[dict size $current]} {
-                lappend tables $current
-            }
-            set current {}
-            if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
-                set current [dict create kind $kind]
-            }
-            continue
-        }
-        if {[dict size $current] && [regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            dict set current $key [value_of $path $key $value]
-        }
-    }
-    if {[dict size $current]} {
-        lappend tables $current
-    }
-    return $tables
-}
-
-set corners [dict create]
-set rows [dict create]
-foreach table [tables $limits_path] {
-    set kind [dict get $table kind]
-    if {$kind eq "corner"} {
-        foreach key {name process vdd temp} {
-            if {![dict exists $table $key]} {
-                fail "[shown $limits_path]: a \[\[corner\]\] has no $key"
-            }
-        }
-        dict set corners [dict get $table name] $table
-    } elseif {$kind eq "spec"} {
+    set limits_path [file join $root [dict get $top include]]
+    set corners [limits::corners $limits_path]
+    set rows [dict create]
+    foreach row [limits::named $limits_path "no file [shown $limits_path]" spec] {
         foreach key {name figure} {
-            if {![dict exists $table $key]} {
-                fail "[shown $limits_path]: a \[\[spec\]\] has no $key"
+            if {![dict exists $row $key]} {
+                error "[shown $limits_path]: a \[\[spec\]\] has no $key"
             }
         }
-        dict set rows [dict get $table name] $table
+        dict set rows [dict get $row name] $row
     }
-}
-if {![dict size $corners]} {
-    fail "[shown $limits_path] has no \[\[corner\]\]"
+} message]} {
+    fail $message
 }
 
 # ROWS OF THE BUILT CELLS
@@ -344,8 +289,8 @@ lappend out "Each delay runs from 50% of the input to 50% of the output, with a 
 lappend out ""
 lappend out "| corner | process | supply | temperature |" "|---|---|---|---|"
 dict for {corner setting} $corners {
-    lappend out [format "| %s | %s | %.2f V | %s C |" $corner [dict get $setting process] \
-        [dict get $setting vdd] [dict get $setting temp]]
+    lappend out [format "| %s | %s | %.2f V | %s C |" $corner [dict get $setting section] \
+        [dict get $setting supply] [dict get $setting temperature]]
 }
 
 lappend out "" "## Cells" ""

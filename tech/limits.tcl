@@ -10,15 +10,111 @@ proc limits::read_text {path message} {
     return $text
 }
 
+# A line up to its comment, a # outside quotes.
+proc limits::code {line} {
+    regexp {^((?:[^"#]|"[^"]*")*)} $line -> code
+    return [string trim $code]
+}
+
+# A value as Tcl reads it: a string without its quotes, a number or boolean as written, an array
+# of strings as a list.
+proc limits::value {path number key text} {
+    if {[regexp {^"([^"]*)"$} $text -> string]} {
+        return $string
+    }
+    if {[string is double -strict $text] || $text in {true false}} {
+        return $text
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set items {}
+        foreach item [split $inner ,] {
+            set item [string trim $item]
+            if {$item eq ""} {
+                continue
+            }
+            if {![regexp {^"([^"]*)"$} $item -> string]} {
+                error "$path line $number: $key holds '$item', not a quoted string"
+            }
+            lappend items $string
+        }
+        return $items
+    }
+    error "$path line $number: $key = $text is not a string, number, boolean or array of strings"
+}
+
+# Every table of a TOML file in order, as a list of name and key-value dict, with the keys above
+# the first table under the name "". Only the forms that our configurations and the locked limits
+# use are read: strings, numbers, booleans and arrays of strings, which may run over several lines.
+proc limits::tables {path message} {
+    set text [limits::read_text $path $message]
+    set tables [list "" [dict create]]
+    set key ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set code [limits::code $line]
+
+        # An array that runs on from an earlier line
+        if {$key ne ""} {
+            append value " " $code
+            if {[string index $code end] eq "\]"} {
+                limits::put tables $path $start $key $value
+                set key ""
+            }
+            continue
+        }
+
+        if {$code eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[([A-Za-z0-9_.]+)\]\]$} $code -> name] || [regexp {^\[([A-Za-z0-9_.]+)\]$} $code -> name]} {
+            lappend tables $name [dict create]
+        } elseif {[regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $code -> name value]} {
+            if {[string index $value 0] eq "\[" && [string index $value end] ne "\]"} {
+                set key $name
+                set start $number
+                continue
+            }
+            limits::put tables $path $number $name $value
+        } else {
+            error "$path line $number: unparsed '$line'"
+        }
+    }
+    if {$key ne ""} {
+        error "$path line $start: the array $key is not closed"
+    }
+    return $tables
+}
+
+# One key of the last table read, refused where that table has it already.
+proc limits::put {tablesName path number key text} {
+    upvar 1 $tablesName tables
+    set table [lindex $tables end]
+    if {[dict exists $table $key]} {
+        error "$path line $number: $key is given twice in one table"
+    }
+    lset tables end [dict replace $table $key [limits::value $path $number $key $text]]
+}
+
+# The tables of one name, each a key-value dict.
+proc limits::named {path message name} {
+    set found {}
+    foreach {table keys} [limits::tables $path $message] {
+        if {$table eq $name} {
+            lappend found $keys
+        }
+    }
+    return $found
+}
+
 # The max of a locked [[spec]] row, found by its name.
 proc limits::max {path row} {
-    set text [limits::read_text $path "no limits file $path"]
-    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
-        if {[regexp -line {^name = "([^"]+)"$} $block -> name] && $name eq $row} {
-            if {![regexp -line {^max = (\S+)$} $block -> value] || ![string is double -strict $value]} {
+    foreach spec [limits::named $path "no limits file $path" spec] {
+        if {[dict exists $spec name] && [dict get $spec name] eq $row} {
+            if {![dict exists $spec max] || ![string is double -strict [dict get $spec max]]} {
                 error "$path: row $row has no max"
             }
-            return $value
+            return [dict get $spec max]
         }
     }
     error "$path has no \[\[spec\]\] row $row"
@@ -26,22 +122,19 @@ proc limits::max {path row} {
 
 # The locked [[corner]] tables as corner -> {section supply temperature}.
 proc limits::corners {path} {
-    set text [limits::read_text $path "no limits file $path"]
     set corners [dict create]
-    foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
-        set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
-        set values {}
+    foreach corner [limits::named $path "no limits file $path" corner] {
         foreach key {name process vdd temp} {
-            if {![regexp -line "^$key = \"?(\[^\"\n\]+)\"?\$" $block -> value]} {
+            if {![dict exists $corner $key]} {
                 error "$path: a \[\[corner\]\] has no $key"
             }
-            lappend values [string trim $value]
         }
-        lassign $values name process vdd temp
-        if {![string is double -strict $vdd] || ![string is double -strict $temp]} {
+        set name [dict get $corner name]
+        if {![string is double -strict [dict get $corner vdd]] || ![string is double -strict [dict get $corner temp]]} {
             error "$path: corner $name has no number for vdd or temp"
         }
-        dict set corners $name [dict create section $process supply $vdd temperature $temp]
+        dict set corners $name [dict create section [dict get $corner process] \
+            supply [dict get $corner vdd] temperature [dict get $corner temp]]
     }
     if {![dict size $corners]} {
         error "$path has no \[\[corner\]\]"
@@ -51,16 +144,10 @@ proc limits::corners {path} {
 
 # The [spice] options of the configuration, so that our own simulations run as signoff's do.
 proc limits::spice_options {path} {
-    set text [limits::read_text $path "no configuration $path"]
     set options ""
-    set table ""
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> name]} {
-            set table $name
-        } elseif {$table eq "spice" && [regexp {^\s*options\s*=} $line]} {
-            if {![regexp {^\s*options\s*=\s*"([^"]*)"\s*$} $line -> options]} {
-                error "$path: unparsed \[spice\] options '$line'"
-            }
+    foreach spice [limits::named $path "no configuration $path" spice] {
+        if {[dict exists $spice options]} {
+            set options [dict get $spice options]
         }
     }
     return $options
@@ -68,39 +155,11 @@ proc limits::spice_options {path} {
 
 # The cells of a configuration's [library] table, in order.
 proc limits::cells {path} {
-    set text [limits::read_text $path "no configuration $path"]
-    set table ""
-    set collecting 0
-    set array ""
-    foreach line [split $text \n] {
-        regsub {\s*#.*$} $line {} line
-        if {$collecting} {
-            append array " " $line
-            if {[string first \] $line] >= 0} {
-                set collecting 0
-            }
-            continue
-        }
-        if {[regexp {^\s*\[+([^\]]+)\]+\s*$} $line -> name]} {
-            set table $name
-        } elseif {$table eq "library" && [regexp {^\s*cells\s*=\s*(.*)$} $line -> array]} {
-            set collecting [expr {[string first \] $array] < 0}]
-        }
+    set library [limits::named $path "no configuration $path" library]
+    if {[llength $library] != 1 || ![dict exists [lindex $library 0] cells]} {
+        error "$path has no \[library\] cells"
     }
-    if {$collecting || ![regexp {^\s*\[(.*)\]\s*$} $array -> items]} {
-        error "$path: no \[library\] cells array"
-    }
-    set cells {}
-    foreach item [split $items ,] {
-        set item [string trim $item]
-        if {$item eq ""} {
-            continue
-        }
-        if {![regexp {^"([^"]+)"$} $item -> cell]} {
-            error "$path: unparsed \[library\] cell '$item'"
-        }
-        lappend cells $cell
-    }
+    set cells [dict get [lindex $library 0] cells]
     if {![llength $cells]} {
         error "$path: the \[library\] cell list is empty"
     }

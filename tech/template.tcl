@@ -180,7 +180,6 @@ namespace eval imvt {
     unset tap_length nfet_top pfet_bottom ntap_top ntap_bottom tap_nsdm_bottom select_split ptap_bottom ptap_top nwell_bottom
 }
 
-# Lowest and highest gate edge of each device type in a row cell.
 # A cell name as {flavour function drive}, the flavour empty for cells without one.
 proc imvt::cell_name {cell} {
     if {![regexp {^imvt(?:_([fms]))?__([a-z0-9_]+)_([0-9]+)$} $cell -> flavour function drive]} {
@@ -189,6 +188,7 @@ proc imvt::cell_name {cell} {
     return [list $flavour $function $drive]
 }
 
+# Lowest and highest gate edge of each device type in a row cell.
 proc imvt::gate_span {type} {
     variable row
     variable device

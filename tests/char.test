@@ -334,14 +334,25 @@ foreach {name message} {
 }
 
 # LIBERTY WRITER
+# figures_tt.tcl rewritten for ss, and cut short after its first twelve lines
+proc ::char_test::variant {name last {map {}}} {
+    set text [::char_test::read_text [::char_test::case figures_tt.tcl]]
+    set text [join [lrange [split [string map $map $text] \n] 0 $last] \n]
+    set path [file join [::char_test::folder $name] figures.tcl]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
 test char-liberty-other-corner "figures of another corner are refused" -body {
-    char::liberty tt imvt_f__tt [list [::char_test::case figures_tt.tcl] [::char_test::case figures_ss.tcl]] \
-        [::char_test::case lef]
-} -returnCodes error -match glob -result {*/tests/cases/char/figures_ss.tcl is of corner ss, not tt}
+    set other [::char_test::variant other_corner end {"corner tt" "corner ss" "section tt supply 1.8 temperature 25" "section ss supply 1.6 temperature 100"}]
+    char::liberty tt imvt_f__tt [list [::char_test::case figures_tt.tcl] $other] [::char_test::case lef]
+} -returnCodes error -match glob -result {*/build/tests/char/other_corner/figures.tcl is of corner ss, not tt}
 
 test char-read-figures-garbled "a figures file cut short is refused" -body {
-    char::read_figures [::char_test::case garbled_figures.tcl]
-} -returnCodes error -match glob -result {*/tests/cases/char/garbled_figures.tcl is not a figures file of char/run.tcl}
+    char::read_figures [::char_test::variant garbled 11]
+} -returnCodes error -match glob -result {*/build/tests/char/garbled/figures.tcl is not a figures file of char/run.tcl}
 
 test char-lef-size "the SIZE of a cell's MACRO" -body {
     char::lef_size [::char_test::case lef/imvt_f__inv_1.lef] imvt_f__inv_1
@@ -373,7 +384,7 @@ test char-options-none "a configuration without \[spice\] gives no options" -bod
 
 test char-options-unquoted "unquoted options fail naming the file" -body {
     limits::spice_options [::char_test::case options_unquoted.toml]
-} -returnCodes error -match glob -result {*options_unquoted.toml: unparsed \[spice\] options*}
+} -returnCodes error -match glob -result {*options_unquoted.toml line 4: options = gmin=1e-15 is not a string, number, boolean or array of strings}
 
 test char-options-missing "a missing configuration fails" -body {
     limits::spice_options [::char_test::case nokit.toml]

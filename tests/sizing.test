@@ -257,8 +257,12 @@ test sizing-limits-no-max "a row without max fails" -body {
     limits::max [file join $::sizing_test::root tests cases sizing_limits no_max.toml] imvt_f__inv_1_edge_band_tt
 } -returnCodes error -match glob -result "*row imvt_f__inv_1_edge_band_tt has no max"
 
-test sizing-limits-garbled-max "a row whose max is no number fails" -body {
+test sizing-limits-garbled-max "a row whose max is neither number nor string fails on its line" -body {
     limits::max [file join $::sizing_test::root tests cases sizing_limits garbled_max.toml] imvt_f__inv_1_edge_band_tt
+} -returnCodes error -match glob -result "*garbled_max.toml line 6: max = ten is not a string, number, boolean or array of strings"
+
+test sizing-limits-string-max "a row whose max is a string fails" -body {
+    limits::max [file join $::sizing_test::root tests cases sizing_limits string_max.toml] imvt_f__inv_1_edge_band_tt
 } -returnCodes error -match glob -result "*row imvt_f__inv_1_edge_band_tt has no max"
 
 test sizing-corners-locked "the corners are the locked corner tables" -body {

@@ -88,7 +88,7 @@ test tour-three-inputs "the first input carries the chain, the other two come fr
 
 test tour-unknown-cell "a cell whose function the characteriser does not know is named" -body {
     list [catch {netlist unknown_cell} message] $message
-} -result {1 {imvt_f__nand9_1: no function nand9 in char/cells.tcl}}
+} -result {1 {imvt_f__nand9_1: no function 'nand9' in the cell table (char/cells.tcl)}}
 
 test tour-not-a-cell-name "a name outside the library's pattern is refused" -body {
     list [catch {netlist not_a_cell} message] $message
@@ -108,15 +108,15 @@ test tour-cells-other-table "only the library table's cells are read, comments a
 } -result {{imvt_s__inv_1 imvt_f__inv_1} {imvt__conb_1 imvt_f__inv_1}}
 
 foreach {name message} {
-    unquoted "unparsed \\\[library\\\] cell 'imvt_m__inv_1'"
-    empty "the \\\[library\\\] cell list is empty"
-    no_library "no \\\[library\\\] cells array"
-    unclosed "no \\\[library\\\] cells array"
+    unquoted " line 2: cells holds 'imvt_m__inv_1', not a quoted string"
+    empty ": the \\\[library\\\] cell list is empty"
+    no_library " has no \\\[library\\\] cells"
+    unclosed " line 2: the array cells is not closed"
 } {
     test tour-cells-$name "a cell list that can't be read fails: $name" -body {
         set path [file join $cases $name.toml]
-        list [catch {limits::cells $path} result] [string match "$path: $message" $result]
-    } -result {1 1}
+        list [catch {limits::cells $path} result] [string match "$path$message" $result] $result
+    } -result [list 1 1 [string map {\\ {}} "[file join $cases $name.toml]$message"]]
 }
 
 test tour-cells-missing "a configuration that is not there fails" -body {
@@ -132,7 +132,7 @@ test tour-command-writes "the command writes the netlist with its generator line
 
 test tour-command-fails "an unknown cell exits 1 and leaves no file" -body {
     generate [file join $cases unknown_cell.toml] [file join $work unknown_cell.v]
-} -result {1 {tour: imvt_f__nand9_1: no function nand9 in char/cells.tcl} 0 0}
+} -result {1 {tour: imvt_f__nand9_1: no function 'nand9' in the cell table (char/cells.tcl)} 0 0}
 
 test tour-command-usage "a wrong argument count exits 2" -body {
     set status [catch {exec [info nameofexecutable] $generator signoff/central.toml 2>@1} message]

@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt"
+lib = { typical = "lib/imvt_f__tt.lib" }

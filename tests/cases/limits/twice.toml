@@ -1,0 +1,4 @@
+[[spec]]
+name = "first"
+max = 1
+max = 2

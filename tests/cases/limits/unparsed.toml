@@ -1,0 +1,3 @@
+[[spec]]
+name = "first"
+max: 1
