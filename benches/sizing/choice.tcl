@@ -136,13 +136,7 @@ proc sizing::window {target} {
 
 # The lines of a file, or an error that names what is missing.
 proc sizing::lines_of {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
+    return [split [limits::read_text $path "no $what $path"] \n]
 }
 
 # RESULT TABLE
