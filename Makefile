@@ -34,14 +34,23 @@ TOUR_SOURCES := block/tour.mk block/tour.sdc $(wildcard block/hooks/*.tcl) $(wil
 TOUR_GDS := $(foreach tour,$(TOURS),$(FLOW)/$(tour)/$(TOUR_RESULTS)/$(tour)/base/6_final.gds)
 PICTURES := $(TOURS:%=$(BUILD)/pictures/%.png)
 
+SWEEP_LIST ?= ci
+SWEEP := $(BUILD)/sweep/$(SWEEP_LIST)
+SWEEP_POINTS := $(shell tclsh sweep/names.tcl $(SWEEP_LIST))
+ifeq ($(SWEEP_POINTS),)
+$(error no points of list $(SWEEP_LIST) read from sweep/points.txt)
+endif
+SWEEP_SOURCES := sweep/points.txt sweep/sweep.tcl tech/template.tcl tech/limits.tcl
+SWEEP_SYMBOLS := xschem/imvt_fet.sym xschem/imvt_via.sym xschem/imvt_guardring.sym
+
 SIZING := $(BUILD)/sizing/check
 SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp \
     tech/template.tcl tech/limits.tcl magic/imvt.tcl signoff/central.limits.toml signoff/central.toml
 
 .PHONY: all cells netlists layouts lef conformance ties extracted characterise liberty verilog sizes \
-    tours pictures signoff test unit update-views sizing clean
+    tours pictures sweep sweep-check sweep-full points signoff test unit update-views sizing clean
 
-all: netlists layouts lef conformance ties liberty verilog sizes tours
+all: netlists layouts lef conformance ties liberty verilog sizes tours sweep
 
 cells:
 	@echo $(CELLS)
@@ -152,9 +161,60 @@ sizes: $(SIZING)/inv_1_sizing.md
 $(SIZING)/inv_1_sizing.md: $(SIZING_SOURCES)
 	tclsh benches/sizing/sizing.tcl $(SIZING)
 
+# PRIMITIVE SWEEP
+# Each list of sweep/points.txt builds into build/sweep/LIST: one Magic run draws every point and
+# checks the refusals, sweep/views.tcl writes the schematics, the expected devices and the bench,
+# and xschem exports each schematic. make points writes sweep/points.txt again.
+points:
+	tclsh sweep/generate.tcl sweep/points.txt
+
+sweep: $(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/netlist/%.spice) \
+    $(if $(filter ci,$(SWEEP_LIST)),$(BUILD)/sweep/ci/primitive_sweep.md)
+
+$(SWEEP)/results.txt: $(SWEEP_SOURCES) magic/sweep.tcl magic/point.tcl magic/imvt.tcl
+	@mkdir -p $(SWEEP)
+	IMVT_SWEEP_LIST=$(SWEEP_LIST) IMVT_BUILD=$(BUILD) $(MAGIC) magic/sweep.tcl > $(SWEEP)/magic.log 2>&1 || { tail -20 $(SWEEP)/magic.log; exit 1; }
+
+$(SWEEP)/cells.toml: $(SWEEP_SOURCES) sweep/views.tcl
+	tclsh sweep/views.tcl $(SWEEP_LIST) $(SWEEP)
+
+$(SWEEP)/netlist/%.spice: $(SWEEP)/cells.toml $(SWEEP_SYMBOLS) scripts/netlist.sh
+	scripts/netlist.sh $* $(SWEEP)/xschem $(SWEEP)/netlist
+
+# The report's tables come from the points, the covering array's Magic run and the committed
+# results of the last full run, so [[rebuilt]] holds reports/primitive_sweep.md to them.
+$(BUILD)/sweep/ci/primitive_sweep.md: $(BUILD)/sweep/ci/results.txt reports/primitive_sweep_full.tsv sweep/report.py
+	$(PYTHON) sweep/report.py report --outcomes $< --table reports/primitive_sweep_full.tsv --output $@
+
+# lvs merges parallel fingers, so the finger count, with type, W and L per device, is checked on
+# the netlists that signoff extract writes.
+sweep-check: sweep
+	signoff extract signoff/primitives.toml -D list=$(SWEEP_LIST) > $(SWEEP)/extract.txt || { cat $(SWEEP)/extract.txt; exit 1; }
+	tclsh sweep/check.tcl $(SWEEP)/expected.txt $(BUILD)/extracted $(SWEEP_POINTS) > $(SWEEP)/check.txt; \
+	    status=$$?; cat $(SWEEP)/check.txt; exit $$status
+
+# Every point of the full list, outside CI, through the checks that judge points. Its results are
+# written down whatever the verdict, and the report is written from them. A test runs the same
+# recipe on the covering array into build/.
+FULL_LIST ?= full
+FULL_TABLE ?= reports/primitive_sweep_full.tsv
+FULL_REPORT ?= reports/primitive_sweep.md
+
+sweep-full:
+	$(MAKE) SWEEP_LIST=$(FULL_LIST) sweep
+	signoff run signoff/primitives.toml -D list=$(FULL_LIST) --only lock,drc,lvs,pex,spec \
+	    | tee $(BUILD)/signoff-primitives-$(FULL_LIST).txt
+	-$(MAKE) SWEEP_LIST=$(FULL_LIST) sweep-check
+	$(PYTHON) sweep/report.py results --list $(FULL_LIST) --outcomes $(BUILD)/sweep/$(FULL_LIST)/results.txt \
+	    --report $(BUILD)/signoff/primitives-$(FULL_LIST)/report.json --check $(BUILD)/sweep/$(FULL_LIST)/check.txt \
+	    --bench $(BUILD)/signoff/primitives-$(FULL_LIST)/spec/currents --output $(FULL_TABLE)
+	$(MAKE) SWEEP_LIST=ci sweep
+	$(PYTHON) sweep/report.py report --outcomes $(BUILD)/sweep/ci/results.txt --table $(FULL_TABLE) --output $(FULL_REPORT)
+
 # SIGN-OFF
+# The library configurations come first, then the primitive sweep's covering array.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@for config in $(CONFIGS) primitives; do \
 	    signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt; \
 	    tail -n 1 $(BUILD)/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
@@ -171,6 +231,7 @@ unit:
 # Sign-off first, so that the unit tests' tally is the last line.
 test:
 	$(MAKE) signoff
+	$(MAKE) sweep-check
 	$(MAKE) unit
 
 clean:

@@ -126,8 +126,9 @@ Findings of the design review
        only, and nfet_01v8_lvt has no model below 0.42 um.
      - low
      - ``imvt::fet`` draws nfet_01v8 of W 0.36 to 0.42 um as scnfet (special_nfet_01v8), refuses L
-       above 0.18 um there, and refuses nfet_01v8_lvt below 0.42 um.
-     - ``tests/fet.test``; the primitive sweep (step 4, pending).
+       above 0.175 um there (D13), and refuses nfet_01v8_lvt below 0.42 um.
+     - ``tests/fet.test``, and the primitive sweep of ``signoff/primitives.toml``, whose points
+       draw special_nfet_01v8 at W 0.36 um and refuse W 0.355 um and L 0.18 um.
    * - 14
      - Specify blocks written apart from Liberty would not come from it.
      - medium
@@ -321,3 +322,49 @@ Findings while drawing
      - The floorplan hook joins VPWR, VPB, VGND and VNB with the platform's own
        ``global_connect.tcl`` before it marks the instances dont_touch. Nets are left free.
      - The routed check's lvs of the central tour, which matches each transistor's body.
+   * - D12
+     - The kit's Magic technology locks scnfet, so ``imvt::fet`` painted nothing for a
+       special_nfet_01v8 gate. The diffusion ran on under the poly, and signoff's lvs found D and
+       S shorted on the first sweep point at W 0.36 um. Magic also writes areaid.standardc over a
+       special_nfet_01v8 only inside a cell's FIXED_BBOX.
+     - high
+     - ``imvt::fet`` unlocks the layer of its device type before painting the gates, and every
+       sweep point gets a FIXED_BBOX around all it holds.
+     - drc and lvs of the special_nfet_01v8 points of ``signoff/primitives.toml``.
+   * - D13
+     - special_nfet_01v8 at L 0.18 um has no model in the runs that signoff makes: ngspice with
+       ngbehavior=hsa scales 0.18 to just past 1.8e-7 m, where the last bin of the combined models
+       ends ("could not find a valid modelname" at W 0.36 um and 0.42 um, while L 0.175 um runs).
+     - medium
+     - The template's lmax of special_nfet_01v8 is 0.175 um, so ``imvt::fet`` refuses L 0.18 um
+       there, and the sweep's L values are 0.15, 0.175 and 0.5 um.
+     - ``tests/fet.test`` (fet-special-long), the refused point at L 0.18 um of the sweep, and the
+       current bench of ``signoff/primitives.toml`` at tt, ss and ff.
+   * - D14
+     - One instance of special_nfet_01v8 with W 1.44 um and nf 4, as ``imvt_fet.sym`` writes a
+       fingered device, has no model, because the special_nfet_01v8 bins run on the whole W (0.36
+       to 0.42 um). lvs still matches it against the four fingers of the layout.
+     - medium
+     - The sweep's current bench writes its reference devices one instance per finger. A library
+       cell that needs several fingers of special_nfet_01v8 must write them the same way in its
+       schematic to simulate before layout. No cell does yet.
+     - The current bench of ``signoff/primitives.toml`` on the fingered special_nfet_01v8 points.
+   * - D15
+     - Signoff's lvs fails a cell whose schematic holds no device, so a guard ring or a via stack
+       alone cannot be matched, though both are clean in drc.
+     - medium
+     - Each guard ring and via point holds a witness transistor. The via carries the witness's
+       gate up to the port on its top layer, and the ring ties the witness's body (an nfet outside
+       a p ring, a pfet in an nwell joined to an n ring's).
+     - lvs of the guard ring and via points of ``signoff/primitives.toml``, which match each
+       witness's gate or body to the port on the primitive.
+   * - D16
+     - Signoff's lvs merges parallel fingers, and with the fault ``point_fingers`` it also passed
+       sweep_fet_009 drawn as one nfet_01v8 of W 1.44 um against four special_nfet_01v8 fingers of
+       W 0.36 um in the schematic.
+     - high
+     - ``sweep/check.tcl`` reads every device of the netlist that ``signoff extract`` writes and
+       holds its type, W, L, nets and finger count to the point's arguments
+       (``make sweep-check``). The tool's part stays open as ``imvtgen:tool:lvs_special_type``.
+     - ``tests/sweep_check.test``, the hand count of ``tests/sweep.test``, and the faults
+       ``point_fingers`` and ``point_special_type`` of ``signoff/primitives.toml``.

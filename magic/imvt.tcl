@@ -144,6 +144,9 @@ proc imvt::fet {type w l nf share {origin {0 0}}} {
     rect $diffusion $x0 $y0 $x1 $y1
 
     # Gates
+    # The kit's tech file locks scnfet, so Magic paints nothing for a special_nfet_01v8 gate
+    # until the layer is unlocked, and the diffusion runs on under the poly.
+    tech unlock [dict get $entry layer]
     set gates {}
     set x [expr {$x0 + $left_end}]
     for {set finger 0} {$finger < $nf} {incr finger} {
@@ -279,6 +282,240 @@ proc imvt::tapstrip {{origin {0 0}}} {
         lappend ports $diffusion [list [snap $x] [snap $low] [snap [expr {$x + $licon}]] [snap $high]]
     }
     return $ports
+}
+
+# GUARD RINGS
+# A length on the 0.005 um grid, and an origin of two of them.
+proc imvt::on_grid {value} {
+    return [expr {[string is double -strict $value] && ![catch {snap $value} snapped] && $snapped == $value}]
+}
+
+proc imvt::check_origin {origin} {
+    if {[catch {llength $origin} count] || $count != 2 || ![on_grid [lindex $origin 0]] || ![on_grid [lindex $origin 1]]} {
+        fail origin "origin '$origin' is not two numbers on the [set imvt::grid] um grid"
+    }
+}
+
+# Bounding box of a list of boxes.
+proc imvt::bounds {boxes} {
+    lassign [lindex $boxes 0] x0 y0 x1 y1
+    foreach box $boxes {
+        set x0 [expr {min($x0, [lindex $box 0])}]
+        set y0 [expr {min($y0, [lindex $box 1])}]
+        set x1 [expr {max($x1, [lindex $box 2])}]
+        set y1 [expr {max($y1, [lindex $box 3])}]
+    }
+    return [list [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+}
+
+# Starts of as many cuts of a size as fit between low and high at a spacing, centred there.
+proc imvt::cut_row {size space low high} {
+    set count [expr {int(floor(($high - $low - $size) / ($size + $space) + 1e-6)) + 1}]
+    set start [down [expr {($low + $high - $count * $size - ($count - 1) * $space) / 2.0}]]
+    set starts {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend starts [snap [expr {$start + $k * ($size + $space)}]]
+    }
+    return $starts
+}
+
+# Width of the ring's band, the same on tap, li1 and met1: an mcon with m1.4 on both sides.
+proc imvt::ring_width {} {
+    return [up [expr {max([rule licon.1], [rule li.1], [rule ct.1] + 2 * [rule m1.4])}]]
+}
+
+# Least opening of a ring of a kind, as {floor rule reason}. Tap, li1 and met1 keep their
+# spacing across the opening, and so does the select layer that Magic grows around the tap. The
+# nwell of an n ring covers the opening and the ring, and keeps nwell.1.
+proc imvt::guardring_floor {kind} {
+    lassign [dict get {p {psdm.1 psd.5b PSDM} n {nsdm.1 nsd.5b NSDM}} $kind] select enclosure implant
+    set candidates [list \
+        difftap.3 [rule difftap.3] "tap spacing across the opening" \
+        li.3 [rule li.3] "li1 spacing across the opening" \
+        m1.2 [rule m1.2] "met1 spacing across the opening" \
+        $select [expr {[rule $select] + 2 * [rule $enclosure]}] \
+            "$implant spacing across the opening, $implant reaching $enclosure past the tap"]
+    if {$kind eq "n"} {
+        lappend candidates nwell.1 [expr {[rule nwell.1] - 2 * ([ring_width] + [rule difftap.10])}] \
+            "nwell width, nwell reaching difftap.10 past the ring"
+    }
+    set floor {0 {} {}}
+    foreach {name value reason} $candidates {
+        if {$value > [lindex $floor 0] + 1e-6} {
+            set floor [list [up $value] $name $reason]
+        }
+    }
+    return $floor
+}
+
+# A tap ring around an opening of w by h whose lower left corner is at origin: p+ in the
+# substrate, tied to VGND, or n+ in an nwell over the ring and the opening, tied to VPWR. li1 and
+# met1 cover the tap, joined to it by licon rows and to each other by mcon rows.
+proc imvt::guardring {kind w h {origin {0 0}}} {
+    if {$kind ni {p n}} {
+        fail kind "unknown kind '$kind' (p, n)"
+    }
+    foreach parameter {w h} {
+        if {![on_grid [set $parameter]]} {
+            fail $parameter "$parameter '[set $parameter]' is not a number on the [set imvt::grid] um grid"
+        }
+    }
+    check_origin $origin
+    lassign [guardring_floor $kind] floor floor_rule reason
+    foreach parameter {w h} {
+        if {[set $parameter] < $floor - 1e-6} {
+            fail $parameter "$parameter [set $parameter] is below $floor_rule ($floor um: $reason)"
+        }
+    }
+
+    # Sides
+    # Bottom and top run the outer length, left and right lie between them.
+    lassign [lmap value $origin {snap $value}] x0 y0
+    set x1 [snap [expr {$x0 + $w}]]
+    set y1 [snap [expr {$y0 + $h}]]
+    set band [ring_width]
+    lassign [lmap value [list [expr {$x0 - $band}] [expr {$y0 - $band}] [expr {$x1 + $band}] [expr {$y1 + $band}]] {snap $value}] \
+        ox0 oy0 ox1 oy1
+    set sides [list [list $ox0 $oy0 $ox1 $y0] [list $ox0 $y1 $ox1 $oy1] [list $ox0 $y0 $x0 $y1] [list $x1 $y0 $ox1 $y1]]
+    lassign [dict get {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}} $kind] diffusion contact
+    foreach side $sides {
+        rect $diffusion {*}$side
+        rect locali {*}$side
+        rect metal1 {*}$side
+    }
+
+    # Contacts
+    # Rows centred across the band. Bottom and top rows keep their enclosure along the side from
+    # the outer corners, licon.7 of tap and li.5 of li1 for licon, m1.5 of met1 for mcon. Left and
+    # right rows keep the cut spacing from them.
+    foreach {layer size space along} [list \
+        $contact [rule licon.1] [rule licon.2] [expr {max([rule licon.7], [rule li.5])}] \
+        mcon [rule ct.1] [rule ct.2] [expr {max([rule m1.5], [rule ct.4])}]] {
+        set inset [down [expr {($band - $size) / 2.0}]]
+        foreach y [list [expr {$oy0 + $inset}] [expr {$y1 + $inset}]] {
+            foreach x [cut_row $size $space [expr {$ox0 + $along}] [expr {$ox1 - $along}]] {
+                rect $layer $x $y [expr {$x + $size}] [expr {$y + $size}]
+            }
+        }
+        set low [expr {$oy0 + $inset + $size + $space}]
+        set high [expr {$oy1 - $inset - $size - $space}]
+        foreach x [list [expr {$ox0 + $inset}] [expr {$x1 + $inset}]] {
+            foreach y [cut_row $size $space $low $high] {
+                rect $layer $x $y [expr {$x + $size}] [expr {$y + $size}]
+            }
+        }
+    }
+
+    # Well
+    set outer [list $ox0 $oy0 $ox1 $oy1]
+    set extent $outer
+    if {$kind eq "n"} {
+        set reach [rule difftap.10]
+        set extent [lmap value [list [expr {$ox0 - $reach}] [expr {$oy0 - $reach}] [expr {$ox1 + $reach}] [expr {$oy1 + $reach}]] {snap $value}]
+        rect nwell {*}$extent
+    }
+
+    return [dict create kind $kind inner [list $x0 $y0 $x1 $y1] outer $outer li1 $sides met1 $sides extent $extent]
+}
+
+# VIAS
+# Pads by layer, lowest first: Magic layer, width rule and area rule.
+proc imvt::via_pads {} {
+    return [dict create li1 {locali li.1 li.6} met1 {metal1 m1.1 m1.6} met2 {metal2 m2.1 m2.6}]
+}
+
+# Cut between two neighbouring layers: its Magic layer, its size, the size Magic draws it at, and
+# the enclosure rules of each pad as {long short}, long on one pair of opposite sides and short on
+# the other. Magic draws via1 grown by via.4a, and writes the cut.
+proc imvt::via_cut {pair} {
+    return [dict get [dict create \
+        li1/met1 [dict create layer mcon size [rule ct.1] drawn [rule ct.1] \
+            li1 {ct.4 ct.4} met1 {m1.5 m1.4}] \
+        met1/met2 [dict create layer via size [rule via.1a] drawn [expr {[rule via.1a] + 2 * [rule via.4a]}] \
+            met1 {via.5a via.4a} met2 {m2.5 m2.4}]] $pair]
+}
+
+# Box of long by short centred on cx cy, long across x for orientation h and across y for v.
+proc imvt::centred {cx cy long short orientation} {
+    if {$orientation eq "v"} {
+        lassign [list $short $long] long short
+    }
+    return [list [snap [expr {$cx - $long / 2.0}]] [snap [expr {$cy - $short / 2.0}]] \
+        [snap [expr {$cx + $long / 2.0}]] [snap [expr {$cy + $short / 2.0}]]]
+}
+
+# A via stack centred on origin from one of li1, met1, met2 up to a higher one. Orientation h puts
+# the larger enclosure of each pad on its left and right sides, v on its top and bottom.
+proc imvt::via {from to {orientation h} {origin {0 0}}} {
+    set pads [via_pads]
+    set order [dict keys $pads]
+    foreach parameter {from to} {
+        if {![dict exists $pads [set $parameter]]} {
+            fail $parameter "cannot draw a via $parameter '[set $parameter]' (li1, met1, met2)"
+        }
+    }
+    if {$from eq $to} {
+        fail to "cannot draw a via from $from to $to, the same layer"
+    }
+    set low [lsearch $order $from]
+    set high [lsearch $order $to]
+    if {$low > $high} {
+        fail from "cannot draw a via from $from down to $to (give the lower layer first)"
+    }
+    if {$orientation ni {h v}} {
+        fail orientation "unknown orientation '$orientation' (h: larger enclosure left and right, v: top and bottom)"
+    }
+    check_origin $origin
+    lassign [lmap value $origin {snap $value}] cx cy
+    set layers [lrange $order $low $high]
+    set pairs {}
+    foreach lower [lrange $layers 0 end-1] upper [lrange $layers 1 end] {
+        lappend pairs $lower/$upper
+    }
+
+    # Pads
+    # Each pad is its width rule wide at least and holds every cut it meets with its enclosures.
+    # A pad below its area rule grows along its long direction. Sizes are whole pairs of grid steps,
+    # so that the pad centres on the origin.
+    set sizes [dict create]
+    foreach layer $layers {
+        set width [rule [lindex [dict get $pads $layer] 1]]
+        dict set sizes $layer [list $width $width]
+    }
+    foreach pair $pairs {
+        set cut [via_cut $pair]
+        foreach layer [split $pair /] {
+            lassign [dict get $cut $layer] long_rule short_rule
+            lassign [dict get $sizes $layer] long short
+            dict set sizes $layer [list [expr {max($long, [dict get $cut size] + 2 * [rule $long_rule])}] \
+                [expr {max($short, [dict get $cut size] + 2 * [rule $short_rule])}]]
+        }
+    }
+    set result [dict create from $from to $to orientation $orientation]
+    set boxes {}
+    foreach layer $layers {
+        lassign [dict get $sizes $layer] long short
+        set area [rule [lindex [dict get $pads $layer] 2]]
+        if {$long * $short < $area - 1e-9} {
+            set long [expr {$area / $short}]
+        }
+        set box [centred $cx $cy [expr {2 * [up [expr {$long / 2.0}]]}] [expr {2 * [up [expr {$short / 2.0}]]}] $orientation]
+        rect [lindex [dict get $pads $layer] 0] {*}$box
+        dict set result $layer $box
+        lappend boxes $box
+    }
+
+    # Cuts
+    foreach pair $pairs {
+        set cut [via_cut $pair]
+        set drawn [dict get $cut drawn]
+        rect [dict get $cut layer] {*}[centred $cx $cy $drawn $drawn h]
+        set box [centred $cx $cy [dict get $cut size] [dict get $cut size] h]
+        dict set result [dict get $cut layer] $box
+        lappend boxes $box
+    }
+    dict set result extent [bounds $boxes]
+    return $result
 }
 
 # PINS

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [ $# -ne 1 ] || [ -z "$1" ]; then
-    echo "usage: scripts/netlist.sh CELL" >&2
+if { [ $# -ne 1 ] && [ $# -ne 3 ]; } || [ -z "$1" ]; then
+    echo "usage: scripts/netlist.sh CELL [SCHEMATIC_FOLDER NETLIST_FOLDER]" >&2
     exit 2
 fi
 cell=$1
+source_folder=${2:-xschem}
+target_folder=${3:-build/netlist}
 cd "$(dirname "$0")/.."
 
 fail() {
@@ -13,9 +15,9 @@ fail() {
     exit 1
 }
 
-schematic=xschem/$cell.sch
-symbol=xschem/$cell.sym
-target=build/netlist/$cell.spice
+schematic=$source_folder/$cell.sch
+symbol=$source_folder/$cell.sym
+target=$target_folder/$cell.spice
 [ -f "$schematic" ] || fail "no schematic $schematic"
 [ -f "$symbol" ] || fail "no symbol $symbol, which sets the port order"
 command -v xschem >/dev/null || fail "xschem is not installed"
@@ -27,17 +29,18 @@ rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
 if [ -z "${HOME:-}" ]; then
     export HOME=$PWD/build/home
 fi
-mkdir -p "$HOME/.xschem" build/netlist
+mkdir -p "$HOME/.xschem" "$target_folder"
 
 # EXPORT
 # Each export works in its own folder and drops the bespice listener of the kit's xschemrc, whose
 # fixed TCP port would clash between exports started at once. The library's own symbols (imvt_fet
-# and the cells) are found through xschem/.
-work=$(mktemp -d "build/netlist/.$cell.XXXXXX")
+# and the cells) are found through xschem/, and imvt_fet names its kit device through the
+# template's imvt::drawn_type.
+work=$(mktemp -d "$target_folder/.$cell.XXXXXX")
 trap 'rm -rf "$work"' EXIT
 status=0
 xschem -n -s -q -x -r --rcfile "$rcfile" \
-    --tcl "set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH {:$PWD/xschem}" \
+    --tcl "source {$PWD/tech/template.tcl}; set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH {:$PWD/xschem}" \
     -o "$work" -N "$cell.spice" "$schematic" </dev/null >"$work/xschem.log" 2>&1 || status=$?
 if [ "$status" -ne 0 ]; then
     grep -E '^(Error|Warning)' "$work/xschem.log" >&2 || tail -n 5 "$work/xschem.log" >&2

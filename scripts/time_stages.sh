@@ -11,7 +11,9 @@ stages=(
     "characterisation, Liberty and Verilog|make liberty verilog"
     "sizing sweep|make sizes"
     "tour place and route|make tours"
-    "signoff run signoff/central.toml|make signoff"
+    "primitive sweep, covering array|make sweep"
+    "signoff runs, central and primitives|make signoff"
+    "device check of the sweep|make sweep-check"
     "unit tests|make unit"
 )
 

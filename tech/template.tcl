@@ -56,16 +56,30 @@ set imvt::rule [dict create \
     li.1 0.17 \
     li.3 0.17 \
     li.5 0.08 \
+    li.6 0.0561 \
     ct.1 0.17 \
     ct.2 0.19 \
+    ct.4 0.0 \
     m1.1 0.14 \
     m1.2 0.14 \
+    m1.4 0.03 \
     m1.5 0.06 \
+    m1.6 0.083 \
+    via.1a 0.15 \
+    via.4a 0.055 \
+    via.5a 0.085 \
+    m2.1 0.14 \
+    m2.4 0.055 \
+    m2.5 0.085 \
+    m2.6 0.0676 \
     nsd.5a 0.125 \
+    nsd.5b 0.125 \
+    psd.5b 0.125 \
     nsd.10b 0.07011 \
     psd.10b 0.07011 \
     nsdm.1 0.38 \
     nsdm.2 0.38 \
+    psdm.1 0.38 \
     nwell.1 0.84 \
     nwell.2a 1.27 \
     lvtn.1a 0.38 \
@@ -83,14 +97,16 @@ set imvt::rule [dict create \
 
 # DEVICES
 # Each type names the Magic layer it is painted as and the band that decides it when the GDS is
-# read back. wmin, lmin and lmax bound the combined models.
+# read back. wmin, lmin and lmax bound the combined models. The last bin of special_nfet_01v8
+# ends at L 0.18 um, which ngspice with ngbehavior=hsa (as the kit's models are run) scales to
+# just past 1.8e-7 m and finds no model for, so its lmax is one grid step short of it.
 set imvt::device [dict create \
     nfet_01v8_lvt [dict create polarity n layer nfetlvt implant lvtn \
         model sky130_fd_pr__nfet_01v8_lvt wmin 0.42 lmin 0.15 lmax 100.0] \
     nfet_01v8 [dict create polarity n layer nfet implant none \
         model sky130_fd_pr__nfet_01v8 wmin 0.42 lmin 0.15 lmax 100.0] \
     special_nfet_01v8 [dict create polarity n layer scnfet implant none \
-        model sky130_fd_pr__special_nfet_01v8 wmin 0.36 lmin 0.15 lmax 0.18] \
+        model sky130_fd_pr__special_nfet_01v8 wmin 0.36 lmin 0.15 lmax 0.175] \
     pfet_01v8 [dict create polarity p layer pfet implant none \
         model sky130_fd_pr__pfet_01v8 wmin 0.42 lmin 0.15 lmax 100.0] \
     pfet_01v8_hvt [dict create polarity p layer pfethvt implant hvtp \

@@ -63,7 +63,7 @@ test fet-fingers-text "a finger count that is no number is refused" -body {refus
 test fet-share "an unknown share value is refused" -body {refused share_unknown share *top*} -result 1
 test fet-grid "a width off the 0.005 um grid is refused" -body {refused width_off_grid w *grid*} -result 1
 test fet-special-below "nfet_01v8 below 0.36 is refused by difftap.2" -body {refused special_below w *difftap.2*} -result 1
-test fet-special-long "special_nfet_01v8 above L 0.18 is refused" -body {refused special_long l *special_nfet_01v8*} -result 1
+test fet-special-long "special_nfet_01v8 at L 0.18 is refused, past its last bin under hsa scaling" -body {refused special_long l *special_nfet_01v8*} -result 1
 test fet-pfet-below "pfet_01v8 below 0.42 is refused by difftap.2" -body {refused pfet_below w *difftap.2*} -result 1
 test fet-hvt-below "pfet_01v8_hvt below 0.42 is refused by difftap.2" -body {refused hvt_below w *difftap.2*} -result 1
 
@@ -72,7 +72,7 @@ test fet-lvt-at-floor "nfet_01v8_lvt at W 0.42 is drawn" -body {outcome lvt_at_f
 test fet-length-floor "L 0.15 is drawn" -body {outcome length_at_floor} -result {ok {pfet_01v8 1 1 0.42}}
 test fet-special "nfet_01v8 at W 0.40 is drawn as special_nfet_01v8" -body {outcome special_width} -result {ok {special_nfet_01v8 1 1 0.40}}
 test fet-special-floor "nfet_01v8 at W 0.36 is drawn as special_nfet_01v8" -body {outcome special_floor} -result {ok {special_nfet_01v8 1 1 0.36}}
-test fet-special-l "special_nfet_01v8 at L 0.18 is drawn" -body {outcome special_long_ok} -result {ok {special_nfet_01v8 1 1 0.40}}
+test fet-special-l "special_nfet_01v8 at L 0.175 is drawn" -body {outcome special_long_ok} -result {ok {special_nfet_01v8 1 1 0.40}}
 test fet-share-both "two fingers open on both sides are drawn" -body {outcome share_both} -result {ok {nfet_01v8 2 2 0.42}}
 test fet-hvt-two "two fingers of pfet_01v8_hvt are drawn" -body {outcome hvt_two} -result {ok {pfet_01v8_hvt 2 2 0.48}}
 

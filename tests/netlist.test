@@ -43,8 +43,9 @@ proc ::netlist_test::tree {name views} {
     variable script
     set folder [file join $scratch $name]
     file delete -force $folder
-    file mkdir [file join $folder scripts] [file join $folder xschem]
+    file mkdir [file join $folder scripts] [file join $folder xschem] [file join $folder tech]
     file copy $script [file join $folder scripts netlist.sh]
+    file copy [file join [file dirname [file dirname $script]] tech template.tcl] [file join $folder tech template.tcl]
     foreach {source target} $views {
         file copy $source [file join $folder xschem $target]
     }

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="tcleval(@spiceprefix@name @pinlist sky130_fd_pr__@type W=[expr round(@w * @nf * 1000) / 1000.0 ] L=@l nf=@nf )"
+format="tcleval(@spiceprefix@name @pinlist sky130_fd_pr__[imvt::drawn_type @type @w ] W=[expr round(@w * @nf * 1000) / 1000.0 ] L=@l nf=@nf )"
 template="name=M1 type=nfet_01v8 w=0.42 l=0.15 nf=1 spiceprefix=X"
 }
 V {}

@@ -16,8 +16,8 @@ set cases {
     special_width     {nfet_01v8 0.40 0.15 1 none}
     special_floor     {nfet_01v8 0.36 0.15 1 none}
     special_below     {nfet_01v8 0.355 0.15 1 none}
-    special_long      {nfet_01v8 0.40 0.185 1 none}
-    special_long_ok   {nfet_01v8 0.40 0.18 1 none}
+    special_long      {nfet_01v8 0.40 0.18 1 none}
+    special_long_ok   {nfet_01v8 0.40 0.175 1 none}
     pfet_below        {pfet_01v8 0.415 0.15 1 none}
     hvt_below         {pfet_01v8_hvt 0.415 0.15 1 none}
     hvt_two           {pfet_01v8_hvt 0.48 0.15 2 none}

@@ -1,0 +1,1 @@
+* p_n1, extracted by Magic

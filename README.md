@@ -49,11 +49,12 @@ failing item is on `signoff/pending`, so nothing is released from such a run.
 
 On a fresh machine, from the top of a clone:
 
-    make          # netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog, the sizing sweep and the tours
-    make test     # every signoff configuration in order, then the unit tests
+    make          # netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog, the sizing sweep, the tours and the primitive sweep
+    make test     # every signoff configuration in order, the sweep's device check, then the unit tests
 
-`make test` stops at the first configuration whose verdict is neither SIGNOFF PASS nor SIGNOFF
-OPEN, and closes on the unit tests' line `N passed, N failed`. CI runs `.ci/run`, which installs
+`make test` signs off `signoff/central.toml` and then `signoff/primitives.toml`. It stops at the
+first configuration whose verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and closes on the unit
+tests' line `N passed, N failed`. CI runs `.ci/run`, which installs
 what is missing, prints `signoff/pending` and calls `make test`.
 
 Everything that `make` writes goes under `build/`. Committed LEF (`lef/`), Liberty (`lib/`) and
@@ -67,6 +68,38 @@ Each cell's devices (type, W, L and fingers) are written only in its schematic, 
 read them from the netlist that xschem exports. When the sweep picks new sizes, edit the
 schematics to match the devices listed in the report, because `tests/sizing.test` holds each
 schematic to them.
+
+## Primitive sweep
+
+Every primitive of `magic/imvt.tcl` is swept over its arguments: `imvt::fet` (type, W, L,
+fingers and the side left open for a neighbour), `imvt::guardring` (kind and opening) and
+`imvt::via` (from, to and orientation). Each point is a small cell with the primitive and its
+tap, drawn by `magic/point.tcl`, with an xschem schematic on the library's symbols
+(`imvt_fet.sym`, `imvt_guardring.sym`, `imvt_via.sym`). A point with an open side gets a
+one-finger neighbour there, as a stack would. A guard ring or via point also holds a witness
+transistor, whose body the ring ties or whose gate the via carries to the port, because lvs
+matches no cell without a device.
+
+`sweep/points.txt` lists every point, written by `sweep/generate.tcl` (`tclsh
+sweep/generate.tcl sweep/points.txt`) from the domains in `sweep/sweep.tcl` with a fixed seed. The
+full list is every valid combination of the domains. The covering array (list `ci`) holds every
+pair of values that a valid combination holds, in 29 drawn points. Points one grid step past a
+floor, and values outside a domain, are in both lists, and each must be refused with an error that
+names its parameter and, at a floor, its rule.
+
+| command | what it runs |
+|---------|--------------|
+| `make sweep` | draws the covering array into `build/sweep/ci` and exports its schematics (part of `make`) |
+| `signoff run signoff/primitives.toml` | drc, lvs and the current bench on the covering array (part of `make test`) |
+| `make sweep-check` | the project's device check: type, W, L, nets and finger count of every device that `signoff extract` writes (part of `make test`) |
+| `make sweep-full` | every point of the full list, outside CI, then `reports/primitive_sweep_full.tsv` and `reports/primitive_sweep.md` |
+
+The current bench holds each fet point's drain current, at the on bias and every corner, to that
+of its devices written from the arguments, within 0.1%. lvs merges parallel fingers and takes a
+special_nfet_01v8 drawn as nfet_01v8, so the device check holds the finger count and the type.
+`make sweep-full` names its run by the commit, so it is run on a tree without changes, and its
+report is committed after it. `reports/primitive_sweep.md` gives the points of both lists and the
+results of the last full run.
 
 ## Characterisation
 
