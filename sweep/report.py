@@ -257,6 +257,7 @@ def markdown(arguments):
         for name in drawn:
             if "fail" in rows[name][1:4] or "error" in rows[name][1:4]:
                 failures.append(f"| {name} | {points[name]['arguments']} | " + " | ".join(rows[name][1:4]) + " |")
+    out += ["", f"Each point's result is a line of {Path(arguments.table).name}."]
     if failures:
         out += ["", "Points that failed:", "", "| point | arguments | drc | lvs | devices |", "|---|---|---|---|---|"]
         out += failures
@@ -264,9 +265,9 @@ def markdown(arguments):
             "lvs merges parallel fingers, so sweep/check.tcl counts them on the netlist that `signoff"
             " extract` writes. For sweep_fet_009 (nfet_01v8, W 0.36 um, L 0.15 um, nf 4, share none)"
             " the arguments give four fingers of special_nfet_01v8 between D and S, gate G, body B. The"
-            " extracted netlist, kept as tests/fixtures/sweep/sweep_fet_009.spice, holds four devices"
-            " sky130_fd_pr__special_nfet_01v8 of w=0.36 l=0.15 on those nets, and"
-            " tests/sweep_check.test holds the check's count to those four.", ""]
+            " test sweep-hand-count of tests/sweep.test reads build/extracted/sweep_fet_009.spice after"
+            " `make sweep-check` and holds its devices to those four, written out by hand, and the"
+            " check's count to the same.", ""]
     write(arguments.output, "\n".join(out))
 
 
