@@ -40,7 +40,7 @@ SWEEP_POINTS := $(shell tclsh sweep/names.tcl $(SWEEP_LIST))
 ifeq ($(SWEEP_POINTS),)
 $(error no points of list $(SWEEP_LIST) read from sweep/points.txt)
 endif
-SWEEP_SOURCES := sweep/points.txt sweep/sweep.tcl tech/template.tcl tech/limits.tcl
+SWEEP_SOURCES := sweep/points.txt sweep/sweep.tcl sweep/setup.tcl tech/template.tcl tech/limits.tcl magic/imvt.tcl
 SWEEP_SYMBOLS := xschem/imvt_fet.sym xschem/imvt_via.sym xschem/imvt_guardring.sym
 
 SIZING := $(BUILD)/sizing/check

@@ -27,8 +27,7 @@ def read_text(path, what):
 def read_points(path):
     """Points of sweep/points.txt as name: (primitive, lists, arguments, outcome), read with Tcl."""
     script = (
-        "source tech/template.tcl; source tech/limits.tcl; namespace eval ::imvt::cell {}; "
-        "source magic/imvt.tcl; source sweep/sweep.tcl; "
+        "source sweep/setup.tcl; "
         "foreach list {ci full} {dict for {name point} [::sweep::read_points [lindex $argv 0] $list] "
         "{puts [list $list $name [dict get $point primitive] [dict get $point arguments] [dict get $point outcome]]}}"
     )
