@@ -223,9 +223,9 @@ def markdown(arguments):
             "|---|---|---|---|---|"]
     for primitive in primitives:
         counts = []
-        for list_name in ("ci", "full"):
+        for listed in ("ci", "full"):
             chosen = [point for point in points.values()
-                      if point["primitive"] == primitive and list_name in point["lists"]]
+                      if point["primitive"] == primitive and listed in point["lists"]]
             counts.append(sum(point["outcome"] == "drawn" for point in chosen))
             counts.append(sum(point["outcome"] != "drawn" for point in chosen))
         out.append(f"| {primitive} | " + " | ".join(str(count) for count in counts) + " |")
