@@ -265,8 +265,8 @@ def markdown(arguments):
             " extract` writes. For sweep_fet_009 (nfet_01v8, W 0.36 um, L 0.15 um, nf 4, share none)"
             " the arguments give four fingers of special_nfet_01v8 between D and S, gate G, body B. The"
             " test sweep-hand-count of tests/sweep.test reads build/extracted/sweep_fet_009.spice after"
-            " `make sweep-check` and holds its devices to those four, written out by hand, and the"
-            " check's count to the same.", ""]
+            " `make sweep-check` and holds its devices to those four, written out in the test from"
+            " the arguments, and the check's count to the same.", ""]
     write(arguments.output, "\n".join(out))
 
 

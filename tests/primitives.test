@@ -94,7 +94,7 @@ foreach name {ring_p_w_floor ring_p_h_floor ring_p_floor ring_n_w_floor ring_n_h
     test guardring-[string map {_ -} [string range $name 5 end]] "$name is drawn" -body [list drawn $name] -result ok
 }
 
-# GUARD RINGS BY HAND
+# GUARD RINGS FROM THE RULES
 # The band is an mcon with m1.4 on both sides, on tap, li1 and met1 alike.
 set band [expr {max([r licon.1], [r li.1], [r ct.1] + 2 * [r m1.4])}]
 foreach {kind name origin} {p ring_p_hand {0.5 0.25} n ring_n_hand {-1 0.5}} {
@@ -156,7 +156,7 @@ foreach {stack layers} {li1_met1 {li1 met1 mcon} met1_met2 {met1 met2 via} li1_m
     }
 }
 
-# VIAS BY HAND
+# VIAS FROM THE RULES
 # li1 to met2 at 1.0 0.5, h. li1 covers the mcon (ct.4) and grows across x to li.6. met1 holds
 # the mcon (m1.5 across x, m1.4 across y) and the via (via.5a, via.4a), whichever is larger, and
 # meets m1.6. met2 holds the via with m2.5 and m2.4.

@@ -2,7 +2,7 @@ source tech/template.tcl
 namespace eval ::imvt::cell {}
 source magic/imvt.tcl
 
-# Floors by hand: the select layer that Magic grows psd.5b (nsd.5b) around the tap keeps
+# Floors from the rules: the select layer that Magic grows psd.5b (nsd.5b) around the tap keeps
 # psdm.1 (nsdm.1) across the opening, which is wider than the other rings' spacings.
 set grid $imvt::grid
 set floor_p [imvt::snap [expr {[imvt::rule psdm.1] + 2 * [imvt::rule psd.5b]}]]

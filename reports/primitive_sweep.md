@@ -81,4 +81,4 @@ Each point's result is a line of primitive_sweep_full.tsv.
 
 ## Finger count against a hand count
 
-lvs merges parallel fingers, so sweep/check.tcl counts them on the netlist that `signoff extract` writes. For sweep_fet_009 (nfet_01v8, W 0.36 um, L 0.15 um, nf 4, share none) the arguments give four fingers of special_nfet_01v8 between D and S, gate G, body B. The test sweep-hand-count of tests/sweep.test reads build/extracted/sweep_fet_009.spice after `make sweep-check` and holds its devices to those four, written out by hand, and the check's count to the same.
+lvs merges parallel fingers, so sweep/check.tcl counts them on the netlist that `signoff extract` writes. For sweep_fet_009 (nfet_01v8, W 0.36 um, L 0.15 um, nf 4, share none) the arguments give four fingers of special_nfet_01v8 between D and S, gate G, body B. The test sweep-hand-count of tests/sweep.test reads build/extracted/sweep_fet_009.spice after `make sweep-check` and holds its devices to those four, written out in the test from the arguments, and the check's count to the same.
