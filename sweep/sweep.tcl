@@ -1,15 +1,31 @@
 # Sourced after tech/template.tcl and magic/imvt.tcl, in tclsh and in Magic alike.
 
+namespace eval sweep {}
+
+# A length one grid step up or down, written as the template writes it (0.18, not 0.180).
+proc sweep::step {value steps} {
+    return [expr {[::imvt::snap [expr {$value + $steps * $::imvt::grid}]] + 0}]
+}
+
 namespace eval sweep {
     variable seed 20261220
 
+    # Floors and ceilings of the fet's arguments, from the template
+    set special [dict get $::imvt::device special_nfet_01v8]
+    set special_w [dict get $special wmin]
+    set special_l [dict get $special lmax]
+    set model_w [dict get $::imvt::device nfet_01v8 wmin]
+    set short [dict get $::imvt::rule poly.1a]
+
     # Values of each parameter, in the order of the primitive's arguments. A combination that
     # a primitive refuses is left out of the sweep's rows and belongs to the past-floor points.
+    # The widest W is the widest pfet_01v8 finger of a row cell, and 1.5 um and L 0.5 um stand
+    # for wide and long devices.
     variable domains [dict create \
         fet [dict create \
             type {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt} \
-            w {0.36 0.42 0.615 1.5} \
-            l {0.15 0.175 0.5} \
+            w [list $special_w $model_w [::imvt::finger_max pfet_01v8] 1.5] \
+            l [list $short $special_l 0.5] \
             nf {1 2 4} \
             share {none left right both}] \
         guardring [dict create \
@@ -23,22 +39,24 @@ namespace eval sweep {
     ]
 
     # Witness devices of the via and guard ring points, by polarity: type, W and L
-    variable witness {n {nfet_01v8 0.42 0.15} p {pfet_01v8 0.42 0.15}}
+    variable witness [dict create n [list nfet_01v8 $model_w $short] p [list pfet_01v8 $model_w $short]]
 
-    # Points just past a floor or outside a domain, each with the parameter and the words that
-    # its error must name.
+    # Points one grid step past a floor or outside a domain, each with the parameter and the
+    # words that its error must name.
     variable past [dict create \
-        fet {
-            {{nfet_01v8 0.355 0.15 1 none} w difftap.2}
-            {{nfet_01v8_lvt 0.415 0.15 1 none} w {no model}}
-            {{pfet_01v8 0.415 0.15 1 none} w difftap.2}
-            {{pfet_01v8_hvt 0.415 0.15 1 none} w difftap.2}
-            {{pfet_01v8 0.42 0.145 1 none} l poly.1a}
-            {{nfet_01v8 0.36 0.18 1 none} l special_nfet_01v8}
-            {{nfet_01v8_lvt 0.42 0.15 0 none} nf {at least 1}}
-            {{nfet_01v8_hvt 0.42 0.15 1 none} type {unknown device type}}
-            {{nfet_01v8 0.42 0.15 1 top} share {not one of}}
-        } \
+        fet [list \
+            [list [list nfet_01v8 [step $special_w -1] $short 1 none] w difftap.2] \
+            [list [list nfet_01v8_lvt [step [dict get $::imvt::device nfet_01v8_lvt wmin] -1] $short 1 none] \
+                w {no model}] \
+            [list [list pfet_01v8 [step [dict get $::imvt::device pfet_01v8 wmin] -1] $short 1 none] w difftap.2] \
+            [list [list pfet_01v8_hvt [step [dict get $::imvt::device pfet_01v8_hvt wmin] -1] $short 1 none] \
+                w difftap.2] \
+            [list [list pfet_01v8 $model_w [step $short -1] 1 none] l poly.1a] \
+            [list [list nfet_01v8 $special_w [step $special_l 1] 1 none] l special_nfet_01v8] \
+            [list [list nfet_01v8_lvt $model_w $short 0 none] nf {at least 1}] \
+            [list [list nfet_01v8_hvt $model_w $short 1 none] type {unknown device type}] \
+            [list [list nfet_01v8 $model_w $short 1 top] share {not one of}] \
+        ] \
         guardring {
             {{x 2.0 2.0} kind {unknown kind}}
         } \
@@ -50,6 +68,7 @@ namespace eval sweep {
             {{li1 met1 d} orientation {}}
         } \
     ]
+    unset special special_w special_l model_w short
 }
 
 # VALID COMBINATIONS
