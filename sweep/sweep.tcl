@@ -72,21 +72,13 @@ namespace eval sweep {
 }
 
 # VALID COMBINATIONS
-# The same rules that imvt::device_of applies, so that the generator runs without Magic.
+# A combination is valid where the primitive takes it. imvt::device_of and the floors draw
+# nothing, so they run in tclsh too.
 proc sweep::valid {primitive values} {
     switch -- $primitive {
         fet {
-            lassign $values type w l nf share
-            set device [dict get $::imvt::device $type]
-            if {$l < [dict get $::imvt::rule poly.1a] - 1e-9} {
-                return 0
-            }
-            if {$w >= [dict get $device wmin] - 1e-9} {
-                return 1
-            }
-            set special [dict get $::imvt::device special_nfet_01v8]
-            return [expr {[::imvt::drawn_type $type $w] eq "special_nfet_01v8" \
-                && $w >= [dict get $special wmin] - 1e-9 && $l <= [dict get $special lmax] + 1e-9}]
+            lassign $values type w l
+            return [expr {![catch {::imvt::device_of $type $w $l}]}]
         }
         guardring {
             return [expr {[lindex $values 0] in {p n}}]
