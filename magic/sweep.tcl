@@ -10,11 +10,7 @@ proc main {} {
         }
     }
     set list $env(IMVT_SWEEP_LIST)
-    source tech/template.tcl
-    source tech/limits.tcl
-    source sweep/sweep.tcl
-    namespace eval ::imvt::cell {}
-    source magic/imvt.tcl
+    source sweep/setup.tcl
     source magic/point.tcl
     set source sweep/points.txt
     if {[info exists env(IMVT_SWEEP_POINTS)] && $env(IMVT_SWEEP_POINTS) ne ""} {
