@@ -50,6 +50,11 @@ proc imvt::write_hints {} {
 }
 
 # DEVICE
+# A length on the 0.005 um grid.
+proc imvt::on_grid {value} {
+    return [expr {[string is double -strict $value] && ![catch {snap $value} snapped] && $snapped == $value}]
+}
+
 # The drawn device for a type and width. An nfet_01v8 below the model floor is drawn as scnfet
 # and extracts as special_nfet_01v8.
 proc imvt::device_of {type w l} {
@@ -57,10 +62,10 @@ proc imvt::device_of {type w l} {
     if {![dict exists $device $type] || $type eq "special_nfet_01v8"} {
         fail type "unknown device type '$type' (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt)"
     }
-    if {![string is double -strict $w] || [snap $w] != $w} {
+    if {![on_grid $w]} {
         fail w "width '$w' is not a number on the [set imvt::grid] um grid"
     }
-    if {![string is double -strict $l] || [snap $l] != $l} {
+    if {![on_grid $l]} {
         fail l "length '$l' is not a number on the [set imvt::grid] um grid"
     }
     if {$l < [rule poly.1a]} {
@@ -285,11 +290,7 @@ proc imvt::tapstrip {{origin {0 0}}} {
 }
 
 # GUARD RINGS
-# A length on the 0.005 um grid, and an origin of two of them.
-proc imvt::on_grid {value} {
-    return [expr {[string is double -strict $value] && ![catch {snap $value} snapped] && $snapped == $value}]
-}
-
+# An origin of two lengths on the grid.
 proc imvt::check_origin {origin} {
     if {[catch {llength $origin} count] || $count != 2 || ![on_grid [lindex $origin 0]] || ![on_grid [lindex $origin 1]]} {
         fail origin "origin '$origin' is not two numbers on the [set imvt::grid] um grid"

@@ -11,8 +11,4 @@ set lines [list \
 foreach point [::sweep::points] {
     lappend lines $point
 }
-set temporary $path.tmp
-set channel [open $temporary w]
-puts $channel [join $lines \n]
-close $channel
-file rename -force $temporary $path
+::sweep::write $path [join $lines \n]\n

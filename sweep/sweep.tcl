@@ -345,3 +345,12 @@ proc sweep::expected {primitive arguments} {
     }
     return $result
 }
+
+# A file written under a temporary name and moved into place, so that a failed step leaves no
+# half file.
+proc sweep::write {path text} {
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}

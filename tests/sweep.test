@@ -15,6 +15,13 @@ set scratch [file join $root build test_sweep]
 file delete -force $scratch
 file mkdir $scratch
 
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc pairs_covered {rows chosen} {
     set covered [dict create]
     foreach row $chosen {
@@ -197,6 +204,42 @@ test sweep-views-no-fet "a list without a drawn fet point has no bench and fails
         [string match "*holds no fet point*" $output]
 } -result {1 1}
 
+# WORST FIGURES
+# The bench's largest current error, and the report's worst status and largest error over the
+# corners, each with unequal values in both orders.
+uplevel #0 [list source [file join $root sweep views.tcl]]
+
+foreach {name values} {first_larger {2.5 1} second_larger {1 2.5}} {
+    test sweep-bench-worst-$name "the bench prints the larger of two errors: $name" -body {
+        set deck [file join $scratch worst_$name.sp]
+        set lines [list "* largest of two errors" "v1 a 0 1" "r1 a 0 1" ".control" "op" \
+            "let error_a = [lindex $values 0]" "let error_b = [lindex $values 1]" \
+            {*}[views::worst {error_a error_b} current_error_pct] ".endc" ".end"]
+        write_file $deck [join $lines \n]\n
+        regexp -line {^current_error_pct = (\S+)} [exec ngspice -b $deck 2>@1] -> value
+        expr {$value}
+    } -result 2.5
+}
+
+test sweep-report-worst "a point's worst status and largest error over the corners, in both orders" -body {
+    global env
+    foreach {order values} {forward {tt 2.5 ss 1 ff 0.5} backward {tt 0.5 ss 1 ff 2.5}} {
+        foreach {corner value} $values {
+            file mkdir [file join $scratch bench_$order $corner]
+            write_file [file join $scratch bench_$order $corner run.log] "current_error_sweep_fet_001 = $value\n"
+        }
+    }
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+    exec $python -c [join [list \
+        "import sys; sys.path.insert(0, 'sweep'); import report" \
+        "checks = lambda items: {'checks': {'drc': {'items': items}}}" \
+        "one = checks(\[{'name': 'sweep_fet_001', 'status': 'pass'}, {'name': 'sweep_fet_001/li.3', 'status': 'fail'}\])" \
+        "two = checks(\[{'name': 'sweep_fet_001/li.3', 'status': 'fail'}, {'name': 'sweep_fet_001', 'status': 'pass'}\])" \
+        "print(report.item_status(one, 'drc', 'sweep_fet_001'), report.item_status(two, 'drc', 'sweep_fet_001'))" \
+        "print(*\[max(report.current_errors('$scratch/bench_' + order)\['sweep_fet_001'\].values()) for order in ('forward', 'backward')\])" \
+    ] \n]
+} -result "fail fail\n2.5 2.5"
+
 # REPORT
 proc report {args} {
     global env
@@ -205,12 +248,6 @@ proc report {args} {
     return [list $status $output]
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
 
 set outcomes [write_file [file join $scratch outcomes.txt] "sweep_fet_001 drawn\n"]
 set check [write_file [file join $scratch check.txt] "1 points checked, 0 findings\n"]
