@@ -168,10 +168,10 @@ $(SIZING)/inv_1_sizing.md: $(SIZING_SOURCES)
 points:
 	tclsh sweep/generate.tcl sweep/points.txt
 
-sweep: $(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/netlist/%.spice) \
+sweep: $(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/gds/%.gds) $(SWEEP_POINTS:%=$(SWEEP)/netlist/%.spice) \
     $(if $(filter ci,$(SWEEP_LIST)),$(BUILD)/sweep/ci/primitive_sweep.md)
 
-$(SWEEP)/results.txt: $(SWEEP_SOURCES) magic/sweep.tcl magic/point.tcl magic/imvt.tcl
+$(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/gds/%.gds) &: $(SWEEP_SOURCES) magic/sweep.tcl magic/point.tcl magic/imvt.tcl
 	@mkdir -p $(SWEEP)
 	IMVT_SWEEP_LIST=$(SWEEP_LIST) IMVT_BUILD=$(BUILD) $(MAGIC) magic/sweep.tcl > $(SWEEP)/magic.log 2>&1 || { tail -20 $(SWEEP)/magic.log; exit 1; }
 
