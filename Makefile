@@ -42,6 +42,7 @@ $(error no points of list $(SWEEP_LIST) read from sweep/points.txt)
 endif
 SWEEP_SOURCES := sweep/points.txt sweep/sweep.tcl sweep/setup.tcl tech/template.tcl tech/limits.tcl magic/imvt.tcl
 SWEEP_SYMBOLS := xschem/imvt_fet.sym xschem/imvt_via.sym xschem/imvt_guardring.sym
+DEMO := demo_nand3_llh
 
 SIZING := $(BUILD)/sizing/check
 SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp \
@@ -119,8 +120,10 @@ update-views: lef liberty verilog
 	cp $(VERILOG) verilog/
 
 # CHECKS
-conformance: layouts lef
-	$(PYTHON) scripts/conformance.py --gds-dir $(BUILD)/gds --lef-dir $(BUILD)/lef $(CELLS)
+# The sweep's demonstration cell is a row cell too.
+conformance: layouts lef $(SWEEP)/gds/$(DEMO).gds $(SWEEP)/lef/$(DEMO).lef
+	$(PYTHON) scripts/conformance.py --gds-dir $(BUILD)/gds --lef-dir $(BUILD)/lef --netlist-dir $(BUILD)/netlist $(CELLS)
+	$(PYTHON) scripts/conformance.py --gds-dir $(SWEEP)/gds --lef-dir $(SWEEP)/lef --netlist-dir $(SWEEP)/netlist $(DEMO)
 
 ties: layouts
 	$(PYTHON) scripts/ties.py --gds-dir $(BUILD)/gds $(CELLS)
@@ -169,11 +172,17 @@ points:
 	tclsh sweep/generate.tcl sweep/points.txt
 
 sweep: $(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/gds/%.gds) $(SWEEP_POINTS:%=$(SWEEP)/netlist/%.spice) \
+    $(SWEEP)/gds/$(DEMO).gds $(SWEEP)/netlist/$(DEMO).spice $(BUILD)/gds/imvt__tap_1.gds \
     $(if $(filter ci,$(SWEEP_LIST)),$(BUILD)/sweep/ci/primitive_sweep.md)
 
 $(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/gds/%.gds) &: $(SWEEP_SOURCES) magic/sweep.tcl magic/point.tcl magic/imvt.tcl
 	@mkdir -p $(SWEEP)
 	IMVT_SWEEP_LIST=$(SWEEP_LIST) IMVT_BUILD=$(BUILD) $(MAGIC) magic/sweep.tcl > $(SWEEP)/magic.log 2>&1 || { tail -20 $(SWEEP)/magic.log; exit 1; }
+
+# The demonstration cell is drawn from its exported netlist, as a library cell is.
+$(SWEEP)/gds/$(DEMO).gds $(SWEEP)/lef/$(DEMO).lef $(SWEEP)/demo.txt &: $(SWEEP)/netlist/$(DEMO).spice $(SWEEP_SOURCES) \
+    magic/demo.tcl magic/netlist.tcl
+	IMVT_SWEEP_LIST=$(SWEEP_LIST) IMVT_BUILD=$(BUILD) $(MAGIC) magic/demo.tcl > $(SWEEP)/demo.log 2>&1 || { tail -20 $(SWEEP)/demo.log; exit 1; }
 
 $(SWEEP)/cells.toml: $(SWEEP_SOURCES) sweep/views.tcl
 	tclsh sweep/views.tcl $(SWEEP_LIST) $(SWEEP)
@@ -183,14 +192,16 @@ $(SWEEP)/netlist/%.spice: $(SWEEP)/cells.toml $(SWEEP_SYMBOLS) scripts/netlist.s
 
 # The report's tables come from the points, the covering array's Magic run and the committed
 # results of the last full run, so [[rebuilt]] holds reports/primitive_sweep.md to them.
-$(BUILD)/sweep/ci/primitive_sweep.md: $(BUILD)/sweep/ci/results.txt reports/primitive_sweep_full.tsv sweep/report.py
-	$(PYTHON) sweep/report.py report --outcomes $< --table reports/primitive_sweep_full.tsv --output $@
+$(BUILD)/sweep/ci/primitive_sweep.md: $(BUILD)/sweep/ci/results.txt $(BUILD)/sweep/ci/demo.txt reports/primitive_sweep_full.tsv \
+    sweep/report.py
+	$(PYTHON) sweep/report.py report --outcomes $< --table reports/primitive_sweep_full.tsv \
+	    --demo $(BUILD)/sweep/ci/demo.txt --output $@
 
 # lvs merges parallel fingers, so the finger count, with type, W and L per device, is checked on
 # the netlists that signoff extract writes.
 sweep-check: sweep
 	signoff extract signoff/primitives.toml -D list=$(SWEEP_LIST) > $(SWEEP)/extract.txt || { cat $(SWEEP)/extract.txt; exit 1; }
-	tclsh sweep/check.tcl $(SWEEP)/expected.txt $(BUILD)/extracted $(SWEEP_POINTS) > $(SWEEP)/check.txt; \
+	tclsh sweep/check.tcl $(SWEEP)/expected.txt $(BUILD)/extracted $(SWEEP_POINTS) $(DEMO) > $(SWEEP)/check.txt; \
 	    status=$$?; cat $(SWEEP)/check.txt; exit $$status
 
 # Every point of the full list, outside CI, through the checks that judge points. Its results are
@@ -209,7 +220,8 @@ sweep-full:
 	    --report $(BUILD)/signoff/primitives-$(FULL_LIST)/report.json --check $(BUILD)/sweep/$(FULL_LIST)/check.txt \
 	    --bench $(BUILD)/signoff/primitives-$(FULL_LIST)/spec/currents --output $(FULL_TABLE)
 	$(MAKE) SWEEP_LIST=ci sweep
-	$(PYTHON) sweep/report.py report --outcomes $(BUILD)/sweep/ci/results.txt --table $(FULL_TABLE) --output $(FULL_REPORT)
+	$(PYTHON) sweep/report.py report --outcomes $(BUILD)/sweep/ci/results.txt --table $(FULL_TABLE) \
+	    --demo $(BUILD)/sweep/ci/demo.txt --output $(FULL_REPORT)
 
 # SIGN-OFF
 # The library configurations come first, then the primitive sweep's covering array.

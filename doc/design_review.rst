@@ -153,19 +153,26 @@ Findings of the design review
        its li1 back to the first li1 track, so a second input would short the first. Pads one
        site (0.46 um) apart leave 0.19 um of poly, under poly.2.
      - high
-     - Contacted gates sit at least 0.48 um apart or their poly is jogged, and each input gets
-       its own li1 piece. This comes with the stack primitive and nand3_1 (steps 4 and 5).
-     - The stack primitive's sweep and nand3_1's lvs (steps 4 and 5). Pending as
-       ``imvtgen:review:16`` until then.
+     - ``imvt::stack`` gives every gate a pad on the contact track, its own li1 piece, and 0.48 um
+       (the template's ``pad_pitch``) to the next contacted gate. ``imvt::check_pads`` refuses a
+       pad closer than poly.2 to poly of another net, and ``imvt::pin_pieces`` grows each input's
+       piece to the nearest li1 track crossing that keeps li.3 from its neighbours.
+     - ``tests/stack.test`` (gaps, pitches, refused pads and pieces), drc and lvs of every stack
+       point of ``signoff/primitives.toml``, and the demonstration cell ``demo_nand3_llh`` there,
+       whose three inputs each hold an mcon landing in the conformance test.
    * - 17
      - The frame draws each implant band over the whole cell, so the nfet_01v8 at the rail of an
        LLH stack would lie under LVTN and read back as nfet_01v8_lvt. The mixed stack cannot be
        drawn, and the stack-device fault could never show.
      - high
-     - Bands per group of same-type gates, with the edge rule at side edges. This comes with the
-       stack primitive (step 5).
-     - The stack sweep's extracted types per position and the fault ``stack_device`` (step 5).
-       Pending as ``imvtgen:review:17`` until then.
+     - ``imvt::stack`` draws an LVTN or HVTP piece over each run of same-type gates, lvtn.4b
+       (hvtp.5) past them and on the template's band edges, and ``imvt::band_edges`` draws a piece
+       that ends within lvtn.2 of a side edge to the edge. The frame gets a full-width band only
+       where every device of that polarity shares its type.
+     - The device check of ``make sweep-check``, which reads each chain's types from the output
+       on the netlist that ``signoff extract`` writes, the conformance test's partial bands and
+       types, and the fault ``stack_band`` of ``signoff/primitives.toml``. The stack-device fault of nand3_1 stays pending as
+       ``imvtgen:fault:stack_device``.
    * - 18
      - ``magic/build.tcl`` called Magic's ``quit``, which ends the process with status 0 before a
        later ``exit 1``, so a builder error left no GDS and ``make layouts`` still succeeded.
@@ -208,6 +215,52 @@ Findings of the design review
      - Both inverter faults are written again against ``magic/cells/inv.tcl``.
      - ``tests/faults.test`` fails a patch in ``tests/faults`` that needs fuzz or an offset with
        ``patch -p1 -F0``, or that does not say it is a deliberate test bug.
+
+   * - 22
+     - An enabled tri-state inverter with one pull-up chain had a band of 58% (fast) and 70%
+       (slow) at tt, because one finger is at most 0.42 um of nfet_01v8_lvt, 0.48 um of
+       pfet_01v8_hvt or 0.615 um of pfet_01v8 in the row.
+     - high
+     - ``imvt::stack`` takes a chain count. Chains run side by side, each odd one mirrored, so
+       neighbouring chains share an output or rail contact and the two gates beside it share a
+       pad. ``imvt::stack_of`` refuses a W above the row's widest finger of any type in the stack.
+       The sizing sweep's search over chains comes with rdbuf_2 and latch_p_1.
+     - The stack points of ``signoff/primitives.toml`` at one, two and three chains, the device
+       check's chain count, and ``tests/stack.test``.
+   * - 23
+     - A stack device of W 0.84 um and nf 2 needs li1 straps on its inner nodes (li.1 plus li.3
+       on both sides, 0.51 um) where 0.33 um lies between contacted gates, and netgen merges
+       devices in parallel only, never in series.
+     - medium
+     - Every stack device is one nf=1 instance per chain in the schematic.
+       ``imvt::netlist::chains`` groups a netlist's devices into chains from the output to the
+       rail and refuses a fingered device in a series chain, naming li.3.
+     - ``tests/netlist.test`` (fingered and multiplied stack devices, and every netlist that
+       cannot be grouped), lvs of the stack points, and the demonstration cell, which is drawn
+       from its exported netlist.
+   * - 24
+     - A pad's poly spans 1.025 to 1.355 um, and a neighbouring column of another net at 0.36 um
+       pitch broke poly.2 in Magic. A column with nfet and pfet gates on different nets leaves
+       0.48 um between end caps, where a pad needs 0.69 um.
+     - medium
+     - The template derives ``pad_span``, ``pad_pitch`` and the pad clearances from poly.2:
+       0.395 um centre to centre from an nfet end cap, 0.42 um from a pfet end cap and 0.42 um
+       across the contact track, for a column of L 0.15 um (finding D17). ``imvt::check_pads``
+       measures every pad against poly of other nets corner to corner, as Magic does. No builder
+       draws a split-gate column yet, so the contact opposite a source or drain comes with
+       latch_p_1 and rdbuf_2.
+     - ``tests/stack.test`` (pads at poly.2 and one grid step under it, along and corner to
+       corner), and drc of the stack points and the demonstration cell.
+   * - 25
+     - Three contacted gates need 0.27 + 0.53 + 0.45 + 0.66 = 1.91 um (2.0 um with a threshold
+       change), against the plan's four sites (1.84 um).
+     - medium
+     - nand3_1 takes five sites. The demonstration cell, an LLH nand3 drawn with ``imvt::stack``,
+       needs 2.09 um and takes five sites (2.3 um): its diffusion starts at 0.23 um instead of
+       diff_side_edge, so that the output's li1 crosses the contact track on the first li1 track
+       with li.3 to the first pad.
+     - The demonstration section of ``reports/primitive_sweep.md``, rebuilt in every CI run, and
+       drc and lvs of ``demo_nand3_llh`` in ``signoff/primitives.toml``.
 
 Findings while drawing
 ----------------------
@@ -368,3 +421,33 @@ Findings while drawing
        (``make sweep-check``). The tool's part stays open as ``imvtgen:tool:lvs_special_type``.
      - ``tests/sweep_check.test``, the hand count of ``tests/sweep.test``, and the faults
        ``point_fingers`` and ``point_special_type`` of ``signoff/primitives.toml``.
+   * - D17
+     - The pad clearance of 0.395 um centre to centre holds for an nfet end cap, which ends
+       0.105 um below the pad. A pfet end cap ends 0.045 um above it, and Magic measures poly.2
+       corner to corner: a column 0.415 um from the pad broke poly.2 (0.2099 um) and 0.42 um
+       passed.
+     - medium
+     - The template holds ``pad_clearance_nfet`` (0.395 um) and ``pad_clearance_pfet``
+       (0.42 um) apart, and ``imvt::check_pads`` takes the exact distance for any L.
+     - ``tests/stack.test`` (pad_corner cases) and the template's derivation.
+   * - D18
+     - A row cell in an analog configuration is judged by drc between taps only if the tap cell
+       is listed, and signoff's lvs in kind analog then refuses ``imvt__tap_1`` with 'the
+       schematic holds no device', while kind cells matches it (0 devices and 2 ports).
+     - low
+     - ``signoff/primitives.toml`` lists ``imvt__tap_1`` beside the demonstration cell. The tap's
+       lvs stays open as ``primitives:lvs:imvt__tap_1`` with a 'tool:' reason, and the lvs of the
+       same GDS and schematic in ``signoff/central.toml`` stands in.
+     - lvs of ``imvt__tap_1`` in ``signoff/central.toml``.
+   * - D19
+     - With one contact track in the n-p gap, the drains of three parallel pfets cannot join the
+       output in li1: the pfet source between them runs to VPWR, and the track holds the pads.
+       A stack of two or more chains has one pad per input and chain in the same way, which li1
+       on the track cannot join across the other inputs' pads.
+     - medium
+     - The demonstration cell joins its second pfet drain to the output in met1 on a met1 track
+       below the VPWR rail, and the sweep's stack points join each position's pads on a met1 bar.
+       A library cell with parallel pfets or chained stacks (nand3_1, rdbuf_2, latch_p_1) carries
+       the same met1 in its LEF as an obstruction.
+     - drc and lvs of the demonstration cell and of the stack points with two and three chains.
+

@@ -602,3 +602,442 @@ proc imvt::check_gate_sides {name fet width} {
         }
     }
 }
+
+# STACKS
+# A stack is a row primitive: its origin is the left end of its diffusion and the bottom of the
+# row, so that its gates, pads and bands take the template's heights.
+
+# Distance between two boxes, corner to corner where they lie apart in both directions.
+proc imvt::box_distance {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0.0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Every pad keeps poly.2 from each poly shape of another net. Both lists hold {net box} pairs.
+proc imvt::check_pads {pads polys} {
+    foreach pad $pads {
+        lassign $pad net box
+        foreach poly $polys {
+            lassign $poly other shape
+            if {$other eq $net} {
+                continue
+            }
+            set distance [box_distance $box $shape]
+            if {$distance < [rule poly.2] - 1e-6} {
+                fail pad "pad of $net at $box lies [format %.3f $distance] um from poly of $other at $shape,\
+                    under poly.2 ([rule poly.2] um)"
+            }
+        }
+    }
+}
+
+# The drawn devices of a stack, one per position from the output, after every refusal that the
+# arguments can meet. Draws nothing, so tclsh can run it.
+proc imvt::stack_of {polarity types w l chains} {
+    variable device
+    if {$polarity ni {n p}} {
+        fail polarity "unknown polarity '$polarity' (n, p)"
+    }
+    if {[catch {llength $types} count] || $count < 1} {
+        fail types "a stack takes at least one device type, not '$types'"
+    }
+    if {![string is integer -strict $chains] || $chains < 1} {
+        fail chains "chain count '$chains' must be a whole number of at least 1"
+    }
+    set entries {}
+    foreach type $types {
+        if {[catch {device_of $type $w $l} entry options]} {
+            if {[lindex [dict get $options -errorcode] 1] eq "type"} {
+                fail types [regsub {^imvt: type: } $entry {}]
+            }
+            return -options $options $entry
+        }
+        if {[dict get $entry polarity] ne $polarity} {
+            fail types "$type is a [dict get $entry polarity]fet, in a stack of polarity $polarity"
+        }
+
+        # One finger is as wide as the row lets its type be, so drive comes from chains.
+        set widest [finger_max $type]
+        if {$w > $widest + 1e-6} {
+            set edge [expr {[dict get $entry implant] eq "none" ? "gate_row_edge" : "implant_gate_row_edge"}]
+            fail w "W $w is above $widest um, the widest $type finger of the row ($edge from the row edge)"
+        }
+        lappend entries $entry
+    }
+    return $entries
+}
+
+# Space between neighbouring gates of one chain: room for both pads on the contact track, and
+# lvtn.3b or hvtp.4 where the threshold changes, as the kit's Magic rules check them device to
+# device.
+proc imvt::series_gap {first second l} {
+    variable row
+    set gap [expr {max([rule poly.2], [dict get $row pad_pitch] - $l)}]
+    if {[dict get $first implant] ne [dict get $second implant]} {
+        set change [dict get {n lvtn.3b p hvtp.4} [dict get $first polarity]]
+        set gap [expr {max($gap, [rule $change])}]
+    }
+    return [up $gap]
+}
+
+# A licon column centred in a source or drain of width w, with its li1.
+proc imvt::contact_column {layer cx y0 w} {
+    set licon [rule licon.1]
+    set count [contact_count $w]
+    set column [expr {(2 * $count - 1) * $licon}]
+    set cy0 [down [expr {$y0 + ($w - $column) / 2.0}]]
+    for {set k 0} {$k < $count} {incr k} {
+        set cy [expr {$cy0 + 2 * $k * $licon}]
+        rect $layer [expr {$cx - $licon / 2.0}] $cy [expr {$cx + $licon / 2.0}] [expr {$cy + $licon}]
+    }
+    set li [list [snap [expr {$cx - $licon / 2.0}]] [snap [expr {$cy0 - [rule li.5]}]] \
+        [snap [expr {$cx + $licon / 2.0}]] [snap [expr {$cy0 + $column + [rule li.5]}]]]
+    rect locali {*}$li
+    return $li
+}
+
+# Threshold pieces over runs of neighbouring gates of one implant, lvtn.4b (hvtp.5) past the
+# gates along the row and on the template's band edges across it.
+proc imvt::band_pieces {gates y0} {
+    variable row
+    set runs {}
+    foreach gate $gates {
+        set implant [dict get $gate implant]
+        if {[llength $runs] && [lindex $runs end 0] eq $implant} {
+            lset runs end 2 [dict get $gate x1]
+        } else {
+            lappend runs [list $implant [dict get $gate x0] [dict get $gate x1]]
+        }
+    }
+    set pieces {}
+    foreach run $runs {
+        lassign $run implant first last
+        if {$implant eq "none"} {
+            continue
+        }
+        lassign [dict get {lvtn {lvtn.4b lvtn.1a lvtn.2 lvtn.13} hvtp {hvtp.5 hvtp.1 hvtp.2 {}}} $implant] \
+            enclosure width space area
+        lassign [dict get $row ${implant}_band] low high
+        set box [list [snap [expr {$first - [rule $enclosure]}]] [snap [expr {$y0 + $low}]] \
+            [snap [expr {$last + [rule $enclosure]}]] [snap [expr {$y0 + $high}]]]
+        lassign $box bx0 by0 bx1 by1
+        if {$bx1 - $bx0 < [rule $width] - 1e-6} {
+            fail band "[string toupper $implant] piece [format %.3f [expr {$bx1 - $bx0}]] um wide, under $width"
+        }
+        if {$area ne "" && ($bx1 - $bx0) * ($by1 - $by0) < [rule $area] - 1e-9} {
+            fail band "[string toupper $implant] piece of [format %.4f [expr {($bx1 - $bx0) * ($by1 - $by0)}]] um2, under $area"
+        }
+        foreach piece $pieces {
+            if {[lindex $piece 0] eq $implant && $bx0 - [lindex $piece 1 2] < [rule $space] - 1e-6} {
+                fail band "[string toupper $implant] pieces [format %.3f [expr {$bx0 - [lindex $piece 1 2]}]] um apart, under $space"
+            }
+        }
+        hint $implant {*}$box
+        lappend pieces [list $implant $box]
+    }
+    return $pieces
+}
+
+# A stack of chains in parallel, each a series chain of one gate per type from the output to the
+# rail. Even chains run from the output on the left, odd ones mirror them, so that neighbouring
+# chains share an output or rail contact and the gates beside it take one pad between them.
+proc imvt::stack {polarity types w l chains {origin {0 0}}} {
+    variable row
+    set entries [stack_of $polarity $types $w $l $chains]
+    check_origin $origin
+    lassign [lmap value $origin {snap $value}] x0 y0
+    set count [llength $entries]
+
+    # Diffusion heights
+    if {$polarity eq "n"} {
+        set top [expr {$y0 + [dict get $row nfet_top]}]
+        set bottom [expr {$top - $w}]
+        set diffusion ndiff
+        set contact ndc
+    } else {
+        set bottom [expr {$y0 + [dict get $row pfet_bottom]}]
+        set top [expr {$bottom + $w}]
+        set diffusion pdiff
+        set contact pdc
+    }
+
+    # Gates from the left
+    set lengths [terminal_lengths]
+    set x [expr {$x0 + [dict get $lengths contacted]}]
+    set gates {}
+    set previous {}
+    for {set chain 0} {$chain < $chains} {incr chain} {
+        set positions [indices $entries]
+        if {$chain % 2} {
+            set positions [lreverse $positions]
+        }
+        foreach position $positions {
+            set entry [lindex $entries $position]
+            if {[llength $previous]} {
+                if {[dict get $previous chain] == $chain} {
+                    set x [expr {$x + [series_gap [lindex $entries [dict get $previous position]] $entry $l]}]
+                } else {
+                    set x [expr {$x + [dict get $lengths middle]}]
+                }
+            }
+            set gate [dict create chain $chain position $position type [dict get $entry type] \
+                implant [dict get $entry implant] layer [dict get $entry layer] \
+                x0 [snap $x] x1 [snap [expr {$x + $l}]] \
+                box [lmap value [list $x $bottom [expr {$x + $l}] $top] {snap $value}]]
+            lappend gates $gate
+            set previous $gate
+            set x [expr {$x + $l}]
+        }
+    }
+    set x1 [snap [expr {$x + [dict get $lengths contacted]}]]
+    rect $diffusion $x0 $bottom $x1 $top
+
+    # Pads
+    # Gates of one position on either side of a shared contact take one pad between them.
+    set groups {}
+    foreach gate $gates index [indices $gates] {
+        if {[llength $groups] && [dict get [lindex $gates [lindex $groups end end]] position] == [dict get $gate position]} {
+            lset groups end end+1 $index
+        } else {
+            lappend groups [list $index]
+        }
+    }
+    lassign [dict get $row pad_span] pad_low pad_high
+    set pad_low [expr {$y0 + $pad_low}]
+    set pad_high [expr {$y0 + $pad_high}]
+    set track [expr {$y0 + [dict get $row contact_track]}]
+    set half [expr {[rule licon.1] / 2.0}]
+    set pad_half [expr {[dict get $row pad_width] / 2.0}]
+    set pads {}
+    set polys {}
+    set cap [rule poly.8]
+    tech unlock {*}[lsort -unique [lmap gate $gates {dict get $gate layer}]]
+    foreach group $groups {
+        set first [lindex $gates [lindex $group 0]]
+        set last [lindex $gates [lindex $group end]]
+        set position [dict get $first position]
+        set cx [down [expr {([dict get $first x0] + [dict get $last x1]) / 2.0}]]
+        foreach index $group {
+            set gate [lindex $gates $index]
+            set gx0 [dict get $gate x0]
+            set gx1 [dict get $gate x1]
+            rect [dict get $gate layer] $gx0 $bottom $gx1 $top
+            if {$polarity eq "n"} {
+                set column [list $gx0 [expr {$bottom - $cap}] $gx1 $pad_low]
+            } else {
+                set column [list $gx0 $pad_high $gx1 [expr {$top + $cap}]]
+            }
+            set column [lmap value $column {snap $value}]
+            rect poly {*}$column
+            lappend polys [list $position $column]
+        }
+        set poly [lmap value [list [expr {min($cx - $pad_half, [dict get $first x0])}] $pad_low \
+            [expr {max($cx + $pad_half, [dict get $last x1])}] $pad_high] {snap $value}]
+        rect poly {*}$poly
+        rect pc [expr {$cx - $half}] [expr {$track - $half}] [expr {$cx + $half}] [expr {$track + $half}]
+        set li [lmap value [list [expr {$cx - $half}] [expr {$track - $half - [rule li.5]}] \
+            [expr {$cx + $half}] [expr {$track + $half + [rule li.5]}]] {snap $value}]
+        rect locali {*}$li
+        lappend pads [dict create position $position x [snap $cx] y [snap $track] poly $poly li $li]
+        lappend polys [list $position $poly]
+    }
+    check_pads [lmap pad $pads {list [dict get $pad position] [dict get $pad poly]}] $polys
+
+    # Contacts
+    # Only the ends of each chain are contacted, the output on even ends counted from the left.
+    set terminals {}
+    set ends [list $x0]
+    foreach gate [lrange $gates 0 end-1] next [lrange $gates 1 end] {
+        if {[dict get $gate chain] != [dict get $next chain]} {
+            lappend ends [dict get $gate x1]
+        }
+    }
+    foreach start $ends index [indices $ends] {
+        set cx [expr {$start + ($index == 0 ? [rule licon.5a] : [rule licon.11]) + $half}]
+        set li [contact_column $contact $cx $bottom $w]
+        lappend terminals [dict create net [expr {$index % 2 ? "rail" : "output"}] x [snap $cx] li $li]
+    }
+    set cx [expr {$x1 - [rule licon.5a] - $half}]
+    set li [contact_column $contact $cx $bottom $w]
+    lappend terminals [dict create net [expr {$chains % 2 ? "rail" : "output"}] x [snap $cx] li $li]
+
+    # Bands
+    set bands [band_pieces $gates $y0]
+    set boxes [list [list $x0 $bottom $x1 $top] {*}[lmap entry $polys {lindex $entry 1}] \
+        {*}[lmap band $bands {lindex $band 1}]]
+    return [dict create polarity $polarity types [lmap entry $entries {dict get $entry type}] w $w l $l \
+        chains $chains gates $gates pads $pads terminals $terminals bands $bands \
+        diffusion [lmap value [list $x0 $bottom $x1 $top] {snap $value}] extent [bounds $boxes]]
+}
+
+# PARALLEL DEVICES
+# Devices of one type on one diffusion, with gates whose left edges are given, so that they line
+# up with the columns of a stack in the other region. Every source and drain is contacted, and
+# the gates reach the contact track, where the stack's pads join them.
+proc imvt::parallel {type w l lefts {origin {0 0}}} {
+    variable row
+    set entry [device_of $type $w $l]
+    check_origin $origin
+    lassign [lmap value $origin {snap $value}] x0 y0
+    set polarity [dict get $entry polarity]
+    set lengths [terminal_lengths]
+    if {$polarity eq "n"} {
+        set top [expr {$y0 + [dict get $row nfet_top]}]
+        set bottom [expr {$top - $w}]
+        lassign [list ndiff ndc] diffusion contact
+    } else {
+        set bottom [expr {$y0 + [dict get $row pfet_bottom]}]
+        set top [expr {$bottom + $w}]
+        lassign [list pdiff pdc] diffusion contact
+    }
+    lassign [dict get $row pad_span] pad_low pad_high
+
+    # Gates
+    set gates {}
+    set previous ""
+    set first [expr {$x0 + [dict get $lengths contacted]}]
+    foreach left $lefts {
+        if {$previous eq "" && abs($left - $first) > 1e-6} {
+            fail lefts "first gate at $left, where the diffusion from $x0 puts it at [snap $first]"
+        }
+        if {$previous ne "" && $left - $previous - $l < [dict get $lengths middle] - 1e-6} {
+            fail lefts "gates at $previous and $left leave no contacted source or drain between them\
+                (licon.11 on both sides of a licon, [snap [dict get $lengths middle]] um)"
+        }
+        lappend gates [dict create type [dict get $entry type] implant [dict get $entry implant] \
+            x0 [snap $left] x1 [snap [expr {$left + $l}]] \
+            box [lmap value [list $left $bottom [expr {$left + $l}] $top] {snap $value}]]
+        set previous $left
+    }
+    set x1 [snap [expr {$previous + $l + [dict get $lengths contacted]}]]
+    rect $diffusion $x0 $bottom $x1 $top
+    tech unlock [dict get $entry layer]
+    set cap [rule poly.8]
+    foreach gate $gates {
+        rect [dict get $entry layer] [dict get $gate x0] $bottom [dict get $gate x1] $top
+        if {$polarity eq "n"} {
+            rect poly [dict get $gate x0] [expr {$bottom - $cap}] [dict get $gate x1] [expr {$y0 + $pad_high}]
+        } else {
+            rect poly [dict get $gate x0] [expr {$y0 + $pad_low}] [dict get $gate x1] [expr {$top + $cap}]
+        }
+    }
+
+    # Contacts, each centred between its gates
+    set half [expr {[rule licon.1] / 2.0}]
+    set edges [list [expr {$x0 + [rule licon.5a] - [rule licon.11]}]]
+    foreach gate $gates {
+        lappend edges [dict get $gate x0] [dict get $gate x1]
+    }
+    lappend edges [expr {$x1 - [rule licon.5a] + [rule licon.11]}]
+    set terminals {}
+    foreach {left right} $edges {
+        set cx [down [expr {($left + $right) / 2.0}]]
+        lappend terminals [dict create x $cx li [contact_column $contact $cx $bottom $w]]
+    }
+
+    set bands [band_pieces $gates $y0]
+    return [dict create type [dict get $entry type] polarity $polarity w $w l $l gates $gates \
+        terminals $terminals bands $bands diffusion [lmap value [list $x0 $bottom $x1 $top] {snap $value}]]
+}
+
+# BAND EDGES
+# A threshold piece that ends closer than lvtn.2 (hvtp.2) to a side edge of a row cell is drawn
+# to the edge, so that any neighbour abuts it. It must not reach a gate of another type on the way.
+proc imvt::band_edges {width bands gates} {
+    set result {}
+    foreach band $bands {
+        lassign $band implant box
+        lassign $box x0 y0 x1 y1
+        set space [dict get {lvtn lvtn.2 hvtp hvtp.2} $implant]
+        set how "at"
+        if {$x0 > 1e-6 && $x0 < [rule $space] - 1e-6} {
+            set x0 0.0
+            set how "drawn to the side edge ($space) at"
+        }
+        if {$width - $x1 > 1e-6 && $width - $x1 < [rule $space] - 1e-6} {
+            set x1 $width
+            set how "drawn to the side edge ($space) at"
+        }
+        set grown [lmap value [list $x0 $y0 $x1 $y1] {snap $value}]
+        foreach gate $gates {
+            if {[dict get $gate implant] eq $implant} {
+                continue
+            }
+            lassign [dict get $gate box] gx0 gy0 gx1 gy1
+            if {$gx0 < $x1 - 1e-6 && $gx1 > $x0 + 1e-6 && $gy0 < $y1 - 1e-6 && $gy1 > $y0 + 1e-6} {
+                fail band "[string toupper $implant] piece $how $grown covers the [dict get $gate type] gate\
+                    at [dict get $gate box]"
+            }
+        }
+        if {$grown ne $box} {
+            hint $implant {*}$grown
+        }
+        lappend result [list $implant $grown]
+    }
+    return $result
+}
+
+# PIN ACCESS
+# Each input's li1 piece on the contact track grows sideways to hold an mcon landing on the
+# nearest li1 track crossing that keeps li.3 from every other piece, the keepouts included.
+proc imvt::pin_pieces {pieces keepouts width} {
+    variable row
+    lassign [dict get $row li_track_x] start pitch
+    set half [expr {[rule ct.1] / 2.0}]
+    set result {}
+    foreach piece $pieces index [indices $pieces] {
+        lassign $piece x0 y0 x1 y1
+        set centre [expr {($x0 + $x1) / 2.0}]
+        set others [concat $keepouts [lreplace $pieces $index $index] $result]
+        set tracks {}
+        for {set x $start} {$x < $width} {set x [expr {$x + $pitch}]} {
+            lappend tracks [list [expr {abs($x - $centre)}] $x]
+        }
+        set chosen ""
+        foreach track [lsort -real -index 0 $tracks] {
+            set x [lindex $track 1]
+            set grown [lmap value [list [expr {min($x0, $x - $half)}] $y0 [expr {max($x1, $x + $half)}] $y1] {snap $value}]
+            set clear 1
+            foreach other $others {
+                if {[box_distance $grown $other] < [rule li.3] - 1e-6} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                set chosen $grown
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            fail pin "the li1 piece at $piece reaches no li1 track crossing with li.3 ([rule li.3] um) to its neighbours"
+        }
+        rect locali {*}$chosen
+        lappend result $chosen
+    }
+    return $result
+}
+
+# MET1 BARS
+# A met1 bar on a row of mcons at y, from the leftmost to the rightmost x, long enough for m1.6.
+proc imvt::mcon_bar {xs y} {
+    set half [expr {[rule ct.1] / 2.0}]
+    set height [expr {[rule ct.1] + 2 * [rule m1.4]}]
+    set left [expr {[::tcl::mathfunc::min {*}$xs] - $half - [rule m1.5]}]
+    set right [expr {[::tcl::mathfunc::max {*}$xs] + $half + [rule m1.5]}]
+    set short [expr {[rule m1.6] / $height - ($right - $left)}]
+    if {$short > 0} {
+        set grow [up [expr {$short / 2.0}]]
+        set left [expr {$left - $grow}]
+        set right [expr {$right + $grow}]
+    }
+    foreach x $xs {
+        rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    set bar [lmap value [list $left [expr {$y - $height / 2.0}] $right [expr {$y + $height / 2.0}]] {snap $value}]
+    rect metal1 {*}$bar
+    return $bar
+}

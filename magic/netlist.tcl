@@ -154,3 +154,164 @@ proc imvt::netlist::drawing_type {cell type w} {
     }
     return $type
 }
+
+# SERIES CHAINS
+# Devices of one polarity as chains from the net output to the net rail, each ordered from the
+# output and the chains ordered by the name of the device at their output end. Drain and source
+# are one unordered pair. No port can be an inner node of a chain, so the ports are always given
+# (those of imvt::netlist::read). A device read from an extracted netlist has no finger count and
+# counts as one finger.
+proc imvt::netlist::chains {cell devices polarity output rail ports} {
+    if {$output eq $rail} {
+        error "$cell: the output and the rail are both $output"
+    }
+
+    # Nets of every device
+    set terminals [dict create]
+    set controls [dict create]
+    set members {}
+    set starts {}
+    set index 0
+    foreach device $devices {
+        set name [dict get $device name]
+        foreach role {gate bulk} {
+            set net [dict get $device $role]
+            if {![dict exists $controls $net]} {
+                dict set controls $net "the $role of $name"
+            }
+        }
+        dict lappend terminals [dict get $device drain] $index
+        dict lappend terminals [dict get $device source] $index
+        if {[dict get $::imvt::device [dict get $device type] polarity] eq $polarity} {
+            lappend members $index
+            if {$output in [list [dict get $device drain] [dict get $device source]]} {
+                lappend starts [list $name $index]
+            }
+        }
+        incr index
+    }
+    if {![llength $starts]} {
+        error "$cell: no ${polarity}fet touches $output"
+    }
+
+    # Walks from the output
+    set chains {}
+    set placed [dict create]
+    foreach start [lsort -dictionary -index 0 $starts] {
+        set index [lindex $start 1]
+        set node $output
+        set chain {}
+        while 1 {
+            set device [lindex $devices $index]
+            set name [dict get $device name]
+            dict set placed $index 1
+            lappend chain $device
+            set drain [dict get $device drain]
+            set node [expr {$drain eq $node ? [dict get $device source] : $drain}]
+            if {$node eq $rail} {
+                break
+            }
+            if {$node eq $output} {
+                error "$cell: $name leads back to $output"
+            }
+            if {$node in $ports} {
+                error "$cell: $name leads from $output to port $node, which cannot be an inner node\
+                    of a chain to $rail"
+            }
+            if {[dict exists $controls $node]} {
+                error "$cell: inner node $node after $name is [dict get $controls $node]"
+            }
+            set joined [dict get $terminals $node]
+            if {[llength $joined] != 2} {
+                set names [lmap other $joined {dict get [lindex $devices $other] name}]
+                error "$cell: inner node $node joins [count [llength $joined] device] ([join $names {, }]),\
+                    where a chain node joins exactly two"
+            }
+            set index [lsearch -inline -not -exact $joined $index]
+            set next [lindex $devices $index]
+            if {[dict get $::imvt::device [dict get $next type] polarity] ne $polarity} {
+                error "$cell: inner node $node after $name joins [dict get $next name], which is no ${polarity}fet"
+            }
+        }
+
+        # Fingers in series
+        if {[llength $chain] > 1} {
+            foreach device $chain {
+                set fingers [finger_count $device]
+                if {$fingers > 1} {
+                    set strap [::imvt::snap [expr {[dict get $::imvt::rule li.1] + 2 * [dict get $::imvt::rule li.3]}]]
+                    error "$cell: [dict get $device name] has $fingers fingers (nf times m) in a series chain,\
+                        and a fingered stack device needs an li1 strap over its inner node (li.1 plus\
+                        li.3 on both sides, $strap um), more than a stack leaves between its gates,\
+                        so each chain takes one nf=1 instance per position"
+                }
+            }
+        }
+        lappend chains $chain
+    }
+
+    foreach index $members {
+        if {![dict exists $placed $index]} {
+            error "$cell: [dict get [lindex $devices $index] name] lies on no chain from $output to $rail"
+        }
+    }
+    return $chains
+}
+
+proc imvt::netlist::count {number noun} {
+    return "$number $noun[expr {$number == 1 ? "" : "s"}]"
+}
+
+proc imvt::netlist::finger_count {device} {
+    if {[dict exists $device fingers]} {
+        return [dict get $device fingers]
+    }
+    return 1
+}
+
+# STACKS
+# Chains that one imvt::stack draws. Every chain has the same gate and type at each position,
+# and every device has the same W and L. A chain of one device counts one chain per finger.
+# Types are given as the netlist names them, special_nfet_01v8 included.
+proc imvt::netlist::stack {cell devices polarity output rail ports} {
+    set chains [chains $cell $devices $polarity $output $rail $ports]
+    set first [lindex $chains 0]
+    set reference [lindex $first 0]
+    set reference_name [dict get $reference name]
+
+    set total 0
+    set number 0
+    foreach chain $chains {
+        incr number
+        set head [dict get [lindex $chain 0] name]
+        if {[llength $chain] != [llength $first]} {
+            error "$cell: chain $number ($head) has [count [llength $chain] device] where chain 1\
+                ($reference_name) has [llength $first]"
+        }
+        set position 0
+        foreach device $chain model $first {
+            incr position
+            set where "$cell: chain $number position $position ([dict get $device name])"
+            foreach key {type gate} {
+                if {[dict get $device $key] ne [dict get $model $key]} {
+                    error "$where has $key [dict get $device $key] where chain 1 has [dict get $model $key]"
+                }
+            }
+            foreach key {w l} {
+                if {[dict get $device $key] ne [dict get $reference $key]} {
+                    error "$where has $key [dict get $device $key] where chain 1 position 1\
+                        ($reference_name) has [dict get $reference $key], and a stack takes one W and one L"
+                }
+            }
+        }
+        incr total [finger_count [lindex $chain 0]]
+    }
+
+    set types [lmap device $first {dict get $device type}]
+    set w [dict get $reference w]
+    foreach type $types {
+        drawing_type $cell $type $w
+    }
+    return [dict create types $types gates [lmap device $first {dict get $device gate}] \
+        w $w l [dict get $reference l] chains $total]
+}

@@ -204,3 +204,80 @@ proc imvt::point::boundary {} {
     select clear
 }
 
+
+# STACK
+# The stack with a tap column on the left. Output contacts join on a met1 bar across the
+# diffusion, rail contacts run away from the contact track to an li1 bar, and each position's
+# pads reach a met1 bar of their own beyond the track through li1 stubs.
+proc imvt::point::stack {polarity types w l chains} {
+    set licon [::imvt::rule licon.1]
+    set x0 [::imvt::snap [expr {[::imvt::rule difftap.3] + $licon}]]
+    set stack [::imvt::stack $polarity $types $w $l $chains [list $x0 0]]
+    lassign [dict get $stack diffusion] - y0 x1 y1
+    set away [expr {$polarity eq "n" ? -1 : 1}]
+    set cap [::imvt::rule poly.8]
+    set strap [::imvt::rule li.1]
+    set shapes [dict create]
+
+    # OUTPUT
+    set xs {}
+    foreach terminal [dict get $stack terminals] {
+        if {[dict get $terminal net] eq "output"} {
+            lappend xs [dict get $terminal x]
+            lassign [dict get $terminal li] - low - high
+        }
+    }
+    set y [::imvt::down [expr {($low + $high) / 2.0}]]
+    dict set shapes D [list metal1 [::imvt::mcon_bar $xs $y] inout signal]
+
+    # RAIL
+    set far [expr {$polarity eq "n" ? $y0 - $cap - [::imvt::rule li.3] - $strap : $y1 + $cap + [::imvt::rule li.3]}]
+    set edges {}
+    foreach terminal [dict get $stack terminals] {
+        if {[dict get $terminal net] ne "rail"} {
+            continue
+        }
+        lassign [dict get $terminal li] left bottom right top
+        if {$polarity eq "n"} {
+            ::imvt::rect locali $left $far $right $top
+        } else {
+            ::imvt::rect locali $left $bottom $right [expr {$far + $strap}]
+        }
+        lappend edges $left $right
+    }
+    set bar [list [::tcl::mathfunc::min {*}$edges] [::imvt::snap $far] [::tcl::mathfunc::max {*}$edges] \
+        [::imvt::snap [expr {$far + $strap}]]]
+    ::imvt::rect locali {*}$bar
+    dict set shapes S [list locali $bar inout signal]
+
+    # INPUTS
+    set pitch [expr {[::imvt::rule ct.1] + 2 * [::imvt::rule m1.4] + [::imvt::rule m1.2]}]
+    set count [llength [dict get $stack types]]
+    for {set position 0} {$position < $count} {incr position} {
+        set y [::imvt::snap [expr {[dict get $::imvt::row contact_track] - $away * (($position + 1) * $pitch + $strap)}]]
+        set xs {}
+        foreach pad [dict get $stack pads] {
+            if {[dict get $pad position] != $position} {
+                continue
+            }
+            lassign [dict get $pad li] left bottom right top
+            ::imvt::rect locali $left [expr {min($bottom, $y - $strap / 2.0)}] $right [expr {max($top, $y + $strap / 2.0)}]
+            lappend xs [dict get $pad x]
+        }
+        dict set shapes G[expr {$position + 1}] [list metal1 [::imvt::mcon_bar $xs $y] input signal]
+    }
+
+    # BODY TIE
+    set tap_x [expr {$x0 - [::imvt::rule difftap.3] - $licon}]
+    set tap [tap_column $polarity $tap_x $y0 $y1]
+    dict set shapes B [list locali [dict get $tap li] inout [expr {$polarity eq "n" ? "ground" : "power"}]]
+    if {$polarity eq "p"} {
+        set grow [::imvt::rule difftap.8]
+        lassign [dict get $tap diffusion] - tap_bottom - tap_top
+        lassign [dict get $::imvt::row hvtp_band] band_low band_high
+        set bottom [expr {min($y0, $tap_bottom) - $grow}]
+        set top [expr {max($y1, $tap_top, $band_high) + $grow}]
+        ::imvt::rect nwell [expr {$tap_x - $grow}] [expr {min($bottom, $band_low)}] [expr {$x1 + $grow}] $top
+    }
+    return $shapes
+}

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import re
 import sys
 import tkinter
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 import klayout.db as db
 
@@ -17,11 +19,30 @@ SELECT_PIECES = {
     TAP_CELL: {"psdm": "tap_psdm_span", "nsdm": "tap_nsdm_span"},
 }
 
-# Threshold implants with their band and edge rule
-THRESHOLD_BANDS = {
-    "lvtn": ("lvtn_band", "lvtn.2"),
-    "hvtp": ("hvtp_band", "hvtp.2"),
+
+# Rules of the threshold implant pieces
+class ThresholdImplant(NamedTuple):
+    band: str
+    space: str  # also the least distance from a side edge that a piece does not touch
+    width: str
+    area: Optional[str]
+    enclosure: str
+
+
+# The template gives no area rule for HVTP.
+THRESHOLD_IMPLANTS = {
+    "lvtn": ThresholdImplant("lvtn_band", "lvtn.2", "lvtn.1a", "lvtn.13", "lvtn.4b"),
+    "hvtp": ThresholdImplant("hvtp_band", "hvtp.2", "hvtp.1", None, "hvtp.5"),
 }
+
+# Drawn device types by polarity and the threshold implant over the gate
+DRAWN_TYPES = {
+    ("n", "none"): "nfet_01v8",
+    ("n", "lvtn"): "nfet_01v8_lvt",
+    ("p", "none"): "pfet_01v8",
+    ("p", "hvtp"): "pfet_01v8_hvt",
+}
+POLARITY_IMPLANTS = {"n": "lvtn", "p": "hvtp"}
 
 
 # TEMPLATE
@@ -34,6 +55,8 @@ class Template:
             tcl.call("source", str(path))
             self.row = self._dict(tcl, "imvt::row")
             self.rule = self._dict(tcl, "imvt::rule")
+            self.device = {kind: self._dict(tcl, f"imvt::device {{{kind}}}")
+                           for kind in self._dict(tcl, "imvt::device")}
         except tkinter.TclError as error:
             raise Unreadable(f"template {path} does not load: {error}")
         self.length("height")
@@ -66,6 +89,17 @@ class Template:
         if key not in self.rule:
             raise Unreadable(f"template rule dict has no {key}")
         return self._number("rule", key, self.rule[key])
+
+    def drawn_type(self, model):
+        """The drawn type that a kit model is checked as, or None for a model the template lacks."""
+        for kind, entry in self.device.items():
+            if entry.get("model") == model:
+                key = (entry.get("polarity"), entry.get("implant"))
+                if key not in DRAWN_TYPES:
+                    raise Unreadable(f"template device {kind} has no drawn type"
+                                     f" (polarity {key[0]}, implant {key[1]})")
+                return DRAWN_TYPES[key]
+        return None
 
 
 # LEF
@@ -140,13 +174,102 @@ def lef_pins(path, name):
     return {key: tuple(value) for key, value in pins.items()}
 
 
+# NETLIST
+DEVICE_LINE = re.compile(r"^([Xx]\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$")
+PARAMETER = re.compile(r"(\w+)=('[^']*'|\S+)")
+
+
+class Finger(NamedTuple):
+    kind: str
+    width: Decimal
+
+
+def netlist_fingers(path, name, template):
+    """Fingers of the devices in .subckt name, nf times m of them per device, each W over nf wide.
+
+    Like the layout builder, this takes comments, the frame of the cell's own .subckt and X device
+    lines, and refuses any other line.
+    """
+    if not path.is_file():
+        raise Unreadable(f"netlist {path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Unreadable(f"netlist {path} is not readable: {error}")
+
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+
+    fingers = []
+    state = "outside"
+    for card in cards:
+        card = card.strip()
+        if not card or card.startswith("*"):
+            continue
+        words = card.split()
+        if state == "outside" and words[0].lower() == ".subckt" and len(words) > 1:
+            if words[1] != name:
+                raise Unreadable(f"netlist {path}: .subckt {words[1]}, not {name}")
+            state = "inside"
+        elif state == "inside" and card.lower() == ".ends":
+            state = "closed"
+        elif state == "inside" and DEVICE_LINE.match(card):
+            fingers += device_fingers(path, card, template)
+        elif state == "closed" and words[0].lower() == ".subckt":
+            raise Unreadable(f"netlist {path}: a second .subckt")
+        else:
+            raise Unreadable(f"netlist {path}: unparsed line '{card}'")
+    if state == "outside":
+        raise Unreadable(f"netlist {path}: no .subckt {name}")
+    if state != "closed":
+        raise Unreadable(f"netlist {path}: no .ends")
+    return fingers
+
+
+def device_fingers(path, card, template):
+    device, *_, model, rest = DEVICE_LINE.match(card).groups()
+    kind = template.drawn_type(model)
+    if kind is None:
+        raise Unreadable(f"netlist {path}: {device}: model {model} is not a device of the template")
+
+    parameters = {key.lower(): value for key, value in PARAMETER.findall(rest)}
+    if PARAMETER.sub("", rest).strip():
+        raise Unreadable(f"netlist {path}: unparsed parameters in '{card}'")
+
+    values = {}
+    for key in ("l", "w"):
+        if key not in parameters:
+            raise Unreadable(f"netlist {path}: {device} has no {key.upper()}")
+        try:
+            values[key] = Decimal(parameters[key])
+        except InvalidOperation:
+            values[key] = Decimal("NaN")
+        if not values[key].is_finite() or values[key] <= 0:
+            raise Unreadable(f"netlist {path}: {device}: {key.upper()}={parameters[key]}"
+                             " is not a length in um")
+    for key in ("nf", "m"):
+        text = parameters.get(key, "1")
+        if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+            raise Unreadable(f"netlist {path}: {device}: {key}={text}"
+                             " is not a whole number of at least 1")
+        values[key] = int(text)
+
+    width = values["w"] / values["nf"]
+    return [Finger(kind, width)] * (values["nf"] * values["m"])
+
+
 # CELL UNDER CHECK
 class Cell(GdsCell):
-    def __init__(self, name, template, gds, lef):
+    def __init__(self, name, template, gds, lef, netlist):
         self.template = template
         self.lef_width = lef_width(lef, name)
         self.pins = lef_pins(lef, name)
         super().__init__(name, gds)
+        self.fingers = netlist_fingers(netlist, name, template)
 
         self.width = self.units(self.lef_width)
         self.height = self.units(template.length("height"))
@@ -166,6 +289,19 @@ class Cell(GdsCell):
             else:
                 self.regions[layer] = db.Region(self.cell.begin_shapes_rec(index)).merged()
         return self.regions[layer]
+
+    def gates(self):
+        if "gate" not in self.regions:
+            self.regions["gate"] = (self.region("poly") & self.region("diff")).merged()
+        return self.regions["gate"]
+
+    def polarity(self, box):
+        """n for a gate reaching below nfet_top only, p for one reaching above pfet_bottom only."""
+        from_n = box.bottom < self.units(self.template.length("nfet_top"))
+        from_p = box.top > self.units(self.template.length("pfet_bottom"))
+        if from_n != from_p:
+            return "n" if from_n else "p"
+        return None
 
     # A finding without a shape is placed on the whole cell.
     def place(self, box):
@@ -206,25 +342,74 @@ def check_selects(cell):
     check_band(cell, "psdm", split, cell.height + overhang)
 
 
-def check_threshold_bands(cell):
+def check_threshold_pieces(cell):
     template = cell.template
-    for layer, (band_key, edge_rule) in THRESHOLD_BANDS.items():
-        low, high = (cell.units(value) for value in template.span(band_key))
-        clearance = cell.units(template.rule_value(edge_rule))
-        for polygon in cell.region(layer).each_merged():
+    for layer, implant in THRESHOLD_IMPLANTS.items():
+        low, high = (cell.units(value) for value in template.span(implant.band))
+        space = cell.units(template.rule_value(implant.space))
+        width = cell.units(template.rule_value(implant.width))
+        area = template.rule_value(implant.area) if implant.area else None
+        pieces = list(cell.region(layer).each_merged())
+
+        for polygon in pieces:
             box = polygon.bbox()
             if not polygon.is_box() or box.bottom != low or box.top != high:
                 cell.report(f"{layer}.band",
                             f"{layer} shape spans y {cell.microns(box.bottom)} to {cell.microns(box.top)},"
                             f" band is {cell.microns(low)} to {cell.microns(high)}", box)
+
             for side, distance in (("left", box.left), ("right", cell.width - box.right)):
                 if distance < 0:
-                    cell.report(edge_rule,
+                    cell.report(implant.space,
                                 f"{layer} crosses the {side} edge by {cell.microns(-distance)}", box)
-                elif 0 < distance < clearance:
-                    cell.report(edge_rule,
+                elif 0 < distance < space:
+                    cell.report(implant.space,
                                 f"{layer} ends {cell.microns(distance)} from the {side} edge,"
-                                f" must touch it or keep {cell.microns(clearance)}", box)
+                                f" must touch it or keep {cell.microns(space)}", box)
+
+            if box.width() < width:
+                cell.report(implant.width, f"{layer} piece {cell.microns(box.width())} wide,"
+                                           f" needs {cell.microns(width)}", box)
+
+            if area is not None:
+                square_microns = Decimal(polygon.area()) * cell.dbu * cell.dbu
+                if square_microns < area:
+                    cell.report(implant.area, f"{layer} piece of {square_microns.normalize():f} um2,"
+                                              f" needs {area} um2", box)
+
+        # Spacing of the pieces, corner to corner where they overlap in neither direction
+        for first, second in itertools.combinations((polygon.bbox() for polygon in pieces), 2):
+            across = max(second.left - first.right, first.left - second.right, 0)
+            along = max(second.bottom - first.top, first.bottom - second.top, 0)
+            distance = Decimal(across * across + along * along).sqrt()
+            if distance < space:
+                cell.report(implant.space, f"{layer} pieces {cell.microns(distance)} apart,"
+                                           f" need {cell.microns(space)}", first + second)
+
+
+def check_gate_enclosure(cell):
+    for layer, implant in THRESHOLD_IMPLANTS.items():
+        enclosure = cell.units(cell.template.rule_value(implant.enclosure))
+        shapes = cell.region(layer)
+        for polygon in cell.gates().each_merged():
+            gate = db.Region(polygon)
+            if (gate & shapes).is_empty():
+                continue
+            box = polygon.bbox()
+            if not (gate - shapes).is_empty():
+                cell.report(implant.enclosure, f"gate only partly under {layer}", box)
+                continue
+
+            piece = shapes.interacting(gate).bbox()
+            sides = (
+                ("left", box.left - piece.left, db.Box(box.left - enclosure, box.bottom, box.left, box.top)),
+                ("right", piece.right - box.right, db.Box(box.right, box.bottom, box.right + enclosure, box.top)),
+            )
+            for side, reach, strip in sides:
+                if not (db.Region(strip) - shapes).is_empty():
+                    cell.report(implant.enclosure,
+                                f"{layer} reaches {cell.microns(reach)} past the {side} side of the gate,"
+                                f" needs {cell.microns(enclosure)}", box)
 
 
 def check_gates(cell):
@@ -235,12 +420,11 @@ def check_gates(cell):
     nfet_top = cell.units(template.length("nfet_top"))
     pfet_bottom = cell.units(template.length("pfet_bottom"))
 
-    gates = cell.region("poly") & cell.region("diff")
-    for polygon in gates.each_merged():
+    for polygon in cell.gates().each_merged():
         box = polygon.bbox()
         gate = db.Region(polygon)
 
-        if any(not (gate & cell.region(layer)).is_empty() for layer in THRESHOLD_BANDS):
+        if any(not (gate & cell.region(layer)).is_empty() for layer in THRESHOLD_IMPLANTS):
             rule, limit = "implant_gate_row_edge", implant_gate_row_edge
         else:
             rule, limit = "gate_row_edge", gate_row_edge
@@ -254,21 +438,48 @@ def check_gates(cell):
                 cell.report("gate_side_edge", f"gate {cell.microns(distance)} from the {side} edge,"
                                               f" needs {cell.microns(gate_side_edge)}", box)
 
-        # Polarity from the gate's place
-        if box.top <= nfet_top or box.bottom >= pfet_bottom:
-            continue
-        from_n = box.bottom < nfet_top
-        from_p = box.top > pfet_bottom
-        if from_n and not from_p:
+        polarity = cell.polarity(box)
+        if polarity == "n" and box.top > nfet_top:
             cell.report("nfet_top", f"nfet gate top {cell.microns(box.top)}"
                                     f" above {cell.microns(nfet_top)}", box)
-        elif from_p and not from_n:
+        elif polarity == "p" and box.bottom < pfet_bottom:
             cell.report("pfet_bottom", f"pfet gate bottom {cell.microns(box.bottom)}"
                                        f" below {cell.microns(pfet_bottom)}", box)
-        else:
-            where = "crosses" if from_n else "lies inside"
+        elif polarity is None:
+            where = "crosses" if box.bottom < nfet_top else "lies inside"
             cell.report("np_gap", f"gate {where} the n-p gap {cell.microns(nfet_top)}"
                                   f" to {cell.microns(pfet_bottom)}", box)
+
+
+def check_types(cell):
+    """Gate widths of each drawn type against the netlist's fingers of that type."""
+    drawn = {kind: [] for kind in DRAWN_TYPES.values()}
+    listed = {kind: [] for kind in DRAWN_TYPES.values()}
+
+    # A gate in the n-p gap has no type and is already an np_gap finding.
+    for polygon in cell.gates().each_merged():
+        box = polygon.bbox()
+        polarity = cell.polarity(box)
+        if polarity is None:
+            continue
+        implant = POLARITY_IMPLANTS[polarity]
+        if (db.Region(polygon) & cell.region(implant)).is_empty():
+            implant = "none"
+        drawn[DRAWN_TYPES[(polarity, implant)]].append(Decimal(box.height()) * cell.dbu)
+
+    for finger in cell.fingers:
+        listed[finger.kind].append(finger.width)
+
+    for kind in DRAWN_TYPES.values():
+        if sorted(drawn[kind]) != sorted(listed[kind]):
+            cell.report("types", f"{kind} gate widths drawn {width_list(drawn[kind])},"
+                                 f" netlist {width_list(listed[kind])}", None)
+
+
+def width_list(widths):
+    if not widths:
+        return "none"
+    return " ".join(f"{width.normalize():f}" for width in sorted(widths))
 
 
 def check_pin_access(cell):
@@ -312,8 +523,10 @@ def check_pin_access(cell):
 CHECKS = [
     check_wells,
     check_selects,
-    check_threshold_bands,
+    check_threshold_pieces,
+    check_gate_enclosure,
     check_gates,
+    check_types,
     check_pin_access,
 ]
 
@@ -323,6 +536,7 @@ def main():
     parser.add_argument("--template", type=Path, default=ROOT / "tech" / "template.tcl")
     parser.add_argument("--gds-dir", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--lef-dir", type=Path, default=ROOT / "lef")
+    parser.add_argument("--netlist-dir", type=Path, default=ROOT / "build" / "netlist")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args()
 
@@ -333,8 +547,8 @@ def main():
         return 2
 
     def checked(name):
-        cell = Cell(name, template,
-                    arguments.gds_dir / f"{name}.gds", arguments.lef_dir / f"{name}.lef")
+        cell = Cell(name, template, arguments.gds_dir / f"{name}.gds",
+                    arguments.lef_dir / f"{name}.lef", arguments.netlist_dir / f"{name}.spice")
         for check in CHECKS:
             check(cell)
         return cell

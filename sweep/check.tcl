@@ -3,6 +3,7 @@ namespace eval sweep::check {
 }
 source [file join $sweep::check::root tech template.tcl]
 source [file join $sweep::check::root tech limits.tcl]
+source [file join $sweep::check::root magic netlist.tcl]
 
 # NUMBERS
 # Plain decimals only, because Tcl also takes 0x1a, Inf and NaN as doubles.
@@ -18,7 +19,9 @@ proc sweep::check::length {where key text} {
 }
 
 # EXPECTED DEVICES
-# Returns a dict from point to its devices, in the order of the file.
+# Each line gives a point, its devices and, for a stack point, a dict of the stack's chains.
+# Returns a dict from point to a dict of its devices and its stack ({} when the line has none),
+# in the order of the file.
 proc sweep::check::read_expected {path} {
     set text [::limits::read_text $path "cannot read the expected file $path"]
     set points [dict create]
@@ -30,10 +33,10 @@ proc sweep::check::read_expected {path} {
             continue
         }
         set where "$path line $number"
-        if {![string is list $line] || [llength $line] != 2} {
-            error "$where: not a point and its list of devices"
+        if {![string is list $line] || [llength $line] ni {2 3}} {
+            error "$where: not a point, its list of devices and an optional stack"
         }
-        lassign $line point devices
+        lassign $line point devices stack
         if {![regexp {^\w+$} $point]} {
             error "$where: '$point' is not a point name"
         }
@@ -43,7 +46,8 @@ proc sweep::check::read_expected {path} {
         if {![string is list $devices]} {
             error "$where: $point: the devices are not a list"
         }
-        dict set points $point [lmap device $devices {expected_device $where $point $device}]
+        dict set points $point devices [lmap device $devices {expected_device $where $point $device}]
+        dict set points $point stack [expr {[llength $line] == 3 ? [expected_stack $where $point $stack] : {}}]
     }
     return $points
 }
@@ -74,9 +78,67 @@ proc sweep::check::expected_device {where point device} {
     return $device
 }
 
+proc sweep::check::expected_stack {where point stack} {
+    set keys {polarity output rail types gates chains}
+    if {![string is list $stack] || [llength $stack] % 2 || [dict size $stack] * 2 != [llength $stack]} {
+        error "$where: $point: stack '$stack' is not a dict that gives each key once"
+    }
+    foreach key [dict keys $stack] {
+        if {$key ni $keys} {
+            error "$where: $point: stack key '$key' is none of $keys"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $stack $key]} {
+            error "$where: $point: the stack gives no $key"
+        }
+    }
+
+    set polarity [dict get $stack polarity]
+    if {$polarity ni {n p}} {
+        error "$where: $point: stack polarity '$polarity' is not n or p"
+    }
+    foreach key {output rail} {
+        if {![regexp {^[^\s{}"]+$} [dict get $stack $key]]} {
+            error "$where: $point: stack $key '[dict get $stack $key]' is not a net name"
+        }
+    }
+    if {[dict get $stack output] eq [dict get $stack rail]} {
+        error "$where: $point: the stack's output and rail are both [dict get $stack output]"
+    }
+    set types [dict get $stack types]
+    if {![string is list $types] || ![llength $types]} {
+        error "$where: $point: stack types '$types' is not a list of at least one type"
+    }
+    foreach type $types {
+        if {![dict exists $::imvt::device $type]} {
+            error "$where: $point: stack type '$type' is not a kit fet of the template"
+        }
+        if {[dict get $::imvt::device $type polarity] ne $polarity} {
+            error "$where: $point: stack type $type is a [dict get $::imvt::device $type polarity]fet,\
+                in a stack of polarity $polarity"
+        }
+    }
+    dict set stack types [lrange $types 0 end]
+    set gates [dict get $stack gates]
+    if {![string is list $gates] || [llength $gates] != [llength $types]} {
+        error "$where: $point: stack gates '$gates' do not name one net for each of the [llength $types] types"
+    }
+    foreach gate $gates {
+        if {![regexp {^[^\s{}"]+$} $gate]} {
+            error "$where: $point: stack gate '$gate' is not a net name"
+        }
+    }
+    dict set stack gates [lrange $gates 0 end]
+    if {![regexp {^[1-9][0-9]*$} [dict get $stack chains]]} {
+        error "$where: $point: stack chains '[dict get $stack chains]' is not a whole number of at least 1"
+    }
+    return $stack
+}
+
 # EXTRACTED NETLIST
 # Returns a dict of ports and devices. Each device is one finger with its name, type, W, L and
-# nets, and every net that is not a port reads as internal.
+# nets as Magic names them.
 proc sweep::check::read_extracted {path cell} {
     set text [::limits::read_text $path "cannot read $path"]
 
@@ -125,7 +187,7 @@ proc sweep::check::read_extracted {path cell} {
         } elseif {$state ne "inside"} {
             error "$where: '$line' outside .subckt $cell"
         } elseif {[string index $line 0] eq "X"} {
-            lappend devices [extracted_device $where $line $ports]
+            lappend devices [extracted_device $where $line]
         } elseif {![regexp {^[CR]\S*\s+\S+\s+\S+\s+\S+$} $line]} {
             error "$where: unparsed '$line'"
         }
@@ -139,7 +201,7 @@ proc sweep::check::read_extracted {path cell} {
     return [dict create ports $ports devices $devices]
 }
 
-proc sweep::check::extracted_device {where line ports} {
+proc sweep::check::extracted_device {where line} {
     if {![regexp {^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> name drain gate source bulk model rest]} {
         error "$where: unparsed device '$line'"
     }
@@ -171,13 +233,21 @@ proc sweep::check::extracted_device {where line ports} {
         }
     }
 
-    set nets [lmap net [list $drain $gate $source $bulk] {expr {$net in $ports ? $net : "internal"}}]
-    lassign $nets drain gate source bulk
     return [dict create name $name type $type w [dict get $parameters w] l [dict get $parameters l] \
         drain $drain gate $gate source $source bulk $bulk]
 }
 
 # COMPARISON
+# A device with every net that is not a port read as internal.
+proc sweep::check::internal {device ports} {
+    foreach role {drain gate source bulk} {
+        if {[dict get $device $role] ni $ports} {
+            dict set device $role internal
+        }
+    }
+    return $device
+}
+
 # Drain and source are one unordered pair, as lvs sees them.
 proc sweep::check::key {device} {
     set nets [lmap role {drain gate source bulk} {
@@ -192,14 +262,14 @@ proc sweep::check::key {device} {
 }
 
 # One finding for each key whose count of fingers differs.
-proc sweep::check::compare {cell expected devices} {
+proc sweep::check::compare {cell expected devices ports} {
     set wanted [dict create]
     foreach device $expected {
         dict incr wanted [key $device] [dict get $device fingers]
     }
     set found [dict create]
     foreach device $devices {
-        dict incr found [key $device]
+        dict incr found [key [internal $device $ports]]
     }
 
     set findings {}
@@ -208,6 +278,36 @@ proc sweep::check::compare {cell expected devices} {
         set have [expr {[dict exists $found $key] ? [dict get $found $key] : 0}]
         if {$want != $have} {
             lappend findings "$cell: $have of $key, $want expected"
+        }
+    }
+    return $findings
+}
+
+# STACKS
+# One finding for a chain count that differs and one for each chain whose types, read from the
+# output, differ. A netlist that cannot be grouped into chains is an error of the point.
+proc sweep::check::chains {point stack extracted} {
+    set output [dict get $stack output]
+    set rail [dict get $stack rail]
+    set chains [::imvt::netlist::chains $point [dict get $extracted devices] [dict get $stack polarity] \
+        $output $rail [dict get $extracted ports]]
+
+    set findings {}
+    set wanted [dict get $stack chains]
+    if {[llength $chains] != $wanted} {
+        lappend findings "$point: [::imvt::netlist::count [llength $chains] chain] from $output to $rail,\
+            $wanted expected"
+    }
+    set number 0
+    foreach chain $chains {
+        incr number
+        set types [lmap device $chain {dict get $device type}]
+        if {$types ne [dict get $stack types]} {
+            lappend findings "$point: chain $number reads $types from $output, [dict get $stack types] expected"
+        }
+        set gates [lmap device $chain {dict get $device gate}]
+        if {$gates ne [dict get $stack gates]} {
+            lappend findings "$point: chain $number reads gates $gates from $output, [dict get $stack gates] expected"
         }
     }
     return $findings
@@ -251,7 +351,16 @@ proc sweep::check::run {expected_path folder points} {
             lappend errors "$point: $extracted"
             continue
         }
-        lappend findings {*}[compare $point [dict get $expected $point] [dict get $extracted devices]]
+        set entry [dict get $expected $point]
+        set found [compare $point [dict get $entry devices] [dict get $extracted devices] [dict get $extracted ports]]
+        if {[dict get $entry stack] ne ""} {
+            if {[catch {chains $point [dict get $entry stack] $extracted} stack]} {
+                lappend errors $stack
+                continue
+            }
+            lappend found {*}$stack
+        }
+        lappend findings {*}$found
         incr checked
     }
     return [dict create checked $checked findings $findings errors $errors]

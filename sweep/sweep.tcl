@@ -7,6 +7,24 @@ proc sweep::step {value steps} {
     return [expr {[::imvt::snap [expr {$value + $steps * $::imvt::grid}]] + 0}]
 }
 
+# Every order of fast and slow types for each polarity, from one to three positions, each from
+# the output to the rail.
+proc sweep::orders {} {
+    set orders {}
+    foreach {fast slow} {nfet_01v8_lvt nfet_01v8 pfet_01v8 pfet_01v8_hvt} {
+        foreach length {1 2 3} {
+            for {set code 0} {$code < (1 << $length)} {incr code} {
+                set order {}
+                for {set position [expr {$length - 1}]} {$position >= 0} {incr position -1} {
+                    lappend order [expr {($code >> $position) & 1 ? $slow : $fast}]
+                }
+                lappend orders $order
+            }
+        }
+    }
+    return $orders
+}
+
 namespace eval sweep {
     variable seed 20261220
 
@@ -36,6 +54,13 @@ namespace eval sweep {
             from {li1 met1} \
             to {met1 met2} \
             orientation {h v}] \
+        stack [dict create \
+            polarity {n p} \
+            types [orders] \
+            w [list $special_w $model_w [::imvt::finger_max pfet_01v8_hvt] \
+                [::imvt::finger_max pfet_01v8]] \
+            l [list $short 0.5] \
+            chains {1 2 3}] \
     ]
 
     # Witness devices of the via and guard ring points, by polarity: type, W and L
@@ -67,6 +92,22 @@ namespace eval sweep {
             {{poly met1 h} from {}}
             {{li1 met1 d} orientation {}}
         } \
+        stack [list \
+            [list [list n nfet_01v8 [step $special_w -1] $short 1] w difftap.2] \
+            [list [list n {nfet_01v8_lvt nfet_01v8} [step $model_w -1] $short 1] w {no model}] \
+            [list [list p {pfet_01v8 pfet_01v8_hvt} [step $model_w -1] $short 1] w difftap.2] \
+            [list [list n nfet_01v8_lvt [step [::imvt::finger_max nfet_01v8_lvt] 1] $short 1] w implant_gate_row_edge] \
+            [list [list n nfet_01v8 [step [::imvt::finger_max nfet_01v8] 1] $short 1] w gate_row_edge] \
+            [list [list p pfet_01v8_hvt [step [::imvt::finger_max pfet_01v8_hvt] 1] $short 1] w implant_gate_row_edge] \
+            [list [list p pfet_01v8 [step [::imvt::finger_max pfet_01v8] 1] $short 1] w gate_row_edge] \
+            [list [list n {nfet_01v8 nfet_01v8} $special_w [step $special_l 1] 1] l special_nfet_01v8] \
+            [list [list p pfet_01v8 $model_w [step $short -1] 1] l poly.1a] \
+            [list [list n nfet_01v8_lvt $model_w $short 0] chains {at least 1}] \
+            [list [list n {} $model_w $short 1] types {at least one}] \
+            [list [list n {nfet_01v8_lvt pfet_01v8} $model_w $short 1] types polarity] \
+            [list [list p {pfet_01v8 nfet_01v8_hvt} $model_w $short 1] types {unknown device type}] \
+            [list [list x nfet_01v8 $model_w $short 1] polarity {unknown polarity}] \
+        ] \
     ]
     unset special special_w special_l model_w short
 }
@@ -87,6 +128,9 @@ proc sweep::valid {primitive values} {
             lassign $values from to
             set order {li1 met1 met2}
             return [expr {[lsearch $order $from] >= 0 && [lsearch $order $from] < [lsearch $order $to]}]
+        }
+        stack {
+            return [expr {![catch {::imvt::stack_of {*}$values}]}]
         }
         default {
             error "sweep: no primitive '$primitive'"
@@ -293,6 +337,10 @@ proc sweep::ports {primitive arguments} {
         guardring {
             return [list [expr {[lindex $arguments 0] eq "n" ? "VPWR" : "VGND"}] G D S]
         }
+        stack {
+            set gates [lmap index [::imvt::indices [lindex $arguments 1]] {expr {"G[incr index]"}}]
+            return [concat $gates {D S B}]
+        }
     }
     error "sweep: no ports for primitive '$primitive'"
 }
@@ -309,6 +357,22 @@ proc sweep::devices {primitive arguments} {
             lassign [dict get $witness [expr {$kind eq "n" ? "p" : "n"}]] type w l
             return [list [dict create type $type w $w l $l nf 1 drain D gate G source S \
                 bulk [lindex [ports guardring $arguments] 0]]]
+        }
+        stack {
+            # One nf=1 instance per position and chain, the inner nodes named by chain and place.
+            lassign $arguments polarity types w l chains
+            set count [llength $types]
+            set devices {}
+            for {set chain 1} {$chain <= $chains} {incr chain} {
+                set upper D
+                foreach type $types position [::imvt::indices $types] {
+                    set lower [expr {$position == $count - 1 ? "S" : "inner${chain}_[expr {$position + 1}]"}]
+                    lappend devices [dict create type $type w $w l $l nf 1 \
+                        drain $upper gate G[expr {$position + 1}] source $lower bulk B]
+                    set upper $lower
+                }
+            }
+            return $devices
         }
     }
     lassign $arguments type w l nf share
@@ -332,8 +396,12 @@ proc sweep::devices {primitive arguments} {
 # The devices that a point must extract as, for sweep/check.tcl: the kit's type, one entry per
 # instance with its finger count, and "" for a net inside the cell.
 proc sweep::expected {primitive arguments} {
+    return [expected_of [devices $primitive $arguments]]
+}
+
+proc sweep::expected_of {devices} {
     set result {}
-    foreach device [devices $primitive $arguments] {
+    foreach device $devices {
         set entry [dict create type [::imvt::drawn_type [dict get $device type] [dict get $device w]] \
             w [::imvt::snap [dict get $device w]] l [::imvt::snap [dict get $device l]] \
             fingers [dict get $device nf]]
@@ -346,6 +414,18 @@ proc sweep::expected {primitive arguments} {
     return $result
 }
 
+# What the device check reads back along the chains of a stack point, or nothing for a point of
+# another primitive.
+proc sweep::chains {primitive arguments} {
+    if {$primitive ne "stack"} {
+        return {}
+    }
+    lassign $arguments polarity types w l chains
+    return [dict create polarity $polarity output D rail S \
+        types [lmap type $types {::imvt::drawn_type $type $w}] \
+        gates [lrange [ports stack $arguments] 0 end-3] chains $chains]
+}
+
 # A file written under a temporary name and moved into place, so that a failed step leaves no
 # half file.
 proc sweep::write {path text} {
@@ -353,4 +433,21 @@ proc sweep::write {path text} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $path.tmp $path
+}
+
+# DEMONSTRATION CELL
+# A three-input NAND on the row with an LLH pull-down and three pfet_01v8 in parallel, drawn by
+# magic/demo.tcl from its exported netlist and judged with the sweep's points. It is no library
+# cell.
+namespace eval sweep {
+    variable demo [dict create name demo_nand3_llh ports {A B C VGND VNB VPB VPWR Y} \
+        stack [dict create polarity n output Y rail VGND \
+            types {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} gates {A B C} chains 1] \
+        devices [list \
+            [dict create type nfet_01v8_lvt w 0.42 l 0.15 nf 1 drain Y gate A source inner1 bulk VNB] \
+            [dict create type nfet_01v8_lvt w 0.42 l 0.15 nf 1 drain inner1 gate B source inner2 bulk VNB] \
+            [dict create type nfet_01v8 w 0.42 l 0.15 nf 1 drain inner2 gate C source VGND bulk VNB] \
+            [dict create type pfet_01v8 w 0.42 l 0.15 nf 1 drain Y gate A source VPWR bulk VPB] \
+            [dict create type pfet_01v8 w 0.42 l 0.15 nf 1 drain Y gate B source VPWR bulk VPB] \
+            [dict create type pfet_01v8 w 0.42 l 0.15 nf 1 drain Y gate C source VPWR bulk VPB]]]
 }

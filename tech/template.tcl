@@ -88,6 +88,7 @@ set imvt::rule [dict create \
     lvtn.3b 0.415 \
     lvtn.4b 0.18 \
     lvtn.9 0.74 \
+    lvtn.13 0.265 \
     hvtp.1 0.38 \
     hvtp.2 0.38 \
     hvtp.4 0.36 \
@@ -151,6 +152,31 @@ namespace eval imvt {
     set ptap_top [expr {$ptap_bottom + $tap_length}]
     set nwell_bottom $select_split
 
+    # Poly contacts take the lowest li1 track that keeps licon.14 from the nfets and licon.9 from
+    # the pfets. A column of another net keeps poly.2 from the pad, measured corner to corner
+    # from an nfet or pfet end cap, and straight across where the column crosses the track.
+    set licon [dict get $r licon.1]
+    set lowest [expr {$nfet_top + [dict get $r licon.14] + $licon / 2.0}]
+    set highest [expr {$pfet_bottom - [dict get $r licon.9] - $licon / 2.0}]
+    lassign {0.17 0.34} track pitch
+    while {$track < $lowest - 1e-6} {
+        set track [expr {$track + $pitch}]
+    }
+    if {$track > $highest + 1e-6} {
+        error "template: no li1 track between $lowest and $highest holds a poly contact"
+    }
+    set pad_half [expr {$licon / 2.0 + [dict get $r licon.8]}]
+    set pad_low [expr {$track - $licon / 2.0 - [dict get $r licon.8a]}]
+    set pad_high [expr {$track + $licon / 2.0 + [dict get $r licon.8a]}]
+    set space [dict get $r poly.2]
+    set column [expr {[dict get $r poly.1a] / 2.0}]
+    set clearance {}
+    foreach gap [list [expr {$pad_low - $nfet_top - [dict get $r poly.8]}] \
+            [expr {$pfet_bottom - [dict get $r poly.8] - $pad_high}]] {
+        set across [expr {$gap >= $space ? 0.0 : sqrt($space * $space - $gap * $gap)}]
+        lappend clearance [up [expr {$pad_half + $across + $column}]]
+    }
+
     set row [dict create \
         site imvt7t \
         site_width 0.46 \
@@ -185,6 +211,13 @@ namespace eval imvt {
         tap_psdm_span [list $select_overhang $tap_nsdm_bottom] \
         tap_nsdm_span [list $tap_nsdm_bottom [expr {$height - $select_overhang}]] \
         tap_distance [dict get $r LU.2] \
+        contact_track $track \
+        pad_width [expr {2 * $pad_half}] \
+        pad_span [list $pad_low $pad_high] \
+        pad_pitch [expr {2 * $pad_half + $space}] \
+        pad_clearance_nfet [lindex $clearance 0] \
+        pad_clearance_pfet [lindex $clearance 1] \
+        pad_clearance_crossing [up [expr {$pad_half + $space + $column}]] \
     ]
     foreach {key value} $row {
         if {[string is double -strict [lindex $value 0]]} {
@@ -194,6 +227,7 @@ namespace eval imvt {
     unset key value
     unset r height select_overhang band_inset gate_row_edge implant_gate_row_edge gate_side_edge
     unset tap_length nfet_top pfet_bottom ntap_top ntap_bottom tap_nsdm_bottom select_split ptap_bottom ptap_top nwell_bottom
+    unset licon lowest highest track pitch pad_half pad_low pad_high space column clearance gap across
 }
 
 # A cell name as {flavour function drive}, the flavour empty for cells without one.

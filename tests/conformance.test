@@ -20,10 +20,11 @@ proc run {args} {
     return [list 0 $output]
 }
 
-# Cells of a case or of the build, each a folder of gds and lef
+# Cells of a case or of the build, each a folder of gds, lef and netlist
 proc conformance {folder args} {
     global python script
-    run $python $script --gds-dir [file join $folder gds] --lef-dir [file join $folder lef] {*}$args
+    run $python $script --gds-dir [file join $folder gds] --lef-dir [file join $folder lef] \
+        --netlist-dir [file join $folder netlist] {*}$args
 }
 
 # Exit status and the rules reported for the cell, each once
@@ -115,7 +116,7 @@ foreach {case cell status rules description} {
     medium_pfet_bottom_low1 {} 1 pfet_bottom {plain pfet gate one step below the pfet bottom}
     slow_pfet_bottom_low1 {} 1 pfet_bottom {HVTP pfet gate one step below the pfet bottom}
     medium_gate_across_nwell {} 1 pfet_bottom {pfet gate from one step below the nwell edge}
-    medium_gate_across_gap {} 1 np_gap {gate across the n-p gap}
+    medium_gate_across_gap {} 1 {np_gap types} {gate across the n-p gap, so no gate has a type}
     medium_gate_in_gap {} 1 np_gap {gate one step inside both ends of the n-p gap}
     lvtn9_slow {} 1 {hvtp.band pfet_bottom} {slow cell with gate heights of its own}
 
@@ -145,6 +146,48 @@ foreach {case cell status rules description} {
     pin_short1 {} 1 pin_access {signal pin one step short of the landing}
     pin_off_track {} 1 pin_access {signal pin one step off the li1 track}
     pin_under_rail {} 1 pin_access {signal pin reaching only the crossing under the rail}
+
+    lvtn_piece_left_short2 {} 1 lvtn.2 {LVTN piece ending two steps short of lvtn.2 from the left edge}
+    lvtn_piece_left {} 0 {} {LVTN piece ending exactly lvtn.2 from the left edge}
+    lvtn_piece_right_short2 {} 1 lvtn.2 {LVTN piece ending two steps short of lvtn.2 from the right edge}
+    lvtn_piece_right {} 0 {} {LVTN piece ending exactly lvtn.2 from the right edge}
+    lvtn_piece_narrow1 {} 1 lvtn.1a {LVTN piece one step narrower than lvtn.1a}
+    lvtn_piece_narrow {} 0 {} {LVTN piece exactly lvtn.1a wide}
+    lvtn_piece_area_short1 {} 1 {lvtn.13 lvtn.1a} {LVTN piece one step narrower than lvtn.13 allows on the band}
+    lvtn_piece_area {} 1 lvtn.1a {narrowest LVTN piece that keeps lvtn.13 on the band}
+    hvtp_piece_left_short2 {} 1 hvtp.2 {HVTP piece ending two steps short of hvtp.2 from the left edge}
+    hvtp_piece_left {} 0 {} {HVTP piece ending exactly hvtp.2 from the left edge}
+    hvtp_piece_right_short2 {} 1 hvtp.2 {HVTP piece ending two steps short of hvtp.2 from the right edge}
+    hvtp_piece_right {} 0 {} {HVTP piece ending exactly hvtp.2 from the right edge}
+    hvtp_piece_narrow1 {} 1 hvtp.1 {HVTP piece one step narrower than hvtp.1}
+    hvtp_piece_narrow {} 0 {} {HVTP piece exactly hvtp.1 wide}
+
+    lvtn_stack {} 0 {} {LLH nfet stack with one LVTN piece over the two fast gates}
+    lvtn_stack_mirrored {} 0 {} {LLH nfet stack drawn from the right}
+    lvtn_stack_full_band {} 1 types {LLH nfet stack with LVTN over the rail gate as well}
+    lvtn_stack_end_in_gate {} 1 lvtn.4b {LVTN piece ending inside the second gate}
+    lvtn_stack_enclosure_short1 {} 1 lvtn.4b {LVTN piece one step short of lvtn.4b right of the second gate}
+    lvtn_stack_mirrored_enclosure_short1 {} 1 lvtn.4b {LVTN piece one step short of lvtn.4b left of a gate}
+    lvtn_stack_split {} 0 {} {fast gates on their own LVTN pieces exactly lvtn.2 apart}
+    lvtn_stack_split_short1 {} 1 lvtn.2 {fast gates on their own LVTN pieces one step closer than lvtn.2}
+    hvtp_stack {} 0 {} {HHL pfet stack with one HVTP piece over the two slow gates}
+    hvtp_stack_mirrored {} 0 {} {HHL pfet stack drawn from the right}
+    hvtp_stack_full_band {} 1 types {HHL pfet stack with HVTP over the rail gate as well}
+    hvtp_stack_end_in_gate {} 1 hvtp.5 {HVTP piece ending inside the second gate}
+    hvtp_stack_enclosure_short1 {} 1 hvtp.5 {HVTP piece one step short of hvtp.5 right of the second gate}
+    hvtp_stack_mirrored_enclosure_short1 {} 1 hvtp.5 {HVTP piece one step short of hvtp.5 left of a gate}
+    hvtp_stack_split {} 0 {} {slow gates on their own HVTP pieces exactly hvtp.2 apart}
+    hvtp_stack_split_short1 {} 1 hvtp.2 {slow gates on their own HVTP pieces one step closer than hvtp.2}
+
+    types_extra_gate {} 1 types {one gate more than the netlist has devices}
+    types_missing_gate {} 1 types {one gate fewer than the netlist has devices}
+    types_width_wide1 {} 1 types {netlist W one step wider than the gate}
+    types_width_narrow1 {} 1 types {netlist W one step narrower than the gate}
+    types_swapped {} 1 types {netlist with the nfet and pfet types swapped}
+    types_no_hvtp {} 1 types {pfet_01v8_hvt in the netlist drawn without HVTP}
+    types_fingers {} 0 {} {two fingers drawn for nf=2 and for m=2}
+    types_fingers_as_one {} 1 types {two fingers drawn for one nf=1 device of twice the W}
+    types_special_nfet {} 0 {} {special_nfet_01v8 drawn as nfet_01v8}
 } {
     if {$cell eq ""} {
         set cell $case
@@ -169,6 +212,16 @@ foreach {case pattern description} {
     lef_garbled_size {lef_garbled_size error: LEF .*: unparsed SIZE line} {LEF with a garbled SIZE line}
     lef_other_macro {lef_other_macro error: LEF .* has no MACRO lef_other_macro} {LEF of another macro}
     pin_garbled_rect {pin_garbled_rect error: LEF .*: unparsed RECT line of pin A} {LEF pin with a garbled RECT}
+    netlist_missing {netlist_missing error: netlist .*: no such file} {no netlist}
+    netlist_garbled {netlist_garbled error: netlist .* is not readable} {netlist of random bytes}
+    netlist_no_ends {netlist_no_ends error: netlist .*: no \.ends} {netlist without .ends}
+    netlist_unknown_model {netlist_unknown_model error: netlist .*: XMN1: model \S+_g5v0d10v5 is not} {model not in the template}
+    netlist_other_subckt {netlist_other_subckt error: netlist .*: \.subckt other_cell, not} {netlist of another cell}
+    netlist_no_width {netlist_no_width error: netlist .*: XMN1 has no W} {device without W}
+    netlist_width_expression {netlist_width_expression error: netlist .*: XMN1: W='[0-9.]+\*1' is not} {W as an expression}
+    netlist_zero_fingers {netlist_zero_fingers error: netlist .*: XMN1: nf=0 is not} {device of no fingers}
+    netlist_unbalanced_quote {netlist_unbalanced_quote error: netlist .*: unparsed parameters} {unbalanced quote}
+    netlist_stray_line {netlist_stray_line error: netlist .*: unparsed line 'R1 Y VGND 1k'} {resistor in the subcircuit}
 } {
     test conformance-$case $description -body {
         message $pattern {*}[conformance [file join $cases $case] $case]
@@ -189,6 +242,8 @@ foreach {name pattern description} {
     missing {template .*: no such file} {no template file}
     unbalanced {template .* does not load} {template cut inside a bracket}
     no_lvtn_band {template row has no lvtn_band} {template without the LVTN band}
+    no_lvtn13 {template rule dict has no lvtn.13} {template without lvtn.13}
+    no_devices {template .* does not load: can't read "imvt::device"} {template without its device table}
 } {
     test conformance-template-$name $description -body {
         set template [file join $cases templates $name.tcl]
@@ -218,5 +273,12 @@ test conformance-built {every built cell in one run} -body {
     lassign [conformance $build {*}$cells] status output
     list $status [lindex [split $output \n] end]
 } -result [list 0 "conformance: [llength $cells] cells, 0 findings"]
+
+# The sweep's demonstration cell, an LLH nand3 with a partial LVTN band, is built by make sweep.
+test conformance-built-demo "built demo_nand3_llh passes" -body {
+    set folder [file join $build sweep ci]
+    run $python $script --gds-dir [file join $folder gds] --lef-dir [file join $folder lef] \
+        --netlist-dir [file join $folder netlist] demo_nand3_llh
+} -result {0 {conformance: 1 cells, 0 findings}}
 
 cleanupTests

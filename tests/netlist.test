@@ -27,6 +27,20 @@ proc ::netlist_test::fingers {name cell} {
     list [imvt::netlist::fingers $cell $devices n] [imvt::netlist::fingers $cell $devices p]
 }
 
+# Chains of a case from Y to the rail of the polarity, as device names.
+proc ::netlist_test::chains {name polarity {cell imvt_case__nand3_1}} {
+    set netlist [imvt::netlist::read [case $name] $cell]
+    set rail [dict get {n VGND p VPWR} $polarity]
+    set chains [imvt::netlist::chains $cell [dict get $netlist devices] $polarity Y $rail [dict get $netlist ports]]
+    return [lmap chain $chains {lmap device $chain {dict get $device name}}]
+}
+
+proc ::netlist_test::stack {name polarity {cell imvt_case__nand3_1}} {
+    set netlist [imvt::netlist::read [case $name] $cell]
+    set rail [dict get {n VGND p VPWR} $polarity]
+    return [imvt::netlist::stack $cell [dict get $netlist devices] $polarity Y $rail [dict get $netlist ports]]
+}
+
 # Ports that a symbol gives, in its order.
 proc ::netlist_test::symbol_ports {path} {
     set handle [open $path]
@@ -155,6 +169,94 @@ foreach {name cell message} {
         ::netlist_test::devices [::netlist_test::case $name] $cell
     } -returnCodes error -match glob -result $message
 }
+
+# SERIES CHAINS
+foreach {name polarity result} {
+    stack_one n {{XMN1 XMN2 XMN3}}
+    stack_two n {{XMN1 XMN2 XMN3} {XMN4 XMN5 XMN6}}
+    stack_three n {{XMN1 XMN2 XMN3} {XMN4 XMN5 XMN6} {XMN7 XMN8 XMN9}}
+    stack_scrambled n {{XMN1 XMN2 XMN3} {XMN4 XMN5 XMN6} {XMN7 XMN8 XMN9}}
+    stack_one p {XMP1 XMP2 XMP3}
+    stack_parallel n {{XMN1 XMN2 XMN3} XMN4}
+} {
+    test netlist-chains-$name-$polarity "${polarity}fet chains of $name.spice from Y" -body {
+        ::netlist_test::chains $name $polarity
+    } -result $result
+}
+
+test netlist-chains-fingers-alone "a device alone between output and rail may have fingers" -body {
+    ::netlist_test::chains inv_fingers_m p imvt_case__inv_1
+} -result {XMP1 XMP2}
+
+test netlist-chains-same-ends "the output and the rail must differ" -body {
+    set netlist [imvt::netlist::read [::netlist_test::case stack_one] imvt_case__nand3_1]
+    imvt::netlist::chains imvt_case__nand3_1 [dict get $netlist devices] n Y Y [dict get $netlist ports]
+} -returnCodes error -result {imvt_case__nand3_1: the output and the rail are both Y}
+
+foreach {name message} {
+    stack_output_open {no nfet touches Y}
+    stack_stray {XMN4 lies on no chain from Y to VGND}
+    stack_rail_only {XMN4 lies on no chain from Y to VGND}
+    stack_dangling {inner node net2 joins 1 device (XMN2), where a chain node joins exactly two}
+    stack_branch {inner node net1 joins 3 devices (XMN1, XMN2, XMN4), where a chain node joins exactly two}
+    stack_inner_port {XMN1 leads from Y to port M, which cannot be an inner node of a chain to VGND}
+    stack_other_port {XMN2 leads from Y to port VPWR, which cannot be an inner node of a chain to VGND}
+    stack_inner_gate {inner node net1 after XMN1 is the gate of XMP4}
+    stack_inner_bulk {inner node net1 after XMN1 is the bulk of XMN2}
+    stack_inner_other {inner node net1 after XMN1 joins XMP4, which is no nfet}
+    stack_loop {XMN2 leads back to Y}
+    stack_fingered {XMN2 has 2 fingers (nf times m) in a series chain, and a fingered stack device needs an li1 strap over its inner node (li.1 plus li.3 on both sides, 0.510 um), more than a stack leaves between its gates, so each chain takes one nf=1 instance per position}
+    stack_multiplied {XMN2 has 2 fingers (nf times m) in a series chain, *}
+} {
+    test netlist-chains-$name "$name.spice cannot be grouped into chains" -body {
+        ::netlist_test::chains $name n
+    } -returnCodes error -match glob -result "imvt_case__nand3_1: $message"
+}
+
+# STACKS
+foreach {name polarity cell result} {
+    stack_one n imvt_case__nand3_1
+    {types {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} gates {A B C} w 0.650 l 0.150 chains 1}
+    stack_two n imvt_case__nand3_1
+    {types {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} gates {A B C} w 0.650 l 0.150 chains 2}
+    stack_three n imvt_case__nand3_1
+    {types {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} gates {A B C} w 0.650 l 0.150 chains 3}
+    stack_scrambled n imvt_case__nand3_1
+    {types {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} gates {A B C} w 0.650 l 0.150 chains 3}
+    stack_special n imvt_case__nand3_1
+    {types {special_nfet_01v8 special_nfet_01v8 special_nfet_01v8} gates {A B C} w 0.360 l 0.150 chains 1}
+    inv_clean p imvt_case__inv_1
+    {types pfet_01v8 gates A w 0.615 l 0.150 chains 2}
+    inv_fingers_m p imvt_case__inv_1
+    {types pfet_01v8 gates A w 0.615 l 0.150 chains 7}
+} {
+    test netlist-stack-$name-$polarity "${polarity}fet stack of $name.spice" -body {
+        ::netlist_test::stack $name $polarity $cell
+    } -result $result
+}
+
+foreach {name message} {
+    stack_parallel {chain 2 (XMN4) has 1 device where chain 1 (XMN1) has 3}
+    stack_length_short {chain 2 (XMN4) has 2 devices where chain 1 (XMN1) has 3}
+    stack_length_long {chain 2 (XMN3) has 3 devices where chain 1 (XMN1) has 2}
+    stack_type_lh {chain 2 position 2 (XMN5) has type nfet_01v8 where chain 1 has nfet_01v8_lvt}
+    stack_type_hl {chain 2 position 2 (XMN5) has type nfet_01v8_lvt where chain 1 has nfet_01v8}
+    stack_gate_order {chain 2 position 1 (XMN4) has gate B where chain 1 has A}
+    stack_width_chain {chain 2 position 3 (XMN6) has w 0.700 where chain 1 position 1 (XMN1) has 0.650, and a stack takes one W and one L}
+    stack_width_position {chain 1 position 3 (XMN3) has w 0.700 where chain 1 position 1 (XMN1) has 0.650, *}
+    stack_width_first {chain 1 position 2 (XMN2) has w 0.650 where chain 1 position 1 (XMN1) has 0.700, *}
+    stack_gate_l {chain 1 position 2 (XMN2) has l 0.180 where chain 1 position 1 (XMN1) has 0.150, *}
+    stack_special_wide {special_nfet_01v8 at W 0.650, where the kit draws nfet_01v8 *}
+    stack_inner_gate {inner node net1 after XMN1 is the gate of XMP4}
+} {
+    test netlist-stack-$name "$name.spice is no stack" -body {
+        ::netlist_test::stack $name n
+    } -returnCodes error -match glob -result "imvt_case__nand3_1: $message"
+}
+
+test netlist-stack-gates-differ "chains of one device with different gates are no stack" -body {
+    ::netlist_test::stack stack_one p
+} -returnCodes error -result {imvt_case__nand3_1: chain 2 position 1 (XMP2) has gate B where chain 1 has A}
 
 test netlist-fet-symbol "imvt_fet.sym netlists the kit device of its type with W of all fingers" -body {
     set folder [::netlist_test::tree fet [list \

@@ -121,6 +121,45 @@ test sweep-expected-ring "a p ring's witness nfet has its body on the ring" -bod
     dict get [lindex [sweep::expected guardring {p 2.0 2.0}] 0] bulk
 } -result VGND
 
+# STACK POINTS
+test sweep-orders "every order of fast and slow types, one to three positions, for both polarities" -body {
+    set orders [sweep::orders]
+    list [llength $orders] [lindex $orders 0] [lindex $orders 7] [lindex $orders 13] [lindex $orders 14] \
+        [llength [lsearch -all -inline -exact $orders {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8}]]
+} -result {28 nfet_01v8_lvt {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} {nfet_01v8 nfet_01v8 nfet_01v8} pfet_01v8 1}
+
+test sweep-stack-valid "a stack point is valid where imvt::stack_of takes it" -body {
+    lmap row {
+        {n {nfet_01v8_lvt nfet_01v8} 0.42 0.15 1} {n {nfet_01v8_lvt nfet_01v8} 0.36 0.15 1}
+        {n nfet_01v8 0.36 0.15 2} {n nfet_01v8 0.355 0.15 2} {p pfet_01v8 0.48 0.15 3}
+        {p pfet_01v8_hvt 0.485 0.15 1} {n pfet_01v8 0.42 0.15 1} {n nfet_01v8 0.42 0.15 0}
+    } {sweep::valid stack $row}
+} -result {1 0 1 0 1 0 0 0}
+
+test sweep-stack-ci-orders "the covering array holds every order, the eight nfet orders at length 3 among them" -body {
+    set orders {}
+    foreach row [sweep::covering [sweep::product stack] $sweep::seed] {
+        lappend orders [lindex $row 0]:[lindex $row 1]
+    }
+    set nfet3 [lsearch -all -inline -glob [lsort -unique $orders] {n:nfet_* nfet_* nfet_*}]
+    list [llength [lsort -unique $orders]] [llength $nfet3]
+} -result {28 8}
+
+test sweep-stack-ports "a stack point's ports: one gate per position, then D, S and B" -body {
+    sweep::ports stack {n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} 0.42 0.15 2}
+} -result {G1 G2 G3 D S B}
+
+test sweep-stack-devices "one nf=1 instance per position and chain, from D through inner nets to S" -body {
+    lmap device [sweep::devices stack {n {nfet_01v8_lvt nfet_01v8} 0.42 0.15 2}] {
+        list [dict get $device type] [dict get $device drain] [dict get $device gate] [dict get $device source] \
+            [dict get $device nf]
+    }
+} -result {{nfet_01v8_lvt D G1 inner1_1 1} {nfet_01v8 inner1_1 G2 S 1} {nfet_01v8_lvt D G1 inner2_1 1} {nfet_01v8 inner2_1 G2 S 1}}
+
+test sweep-stack-chains "the chain check reads the kit's types from D to S" -body {
+    list [sweep::chains stack {n {nfet_01v8 nfet_01v8} 0.36 0.15 3}] [sweep::chains fet {nfet_01v8 0.42 0.15 1 none}]
+} -result {{polarity n output D rail S types {special_nfet_01v8 special_nfet_01v8} gates {G1 G2} chains 3} {}}
+
 # READING
 foreach {name message} {
     four_fields "*:1: a point needs name, primitive, lists, arguments and outcome"
@@ -201,7 +240,7 @@ test sweep-views-no-fet "a list without a drawn fet point has no bench and fails
     close $channel
     set folder [file join $scratch views_via]
     list [catch {exec env IMVT_SWEEP_POINTS=$path [info nameofexecutable] sweep/views.tcl ci $folder 2>@1} output] \
-        [string match "*holds no fet point*" $output]
+        [string match "*holds no fet or stack point*" $output]
 } -result {1 1}
 
 # WORST FIGURES
@@ -316,7 +355,7 @@ test sweep-full-recipe "make sweep-full writes a results table and a report that
             [lindex $lines 0]] \
         [llength [lsearch -all -regexp $lines {^sweep_\w+\tdrawn\tpass\tpass\tpass\t}]] \
         [string match "*Signoff run of list ci*" [limits::read_text $report none]]
-} -result {1 29 1}
+} -result {1 114 1}
 
 file delete -force $scratch
 cleanupTests

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
+import math
 import random
+import re
 from decimal import Decimal
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -16,6 +19,70 @@ FLAVOURS = {
 TAP_CELL = "imvt__tap_1"
 
 
+# Threshold implants with the types they set and the rules of their pieces
+class Implant(NamedTuple):
+    fast: str
+    plain: str
+    space: str
+    width: str
+    enclosure: str
+    gate_space: str  # from a gate under the implant to one outside it
+
+
+IMPLANTS = {
+    "lvtn": Implant("nfet_01v8_lvt", "nfet_01v8", "lvtn.2", "lvtn.1a", "lvtn.4b", "lvtn.3b"),
+    "hvtp": Implant("pfet_01v8_hvt", "pfet_01v8", "hvtp.2", "hvtp.1", "hvtp.5", "hvtp.4"),
+}
+
+SUPPLIES = "VGND VNB VPB VPWR"
+RAILS = {"n": "VGND VNB", "p": "VPWR VPB"}
+
+# xschem writes these for every kit fet, and the check must read past them.
+AREA_EXPRESSIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'",
+                    "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
+                    " nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+
+
+# NETLIST
+class Device(NamedTuple):
+    model: str
+    polarity: str
+    w: Decimal
+    l: Decimal
+    nets: str
+    nf: int = 1
+    m: int = 1
+
+
+def fet(template, kind, w, drain="Y", gate="A", source=None):
+    polarity = template.device(kind, "polarity")
+    rail, bulk = RAILS[polarity].split()
+    return Device(template.device(kind, "model"), polarity, Decimal(w),
+                  Decimal(template.device(kind, "lmin")), f"{drain} {gate} {source or rail} {bulk}")
+
+
+def netlist_text(name, ports, devices):
+    directions = {port: "B" if port in SUPPLIES.split() else "O" if port == "Y" else "I"
+                  for port in ports.split()}
+    lines = [f"** sch_path: xschem/{name}.sch",
+             f".subckt {name} {ports}",
+             "*.PININFO " + " ".join(f"{port}:{direction}" for port, direction in directions.items())]
+    counts = {"n": 0, "p": 0}
+    for device in devices:
+        counts[device.polarity] += 1
+        lines.append(f"XM{device.polarity.upper()}{counts[device.polarity]} {device.nets} {device.model}"
+                     f" L={device.l.normalize():f} W={device.w.normalize():f} nf={device.nf}"
+                     f" {AREA_EXPRESSIONS[0]}")
+        lines.append(f"+ {AREA_EXPRESSIONS[1]} mult={device.m} m={device.m}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(folder, name, text):
+    (folder / "netlist").mkdir(parents=True, exist_ok=True)
+    (folder / "netlist" / f"{name}.spice").write_text(text)
+
+
 # DRAWING
 class Sketch:
     def __init__(self, name, width, height):
@@ -23,12 +90,23 @@ class Sketch:
         self.width = width
         self.height = height
         self.shapes = {layer: [] for layer in LAYERS}
+        self.ports = SUPPLIES
+        self.devices = []
 
     def add(self, layer, left, bottom, right, top):
         self.shapes[layer].append((left, bottom, right, top))
 
     def set(self, layer, *boxes):
         self.shapes[layer] = list(boxes)
+
+    def mirrored(self, name):
+        sketch = Sketch(name, self.width, self.height)
+        for layer, boxes in self.shapes.items():
+            sketch.shapes[layer] = [(self.width - right, bottom, self.width - left, top)
+                                    for left, bottom, right, top in boxes]
+        sketch.ports = self.ports
+        sketch.devices = list(self.devices)
+        return sketch
 
     def layout(self, cell_name=None):
         layout = db.Layout()
@@ -44,6 +122,7 @@ class Sketch:
         (folder / "gds").mkdir(parents=True, exist_ok=True)
         self.layout(cell_name).write(str(folder / "gds" / f"{self.name}.gds"))
         write_lef(folder, self.name, self.width, self.height, pins=getattr(self, "pins", ()))
+        write_netlist(folder, self.name, netlist_text(self.name, self.ports, self.devices))
 
 
 def write_lef(folder, name, width, height, size_line=None, macro=None, pins=()):
@@ -119,11 +198,68 @@ def logic_cell(template, name, flavour, nfet=None, pfet=None, gate_left=None):
     sketch.add("diff", inset, pfet[0], sketch.width - inset, pfet[1])
     endcap = template.rule("poly.8")
     sketch.add("poly", gate_left, nfet[0] - endcap, gate_left + length, pfet[1] + endcap)
+
+    sketch.ports = f"A {SUPPLIES} Y"
+    sketch.devices = [fet(template, nfet_type, nfet[1] - nfet[0]),
+                      fet(template, pfet_type, pfet[1] - pfet[0])]
     return sketch
 
 
 def band(template, layer):
     return template.span(f"{layer}_band")
+
+
+def stack_cell(template, name, layer, split=None):
+    """Two fast gates and one plain gate in series from the output at the left.
+
+    The fast gates share one piece of the implant, or with split each has its own piece, split
+    apart. A piece that would end closer than the spacing rule to a side edge touches it.
+    """
+    implant = IMPLANTS[layer]
+    length = Decimal(template.device(implant.fast, "lmin"))
+    w = Decimal(template.device(implant.fast, "wmin"))
+    enclosure = template.rule(implant.enclosure)
+    space = template.rule(implant.space)
+    side = template.row("gate_side_edge")
+
+    # Gates and pieces along x
+    first = side
+    if split is None:
+        second = first + length + template.rule("poly.2")
+        pieces = [[first - enclosure, second + length + enclosure]]
+    else:
+        second = first + length + 2 * enclosure + split
+        pieces = [[first - enclosure, first + length + enclosure],
+                  [second - enclosure, second + length + enclosure]]
+    third = second + length + template.rule(implant.gate_space)
+    sites = math.ceil((third + length + side) / template.site)
+    sketch = fill_cell(template, name, sites * template.site)
+    for piece in pieces:
+        if piece[0] < space:
+            piece[0] = Decimal(0)
+        if sketch.width - piece[1] < space:
+            piece[1] = sketch.width
+
+    # Drawing
+    if template.device(implant.fast, "polarity") == "n":
+        span = (template.row("nfet_top") - w, template.row("nfet_top"))
+    else:
+        span = (template.row("pfet_bottom"), template.row("pfet_bottom") + w)
+    inset = template.row("diff_side_edge")
+    endcap = template.rule("poly.8")
+    sketch.add("diff", inset, span[0], sketch.width - inset, span[1])
+    for left in (first, second, third):
+        sketch.add("poly", left, span[0] - endcap, left + length, span[1] + endcap)
+    low, high = band(template, layer)
+    sketch.set(layer, *((left, low, right, high) for left, right in pieces))
+
+    sketch.ports = f"A B C {SUPPLIES} Y"
+    sketch.devices = [fet(template, implant.fast, w, drain="Y", gate="A", source="inner1"),
+                      fet(template, implant.fast, w, drain="inner1", gate="B", source="inner2"),
+                      fet(template, implant.plain, w, drain="inner2", gate="C")]
+    sketch.gate_lefts = (first, second, third)
+    sketch.gate_length = length
+    return sketch
 
 
 # CASES
@@ -310,6 +446,147 @@ def pin_cases(template):
     return cases
 
 
+def piece_cases(template):
+    """Threshold implant pieces that end inside a cell, and pieces too narrow or too small."""
+    grid = template.grid
+    cases = {}
+    for layer, flavour in (("lvtn", "fast"), ("hvtp", "slow")):
+        implant = IMPLANTS[layer]
+        space = template.rule(implant.space)
+        enclosure = template.rule(implant.enclosure)
+        low, high = band(template, layer)
+
+        # Pieces over the gate of a logic cell, ending inside the cell on one side
+        for suffix, distance in (("_short2", space - 2 * grid), ("", space)):
+            left = logic_cell(template, f"{layer}_piece_left{suffix}", flavour)
+            right = logic_cell(template, f"{layer}_piece_right{suffix}", flavour)
+            gate_left, _, gate_right, _ = left.shapes["poly"][0]
+            left.set(layer, (distance, low, gate_right + enclosure, high))
+            right.set(layer, (gate_left - enclosure, low, right.width - distance, high))
+            cases[left.name] = left
+            cases[right.name] = right
+
+        # Pieces over no gate
+        width = template.rule(implant.width)
+        for name, piece in ((f"{layer}_piece_narrow1", width - grid), (f"{layer}_piece_narrow", width)):
+            sketch = fill_cell(template, name, 4 * template.site)
+            sketch.set(layer, (space, low, space + piece, high))
+            cases[name] = sketch
+
+    # The narrowest LVTN piece that keeps lvtn.13 on the band, and one step narrower
+    low, high = band(template, "lvtn")
+    area_width = math.ceil(template.rule("lvtn.13") / (high - low) / grid) * grid
+    space = template.rule("lvtn.2")
+    for name, piece in (("lvtn_piece_area_short1", area_width - grid), ("lvtn_piece_area", area_width)):
+        sketch = fill_cell(template, name, 4 * template.site)
+        sketch.set("lvtn", (space, low, space + piece, high))
+        cases[name] = sketch
+    return cases
+
+
+def stack_cases(template):
+    grid = template.grid
+    cases = {}
+    for layer, implant in IMPLANTS.items():
+        enclosure = template.rule(implant.enclosure)
+        space = template.rule(implant.space)
+        low, high = band(template, layer)
+
+        def stack(suffix, **options):
+            sketch = stack_cell(template, f"{layer}_stack{suffix}", layer, **options)
+            cases[sketch.name] = sketch
+            return sketch
+
+        sketch = stack("")
+        cases[f"{layer}_stack_mirrored"] = sketch.mirrored(f"{layer}_stack_mirrored")
+
+        sketch = stack("_full_band")
+        sketch.set(layer, (0, low, sketch.width, high))
+
+        sketch = stack("_end_in_gate")
+        second = sketch.gate_lefts[1]
+        sketch.set(layer, (0, low, second + sketch.gate_length / 2, high))
+
+        sketch = stack("_enclosure_short1")
+        second = sketch.gate_lefts[1]
+        sketch.set(layer, (0, low, second + sketch.gate_length + enclosure - grid, high))
+        name = f"{layer}_stack_mirrored_enclosure_short1"
+        cases[name] = sketch.mirrored(name)
+
+        stack("_split", split=space)
+        stack("_split_short1", split=space - grid)
+    return cases
+
+
+def type_cases(template):
+    grid = template.grid
+    cases = {}
+
+    def case(name, flavour, **options):
+        sketch = logic_cell(template, name, flavour, **options)
+        cases[name] = sketch
+        return sketch
+
+    # Gates against devices
+    sketch = case("types_extra_gate", "fast")
+    sketch.devices = sketch.devices[1:]
+    sketch = case("types_missing_gate", "fast")
+    sketch.devices.append(sketch.devices[1])
+    for name, step in (("types_width_wide1", grid), ("types_width_narrow1", -grid)):
+        sketch = case(name, "fast")
+        nfet = sketch.devices[0]
+        sketch.devices[0] = nfet._replace(w=nfet.w + step)
+    sketch = case("types_swapped", "fast")
+    nfet, pfet = sketch.devices
+    sketch.devices = [nfet._replace(model=pfet.model), pfet._replace(model=nfet.model)]
+    sketch = case("types_no_hvtp", "slow")
+    sketch.set("hvtp")
+
+    # Fingers as nf and as m
+    for name, fingers in (("types_fingers", 2), ("types_fingers_as_one", 1)):
+        sketch = case(name, "fast")
+        left, bottom, right, top = sketch.shapes["poly"][0]
+        pitch = right - left + template.rule("poly.2")
+        sketch.add("poly", left + pitch, bottom, right + pitch, top)
+        nfet, pfet = sketch.devices
+        sketch.devices = [nfet._replace(w=2 * nfet.w, nf=fingers), pfet._replace(m=2)]
+
+    # An nfet below the nfet_01v8 floor, named special_nfet_01v8 in the netlist
+    w = Decimal(template.device("special_nfet_01v8", "wmin"))
+    nfet_top = template.row("nfet_top")
+    sketch = case("types_special_nfet", "medium", nfet=(nfet_top - w, nfet_top))
+    sketch.devices[0] = fet(template, "special_nfet_01v8", w)
+    return cases
+
+
+def netlist_cases(template, folder):
+    """Netlists that the check must refuse, each beside a clean drawing."""
+    texts = {}
+    for name in ("netlist_missing", "netlist_garbled", "netlist_no_ends", "netlist_unknown_model",
+                 "netlist_other_subckt", "netlist_no_width", "netlist_width_expression",
+                 "netlist_zero_fingers", "netlist_unbalanced_quote", "netlist_stray_line"):
+        sketch = logic_cell(template, name, "medium")
+        sketch.write(folder / name)
+        texts[name] = netlist_text(name, sketch.ports, sketch.devices)
+
+    def rewrite(name, pattern, replacement):
+        text, count = re.subn(pattern, replacement, texts[name], count=1)
+        assert count == 1, f"{name}: no '{pattern}' in the netlist"
+        write_netlist(folder / name, name, text)
+
+    (folder / "netlist_missing" / "netlist" / "netlist_missing.spice").unlink()
+    (folder / "netlist_garbled" / "netlist" / "netlist_garbled.spice").write_bytes(
+        random.Random(SEED).randbytes(4096))
+    rewrite("netlist_no_ends", r"\.ends\n", "")
+    rewrite("netlist_unknown_model", r"sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_g5v0d10v5 ")
+    rewrite("netlist_other_subckt", r"\.subckt netlist_other_subckt", ".subckt other_cell")
+    rewrite("netlist_no_width", r" W=\S+ ", " ")
+    rewrite("netlist_width_expression", r" W=(\S+) ", r" W='\1*1' ")
+    rewrite("netlist_zero_fingers", r" nf=1 ", " nf=0 ")
+    rewrite("netlist_unbalanced_quote", r"(ad='[^']*)'", r"\1")
+    rewrite("netlist_stray_line", r"\.ends", "R1 Y VGND 1k\n.ends")
+
+
 def unreadable_cases(template, folder):
     def clean(name, **options):
         sketch = logic_cell(template, name, "medium")
@@ -348,10 +625,12 @@ def broken_templates(source, folder):
     cut = text.index("set imvt::device")
     (folder / "templates" / "unbalanced.tcl").write_text(text[: text.index("\n", cut) + 1])
     (folder / "templates" / "no_lvtn_band.tcl").write_text(text + "dict unset imvt::row lvtn_band\n")
+    (folder / "templates" / "no_lvtn13.tcl").write_text(text + "dict unset imvt::rule lvtn.13\n")
+    (folder / "templates" / "no_devices.tcl").write_text(text + "unset imvt::device\n")
 
 
 def main():
-    arguments = case_arguments("Write the GDS and LEF cases of the conformance test.")
+    arguments = case_arguments("Write the GDS, LEF and netlist cases of the conformance test.")
     template = Template(arguments.template)
     folder = arguments.folder
 
@@ -363,7 +642,11 @@ def main():
         sketch.write(folder / name)
     for name, sketch in pin_cases(template).items():
         sketch.write(folder / name)
+    for builder in (piece_cases, stack_cases, type_cases):
+        for name, sketch in builder(template).items():
+            sketch.write(folder / name)
     unreadable_cases(template, folder)
+    netlist_cases(template, folder)
     broken_templates(arguments.template, folder)
 
 

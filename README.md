@@ -72,8 +72,9 @@ schematic to them.
 ## Primitive sweep
 
 Every primitive of `magic/imvt.tcl` is swept over its arguments: `imvt::fet` (type, W, L,
-fingers and the side left open for a neighbour), `imvt::guardring` (kind and opening) and
-`imvt::via` (from, to and orientation). Each point is a small cell with the primitive and its
+fingers and the side left open for a neighbour), `imvt::guardring` (kind and opening),
+`imvt::via` (from, to and orientation) and `imvt::stack` (polarity, types from the output to the
+rail, W, L and chains). Each point is a small cell with the primitive and its
 tap, drawn by `magic/point.tcl`, with an xschem schematic on the library's symbols
 (`imvt_fet.sym`, `imvt_guardring.sym`, `imvt_via.sym`). A point with an open side gets a
 one-finger neighbour there, as a stack would. A guard ring or via point also holds a witness
@@ -83,7 +84,7 @@ matches no cell without a device.
 `sweep/points.txt` lists every point, written by `sweep/generate.tcl` (`tclsh
 sweep/generate.tcl sweep/points.txt`) from the domains in `sweep/sweep.tcl` with a fixed seed. The
 full list is every valid combination of the domains. The covering array (list `ci`) holds every
-pair of values that a valid combination holds, in 29 drawn points. Points one grid step past a
+pair of values that a valid combination holds, in 114 drawn points. Points one grid step past a
 floor, and values outside a domain, are in both lists, and each must be refused with an error that
 names its parameter and, at a floor, its rule.
 
@@ -94,9 +95,29 @@ names its parameter and, at a floor, its rule.
 | `make sweep-check` | the project's device check: type, W, L, nets and finger count of every device that `signoff extract` writes (part of `make test`) |
 | `make sweep-full` | every point of the full list, outside CI, then `reports/primitive_sweep_full.tsv` and `reports/primitive_sweep.md` |
 
-The current bench holds each fet point's drain current, at the on bias and every corner, to that
-of its devices written from the arguments, within 0.1%. lvs merges parallel fingers and takes a
-special_nfet_01v8 drawn as nfet_01v8, so the device check holds the finger count and the type.
+The current bench holds each fet and stack point's drain current, at the on bias and every
+corner, to that of its devices written from the arguments, within 0.1%. lvs merges parallel
+fingers and takes a special_nfet_01v8 drawn as nfet_01v8, so the device check holds the finger
+count and the type, and for a stack point it follows each chain from the output to the rail and
+reads the type of every position and the number of chains.
+
+### Stacks
+
+`imvt::stack polarity types w l chains` draws a series chain with one device type per position,
+from the output to the rail (LLH for an nfet stack is nfet_01v8_lvt, nfet_01v8_lvt, nfet_01v8),
+`chains` times side by side. It is a row primitive, so its origin is the left end of its
+diffusion on the row's bottom edge and its gates take the template's heights. Each gate gets a
+poly contact on the contact track (y 1.19 um), 0.48 um from the next, and lvtn.3b (hvtp.4) apart
+where the threshold changes. Each run of same-type gates gets its own LVTN or HVTP piece, so a
+mixed stack reads back with the drawn types. Odd chains mirror even ones, so that neighbouring
+chains share a contact and the gates beside it share a pad. In a schematic every stack device is
+one nf=1 instance per chain, and `imvt::netlist::stack` groups an exported netlist into chains
+from the output to the rail.
+
+The sweep's list also holds a demonstration cell, `demo_nand3_llh`: a three-input NAND with an
+LLH pull-down and three pfet_01v8 in parallel (`imvt::parallel`), drawn by `magic/demo.tcl` from
+its exported netlist. It is no library cell, and `signoff/primitives.toml` judges it as a row cell
+between taps of `imvt__tap_1`. `reports/primitive_sweep.md` gives its width and what set it.
 `make sweep-full` names its run by the commit, so it is run on a tree without changes, and its
 report is committed after it. `reports/primitive_sweep.md` gives the points of both lists and the
 results of the last full run.
