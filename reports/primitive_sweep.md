@@ -10,6 +10,7 @@ Each point is a small cell that holds one primitive with its tap, drawn by magic
 |---|---|---|---|---|
 | fet | 20 | 9 | 456 | 9 |
 | guardring | 4 | 5 | 8 | 5 |
+| stack | 85 | 14 | 297 | 14 |
 | via | 5 | 5 | 6 | 5 |
 
 ## Covering array
@@ -56,6 +57,105 @@ The points that CI draws and signs off, and what the Magic run gave each.
 | sweep_guardring_011 | p 0.63 0.625 | refused: imvt: h: h 0.625 is below psdm.1 (0.630 um: PSDM spacing across the opening, PSDM reaching psd.5b past the tap) |
 | sweep_guardring_012 | n 0.625 0.63 | refused: imvt: w: w 0.625 is below nsdm.1 (0.630 um: NSDM spacing across the opening, NSDM reaching nsd.5b past the tap) |
 | sweep_guardring_013 | n 0.63 0.625 | refused: imvt: h: h 0.625 is below nsdm.1 (0.630 um: NSDM spacing across the opening, NSDM reaching nsd.5b past the tap) |
+| sweep_stack_003 | n nfet_01v8_lvt 0.42 0.15 3 | drawn |
+| sweep_stack_004 | n nfet_01v8_lvt 0.42 0.5 1 | drawn |
+| sweep_stack_005 | n nfet_01v8_lvt 0.42 0.5 2 | drawn |
+| sweep_stack_009 | n nfet_01v8 0.36 0.15 3 | drawn |
+| sweep_stack_013 | n nfet_01v8 0.42 0.5 1 | drawn |
+| sweep_stack_020 | n nfet_01v8 0.480 0.5 2 | drawn |
+| sweep_stack_024 | n {nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.15 3 | drawn |
+| sweep_stack_025 | n {nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.5 1 | drawn |
+| sweep_stack_026 | n {nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.5 2 | drawn |
+| sweep_stack_029 | n {nfet_01v8_lvt nfet_01v8} 0.42 0.15 2 | drawn |
+| sweep_stack_031 | n {nfet_01v8_lvt nfet_01v8} 0.42 0.5 1 | drawn |
+| sweep_stack_033 | n {nfet_01v8_lvt nfet_01v8} 0.42 0.5 3 | drawn |
+| sweep_stack_034 | n {nfet_01v8 nfet_01v8_lvt} 0.42 0.15 1 | drawn |
+| sweep_stack_035 | n {nfet_01v8 nfet_01v8_lvt} 0.42 0.15 2 | drawn |
+| sweep_stack_039 | n {nfet_01v8 nfet_01v8_lvt} 0.42 0.5 3 | drawn |
+| sweep_stack_040 | n {nfet_01v8 nfet_01v8} 0.36 0.15 1 | drawn |
+| sweep_stack_041 | n {nfet_01v8 nfet_01v8} 0.36 0.15 2 | drawn |
+| sweep_stack_047 | n {nfet_01v8 nfet_01v8} 0.42 0.5 2 | drawn |
+| sweep_stack_054 | n {nfet_01v8 nfet_01v8} 0.480 0.5 3 | drawn |
+| sweep_stack_055 | n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.15 1 | drawn |
+| sweep_stack_056 | n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.15 2 | drawn |
+| sweep_stack_060 | n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.5 3 | drawn |
+| sweep_stack_063 | n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} 0.42 0.15 3 | drawn |
+| sweep_stack_064 | n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} 0.42 0.5 1 | drawn |
+| sweep_stack_065 | n {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8} 0.42 0.5 2 | drawn |
+| sweep_stack_067 | n {nfet_01v8_lvt nfet_01v8 nfet_01v8_lvt} 0.42 0.15 1 | drawn |
+| sweep_stack_068 | n {nfet_01v8_lvt nfet_01v8 nfet_01v8_lvt} 0.42 0.15 2 | drawn |
+| sweep_stack_072 | n {nfet_01v8_lvt nfet_01v8 nfet_01v8_lvt} 0.42 0.5 3 | drawn |
+| sweep_stack_073 | n {nfet_01v8_lvt nfet_01v8 nfet_01v8} 0.42 0.15 1 | drawn |
+| sweep_stack_075 | n {nfet_01v8_lvt nfet_01v8 nfet_01v8} 0.42 0.15 3 | drawn |
+| sweep_stack_077 | n {nfet_01v8_lvt nfet_01v8 nfet_01v8} 0.42 0.5 2 | drawn |
+| sweep_stack_079 | n {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.15 1 | drawn |
+| sweep_stack_081 | n {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.15 3 | drawn |
+| sweep_stack_083 | n {nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt} 0.42 0.5 2 | drawn |
+| sweep_stack_086 | n {nfet_01v8 nfet_01v8_lvt nfet_01v8} 0.42 0.15 2 | drawn |
+| sweep_stack_087 | n {nfet_01v8 nfet_01v8_lvt nfet_01v8} 0.42 0.15 3 | drawn |
+| sweep_stack_088 | n {nfet_01v8 nfet_01v8_lvt nfet_01v8} 0.42 0.5 1 | drawn |
+| sweep_stack_092 | n {nfet_01v8 nfet_01v8 nfet_01v8_lvt} 0.42 0.15 2 | drawn |
+| sweep_stack_093 | n {nfet_01v8 nfet_01v8 nfet_01v8_lvt} 0.42 0.15 3 | drawn |
+| sweep_stack_094 | n {nfet_01v8 nfet_01v8 nfet_01v8_lvt} 0.42 0.5 1 | drawn |
+| sweep_stack_099 | n {nfet_01v8 nfet_01v8 nfet_01v8} 0.36 0.15 3 | drawn |
+| sweep_stack_103 | n {nfet_01v8 nfet_01v8 nfet_01v8} 0.42 0.5 1 | drawn |
+| sweep_stack_110 | n {nfet_01v8 nfet_01v8 nfet_01v8} 0.480 0.5 2 | drawn |
+| sweep_stack_117 | p pfet_01v8 0.42 0.5 3 | drawn |
+| sweep_stack_121 | p pfet_01v8 0.480 0.5 1 | drawn |
+| sweep_stack_125 | p pfet_01v8 0.615 0.15 2 | drawn |
+| sweep_stack_134 | p pfet_01v8_hvt 0.42 0.5 2 | drawn |
+| sweep_stack_138 | p pfet_01v8_hvt 0.480 0.15 3 | drawn |
+| sweep_stack_139 | p pfet_01v8_hvt 0.480 0.5 1 | drawn |
+| sweep_stack_147 | p {pfet_01v8 pfet_01v8} 0.42 0.5 3 | drawn |
+| sweep_stack_149 | p {pfet_01v8 pfet_01v8} 0.480 0.15 2 | drawn |
+| sweep_stack_154 | p {pfet_01v8 pfet_01v8} 0.615 0.15 1 | drawn |
+| sweep_stack_160 | p {pfet_01v8 pfet_01v8_hvt} 0.42 0.15 1 | drawn |
+| sweep_stack_164 | p {pfet_01v8 pfet_01v8_hvt} 0.42 0.5 2 | drawn |
+| sweep_stack_171 | p {pfet_01v8 pfet_01v8_hvt} 0.480 0.5 3 | drawn |
+| sweep_stack_172 | p {pfet_01v8_hvt pfet_01v8} 0.42 0.15 1 | drawn |
+| sweep_stack_180 | p {pfet_01v8_hvt pfet_01v8} 0.480 0.15 3 | drawn |
+| sweep_stack_182 | p {pfet_01v8_hvt pfet_01v8} 0.480 0.5 2 | drawn |
+| sweep_stack_184 | p {pfet_01v8_hvt pfet_01v8_hvt} 0.42 0.15 1 | drawn |
+| sweep_stack_189 | p {pfet_01v8_hvt pfet_01v8_hvt} 0.42 0.5 3 | drawn |
+| sweep_stack_194 | p {pfet_01v8_hvt pfet_01v8_hvt} 0.480 0.5 2 | drawn |
+| sweep_stack_196 | p {pfet_01v8 pfet_01v8 pfet_01v8} 0.42 0.15 1 | drawn |
+| sweep_stack_206 | p {pfet_01v8 pfet_01v8 pfet_01v8} 0.480 0.5 2 | drawn |
+| sweep_stack_213 | p {pfet_01v8 pfet_01v8 pfet_01v8} 0.615 0.5 3 | drawn |
+| sweep_stack_217 | p {pfet_01v8 pfet_01v8 pfet_01v8_hvt} 0.42 0.5 1 | drawn |
+| sweep_stack_218 | p {pfet_01v8 pfet_01v8 pfet_01v8_hvt} 0.42 0.5 2 | drawn |
+| sweep_stack_222 | p {pfet_01v8 pfet_01v8 pfet_01v8_hvt} 0.480 0.15 3 | drawn |
+| sweep_stack_229 | p {pfet_01v8 pfet_01v8_hvt pfet_01v8} 0.42 0.5 1 | drawn |
+| sweep_stack_230 | p {pfet_01v8 pfet_01v8_hvt pfet_01v8} 0.42 0.5 2 | drawn |
+| sweep_stack_234 | p {pfet_01v8 pfet_01v8_hvt pfet_01v8} 0.480 0.15 3 | drawn |
+| sweep_stack_241 | p {pfet_01v8 pfet_01v8_hvt pfet_01v8_hvt} 0.42 0.5 1 | drawn |
+| sweep_stack_245 | p {pfet_01v8 pfet_01v8_hvt pfet_01v8_hvt} 0.480 0.15 2 | drawn |
+| sweep_stack_246 | p {pfet_01v8 pfet_01v8_hvt pfet_01v8_hvt} 0.480 0.15 3 | drawn |
+| sweep_stack_251 | p {pfet_01v8_hvt pfet_01v8 pfet_01v8} 0.42 0.15 2 | drawn |
+| sweep_stack_253 | p {pfet_01v8_hvt pfet_01v8 pfet_01v8} 0.42 0.5 1 | drawn |
+| sweep_stack_261 | p {pfet_01v8_hvt pfet_01v8 pfet_01v8} 0.480 0.5 3 | drawn |
+| sweep_stack_263 | p {pfet_01v8_hvt pfet_01v8 pfet_01v8_hvt} 0.42 0.15 2 | drawn |
+| sweep_stack_270 | p {pfet_01v8_hvt pfet_01v8 pfet_01v8_hvt} 0.480 0.15 3 | drawn |
+| sweep_stack_271 | p {pfet_01v8_hvt pfet_01v8 pfet_01v8_hvt} 0.480 0.5 1 | drawn |
+| sweep_stack_278 | p {pfet_01v8_hvt pfet_01v8_hvt pfet_01v8} 0.42 0.5 2 | drawn |
+| sweep_stack_282 | p {pfet_01v8_hvt pfet_01v8_hvt pfet_01v8} 0.480 0.15 3 | drawn |
+| sweep_stack_283 | p {pfet_01v8_hvt pfet_01v8_hvt pfet_01v8} 0.480 0.5 1 | drawn |
+| sweep_stack_287 | p {pfet_01v8_hvt pfet_01v8_hvt pfet_01v8_hvt} 0.42 0.15 2 | drawn |
+| sweep_stack_292 | p {pfet_01v8_hvt pfet_01v8_hvt pfet_01v8_hvt} 0.480 0.15 1 | drawn |
+| sweep_stack_297 | p {pfet_01v8_hvt pfet_01v8_hvt pfet_01v8_hvt} 0.480 0.5 3 | drawn |
+| sweep_stack_298 | n nfet_01v8 0.355 0.15 1 | refused: imvt: w: W 0.355 is below difftap.2 (0.36 um) for nfet_01v8 |
+| sweep_stack_299 | n {nfet_01v8_lvt nfet_01v8} 0.415 0.15 1 | refused: imvt: w: W 0.415 is below 0.42 um, where nfet_01v8_lvt has no model |
+| sweep_stack_300 | p {pfet_01v8 pfet_01v8_hvt} 0.415 0.15 1 | refused: imvt: w: W 0.415 is below difftap.2 (0.42 um) for pfet_01v8 |
+| sweep_stack_301 | n nfet_01v8_lvt 0.425 0.15 1 | refused: imvt: w: W 0.425 is above 0.420 um, the widest nfet_01v8_lvt finger of the row (implant_gate_row_edge from the row edge) |
+| sweep_stack_302 | n nfet_01v8 0.56 0.15 1 | refused: imvt: w: W 0.56 is above 0.555 um, the widest nfet_01v8 finger of the row (gate_row_edge from the row edge) |
+| sweep_stack_303 | p pfet_01v8_hvt 0.485 0.15 1 | refused: imvt: w: W 0.485 is above 0.480 um, the widest pfet_01v8_hvt finger of the row (implant_gate_row_edge from the row edge) |
+| sweep_stack_304 | p pfet_01v8 0.62 0.15 1 | refused: imvt: w: W 0.62 is above 0.615 um, the widest pfet_01v8 finger of the row (gate_row_edge from the row edge) |
+| sweep_stack_305 | n {nfet_01v8 nfet_01v8} 0.36 0.18 1 | refused: imvt: l: L 0.18 is above 0.175 um, the model range of special_nfet_01v8 at W 0.36 |
+| sweep_stack_306 | p pfet_01v8 0.42 0.145 1 | refused: imvt: l: L 0.145 is below poly.1a (0.15 um) |
+| sweep_stack_307 | n nfet_01v8_lvt 0.42 0.15 0 | refused: imvt: chains: chain count '0' must be a whole number of at least 1 |
+| sweep_stack_308 | n {} 0.42 0.15 1 | refused: imvt: types: a stack takes at least one device type, not '' |
+| sweep_stack_309 | n {nfet_01v8_lvt pfet_01v8} 0.42 0.15 1 | refused: imvt: types: pfet_01v8 is a pfet, in a stack of polarity n |
+| sweep_stack_310 | p {pfet_01v8 nfet_01v8_hvt} 0.42 0.15 1 | refused: imvt: types: unknown device type 'nfet_01v8_hvt' (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt) |
+| sweep_stack_311 | x nfet_01v8 0.42 0.15 1 | refused: imvt: polarity: unknown polarity 'x' (n, p) |
 | sweep_via_001 | li1 met1 h | drawn |
 | sweep_via_002 | li1 met1 v | drawn |
 | sweep_via_003 | li1 met2 h | drawn |
@@ -69,15 +169,23 @@ The points that CI draws and signs off, and what the Magic run gave each.
 
 ## Last full run
 
-Signoff run of list full (`make sweep-full`) at commit 5867d8d, with drc pass, lvs pass, pex pass, spec pass. The current error is the largest over tt, ss and ff of the bench's difference between a fet point's drain current and that of its devices written from the arguments.
+Signoff run of list full (`make sweep-full`) at commit df4ec47, with drc pass, lvs open, pex pass, spec pass. The current error is the largest over tt, ss and ff of the bench's difference between a fet or stack point's drain current and that of its devices written from the arguments.
 
 | primitive | points | drawn | drc pass | lvs pass | devices pass | largest current error (%) |
 |---|---|---|---|---|---|---|
 | fet | 465 | 456 | 456 | 456 | 456 | 3.95e-05 |
 | guardring | 13 | 8 | 8 | 8 | 8 | - |
+| stack | 311 | 297 | 297 | 297 | 297 | 4.94e-05 |
 | via | 11 | 6 | 6 | 6 | 6 | - |
 
 Each point's result is a line of primitive_sweep_full.tsv.
+
+## Demonstration cell
+
+demo_nand3_llh is a three-input NAND of the row with an LLH pull-down (nfet_01v8_lvt, nfet_01v8_lvt, nfet_01v8 from Y to VGND, one chain, W 0.42 um) and three pfet_01v8 of W 0.42 um in parallel. magic/demo.tcl draws it from its exported netlist with `imvt::stack` and `imvt::parallel`. It is no library cell, and signoff/primitives.toml judges it as a row cell between taps of imvt__tap_1. In the last full run its drc was pass, its lvs pass and its device check pass.
+
+It takes 5 sites (2.300 um), against the plan's five. The diffusion runs from x 0.230 to 1.955 um, so the cell needs 2.090 um with diff_side_edge on the right. The pads sit 0.480 and 0.565 um apart: the pad pitch between the fast gates and lvtn.3b where the threshold changes. The left end is set by the output, whose li1 crosses the contact track on the first li1 track (x 0.23 um) and keeps li.3 from the first pad, where the plan's 1.91 um (2.0 um with a threshold change) had the diffusion start at diff_side_edge. The pfet drains between the pfet sources join the output in met1 (box 0.210 1.625 1.475 1.855), because the one contact track leaves no li1 path past the VPWR contacts.
+
 
 ## Finger count against a hand count
 
