@@ -246,11 +246,14 @@ Findings of the design review
      - The template derives ``pad_span``, ``pad_pitch`` and the pad clearances from poly.2:
        0.395 um centre to centre from an nfet end cap, 0.42 um from a pfet end cap and 0.42 um
        across the contact track, for a column of L 0.15 um (finding D17). ``imvt::check_pads``
-       measures every pad against poly of other nets corner to corner, as Magic does. No builder
-       draws a split-gate column yet, so the contact opposite a source or drain comes with
-       latch_p_1 and rdbuf_2.
+       measures every pad against poly of other nets corner to corner, as Magic does. A gate of
+       a split column takes its pad from ``imvt::jog_pad`` at an x where the other region has a
+       source or drain contact, its poly jogged along the row poly.4 clear of its own diffusion.
+       No library cell has a split column yet (latch_p_1 and rdbuf_2 will).
      - ``tests/stack.test`` (pads at poly.2 and one grid step under it, along and corner to
-       corner), and drc of the stack points and the demonstration cell.
+       corner, and a split column in Magic's full rules with each pad 0.42 um from the other
+       net's end cap and one grid step closer refused), and drc of the stack points and the
+       demonstration cell.
    * - 25
      - Three contacted gates need 0.27 + 0.53 + 0.45 + 0.66 = 1.91 um (2.0 um with a threshold
        change), against the plan's four sites (1.84 um).

@@ -45,7 +45,8 @@ proc demo::nand3 {cell netlist} {
     set x0 [::imvt::up [expr {max([dict get $row diff_side_edge], $track + $half + [::imvt::rule li.3] - $reach)}]]
 
     # DEVICES
-    set nfets [::imvt::stack n [dict get $stack types] [dict get $stack w] $l [dict get $stack chains] [list $x0 0]]
+    set types [lmap type [dict get $stack types] {::imvt::netlist::drawing_type $cell $type [dict get $stack w]}]
+    set nfets [::imvt::stack n $types [dict get $stack w] $l [dict get $stack chains] [list $x0 0]]
     set lefts [lmap gate [dict get $nfets gates] {dict get $gate x0}]
     set drawn [::imvt::netlist::drawing_type $cell [dict get $pfet type] [dict get $pfet w]]
     set pfets_drawn [::imvt::parallel $drawn [dict get $pfet w] [dict get $pfet l] $lefts [list $x0 0]]

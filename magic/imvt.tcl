@@ -627,7 +627,7 @@ proc imvt::check_pads {pads polys} {
             }
             set distance [box_distance $box $shape]
             if {$distance < [rule poly.2] - 1e-6} {
-                fail pad "pad of $net at $box lies [format %.3f $distance] um from poly of $other at $shape,\
+                fail pad "pad of $net at $box lies [format %.4f $distance] um from poly of $other at $shape,\
                     under poly.2 ([rule poly.2] um)"
             }
         }
@@ -1040,4 +1040,55 @@ proc imvt::mcon_bar {xs y} {
     set bar [lmap value [list $left [expr {$y - $height / 2.0}] $right [expr {$y + $height / 2.0}]] {snap $value}]
     rect metal1 {*}$bar
     return $bar
+}
+
+# SPLIT COLUMNS
+# A gate whose column carries another net in the other region cannot take its pad between the
+# two end caps, so its poly jogs along the row, poly.4 clear of its own diffusion, to a pad at x,
+# where the other region has a source or drain contact. others lists the cell's poly of other
+# nets as {net box} pairs, and the pad and the jog keep poly.2 from each.
+proc imvt::jog_pad {polarity gate x net others {origin {0 0}}} {
+    variable row
+    if {$polarity ni {n p}} {
+        fail polarity "unknown polarity '$polarity' (n, p)"
+    }
+    if {![on_grid $x]} {
+        fail x "pad x '$x' is not a number on the [set imvt::grid] um grid"
+    }
+    check_origin $origin
+    lassign [lmap value $origin {snap $value}] - y0
+    lassign $gate gx0 gy0 gx1 gy1
+    lassign [dict get $row pad_span] pad_low pad_high
+    set pad_low [expr {$y0 + $pad_low}]
+    set pad_high [expr {$y0 + $pad_high}]
+    set track [expr {$y0 + [dict get $row contact_track]}]
+    set width [rule poly.1a]
+    if {$polarity eq "n"} {
+        set low [expr {$y0 + [dict get $row nfet_top] + [rule poly.4]}]
+        set high [expr {$low + $width}]
+        set column [list $gx0 $gy1 $gx1 $high]
+        set pad_box [list [expr {$x - [dict get $row pad_width] / 2.0}] $low [expr {$x + [dict get $row pad_width] / 2.0}] $pad_high]
+    } else {
+        set high [expr {$y0 + [dict get $row pfet_bottom] - [rule poly.4]}]
+        set low [expr {$high - $width}]
+        set column [list $gx0 $low $gx1 $gy0]
+        set pad_box [list [expr {$x - [dict get $row pad_width] / 2.0}] $pad_low [expr {$x + [dict get $row pad_width] / 2.0}] $high]
+    }
+    set jog [list [expr {min($gx0, [lindex $pad_box 0])}] $low [expr {max($gx1, [lindex $pad_box 2])}] $high]
+    set shapes {}
+    foreach box [list $column $jog $pad_box] {
+        set box [lmap value $box {snap $value}]
+        lappend shapes [list $net $box]
+    }
+    check_pads $shapes $others
+
+    foreach shape $shapes {
+        rect poly {*}[lindex $shape 1]
+    }
+    set half [expr {[rule licon.1] / 2.0}]
+    rect pc [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
+    set li [lmap value [list [expr {$x - $half}] [expr {$track - $half - [rule li.5]}] \
+        [expr {$x + $half}] [expr {$track + $half + [rule li.5]}]] {snap $value}]
+    rect locali {*}$li
+    return [dict create x [snap $x] y [snap $track] poly [lindex $shapes 2 1] jog [lindex $shapes 1 1] li $li]
 }

@@ -301,15 +301,15 @@ def demo_section(path, rows):
             " is no library cell, and signoff/primitives.toml judges it as a row cell between taps of"
             f" imvt__tap_1. In the last full run its drc was {drc}, its lvs {lvs} and its device check"
             f" {devices}.", "",
-            f"It takes {figures['sites']} sites ({figures['width']} um), against the plan's five. The"
+            f"It takes {figures['sites']} sites ({figures['width']} um), where the plan expects five. The"
             f" diffusion runs from x {figures['left']} to {figures['right']} um, so the cell needs"
             f" {figures['span']} um with diff_side_edge on the right. The pads sit {pitches} um apart:"
             " the pad pitch between the fast gates and lvtn.3b where the threshold changes. The left end is"
             " set by the output, whose li1 crosses the contact track on the first li1 track (x 0.23 um)"
             " and keeps li.3 from the first pad, where the plan's 1.91 um (2.0 um with a threshold change)"
-            " had the diffusion start at diff_side_edge. The pfet drains between the pfet sources join the"
-            f" output in met1 (box {figures['strap']}), because the one contact track leaves no li1 path"
-            " past the VPWR contacts.", ""]
+            " had the diffusion start at diff_side_edge. The pfet drain between the second and third"
+            f" gates joins the output in met1 (box {figures['strap']}), because the one contact track"
+            " leaves no li1 path past the VPWR contact between them."]
 
 
 def write(path, text):

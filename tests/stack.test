@@ -80,8 +80,12 @@ foreach {name parameter pattern} {
     origin origin {*not two numbers on the 0.005 um grid*}
     parallel_close lefts {*no contacted source or drain*licon.11*}
     parallel_first lefts {*first gate at 0.27*0.265*}
-    pad_near pad {*0.205 um from poly of B*poly.2*}
-    pad_corner_near pad {*0.208 um from poly of B*poly.2*}
+    pad_near pad {*0.2050 um from poly of B*poly.2*}
+    pad_corner_near pad {*0.2084 um from poly of B*poly.2*}
+    jog_polarity polarity {*unknown polarity 'x'*}
+    jog_x x {*pad x '1.4225' is not a number on the 0.005 um grid*}
+    split_near pad {*pad of A*0.2099 um from poly of B*poly.2*}
+    split_p_near pad {*pad of B*0.2052 um from poly of A at 0.925 0.865 1.555 1.015*poly.2*}
     edge_over_gate band {*drawn to the side edge (lvtn.2) at 0.000 0.190 1.000 0.970 covers the nfet_01v8 gate*}
     pin_blocked pin {*reaches no li1 track crossing*li.3*}
 } {
@@ -176,6 +180,13 @@ test stack-edge-right "an HVTP piece 0.37 um from the right edge is drawn to it"
 test stack-pin-track "an input piece grows to the nearest li1 track" -body {
     drawn pin_track
 } -result {{0.860 1.025 1.235 1.355}}
+
+# SPLIT COLUMNS
+# nfet gate A and pfet gate B share one column at x 1.0. A's pad sits 0.42 um to the right, the
+# clearance from B's end cap, and B's pad 0.42 um to the left, where it keeps poly.2 from A's jog.
+test stack-split-clear "split-column pads opposite the drains, clean in Magic's full rules" -body {
+    drawn split_clear
+} -result {{1.285 0.865 1.555 1.355} {0.445 1.025 0.715 1.455} {}}
 
 test stack-parallel "parallel gates need a contacted middle between them" -body {
     lmap terminal [dict get [drawn parallel_contacted] terminals] {dict get $terminal x}

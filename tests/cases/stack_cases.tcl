@@ -68,4 +68,32 @@ probe edge_right_near {imvt::band_edges 3.0 {{hvtp {2.0 1.35 2.63 2.19}}} {}}
 probe edge_over_gate {imvt::band_edges 3.0 {{lvtn {0.3 0.19 1.0 0.97}}} {{type nfet_01v8 implant none box {0.1 0.37 0.25 0.79}}}}
 probe pin_blocked {imvt::pin_pieces {{0.86 1.025 1.03 1.355}} {{0.52 1.025 0.69 1.355} {1.2 1.025 1.37 1.355}} 1.38}
 probe pin_track {imvt::pin_pieces {{0.86 1.025 1.03 1.355}} {} 1.38}
+# A split column: nfet gate A and pfet gate B share x 1.0, and each takes its pad on the contact
+# track opposite the other's drain side. Magic's drc is read for the rules that pads and jogs meet.
+proc split_column {n_pad p_pad} {
+    set nfet [imvt::fet nfet_01v8_lvt 0.42 0.15 1 none {0.66 0.37}]
+    set pfet [imvt::fet pfet_01v8 0.42 0.15 1 none {0.66 1.53}]
+    imvt::rect nwell 0.2 1.145 1.9 2.4
+    set p_column {B {0.925 1.4 1.075 2.08}}
+    set n_column {A {0.925 0.24 1.075 0.92}}
+    set n [imvt::jog_pad n {0.925 0.37 1.075 0.79} $n_pad A [list $p_column]]
+    set p [imvt::jog_pad p {0.925 1.53 1.075 1.95} $p_pad B \
+        [list $n_column [list A [dict get $n jog]] [list A [dict get $n poly]]]]
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set rules {}
+    foreach {why boxes} [drc listall why] {
+        if {![regexp {LU\.|nwell\.4} $why]} {
+            lappend rules $why
+        }
+    }
+    return [list [dict get $n poly] [dict get $p poly] $rules]
+}
+probe split_clear {split_column 1.42 0.58}
+probe jog_polarity {imvt::jog_pad x {0.925 0.37 1.075 0.79} 1.42 A {}}
+probe jog_x {imvt::jog_pad n {0.925 0.37 1.075 0.79} 1.4225 A {}}
+probe split_near {split_column 1.415 0.58}
+probe split_p_near {split_column 1.42 0.585}
 quit -noprompt

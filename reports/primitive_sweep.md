@@ -184,8 +184,7 @@ Each point's result is a line of primitive_sweep_full.tsv.
 
 demo_nand3_llh is a three-input NAND of the row with an LLH pull-down (nfet_01v8_lvt, nfet_01v8_lvt, nfet_01v8 from Y to VGND, one chain, W 0.42 um) and three pfet_01v8 of W 0.42 um in parallel. magic/demo.tcl draws it from its exported netlist with `imvt::stack` and `imvt::parallel`. It is no library cell, and signoff/primitives.toml judges it as a row cell between taps of imvt__tap_1. In the last full run its drc was pass, its lvs pass and its device check pass.
 
-It takes 5 sites (2.300 um), against the plan's five. The diffusion runs from x 0.230 to 1.955 um, so the cell needs 2.090 um with diff_side_edge on the right. The pads sit 0.480 and 0.565 um apart: the pad pitch between the fast gates and lvtn.3b where the threshold changes. The left end is set by the output, whose li1 crosses the contact track on the first li1 track (x 0.23 um) and keeps li.3 from the first pad, where the plan's 1.91 um (2.0 um with a threshold change) had the diffusion start at diff_side_edge. The pfet drains between the pfet sources join the output in met1 (box 0.210 1.625 1.475 1.855), because the one contact track leaves no li1 path past the VPWR contacts.
-
+It takes 5 sites (2.300 um), where the plan expects five. The diffusion runs from x 0.230 to 1.955 um, so the cell needs 2.090 um with diff_side_edge on the right. The pads sit 0.480 and 0.565 um apart: the pad pitch between the fast gates and lvtn.3b where the threshold changes. The left end is set by the output, whose li1 crosses the contact track on the first li1 track (x 0.23 um) and keeps li.3 from the first pad, where the plan's 1.91 um (2.0 um with a threshold change) had the diffusion start at diff_side_edge. The pfet drain between the second and third gates joins the output in met1 (box 0.210 1.625 1.475 1.855), because the one contact track leaves no li1 path past the VPWR contact between them.
 
 ## Finger count against a hand count
 
