@@ -163,8 +163,6 @@ proc imvt::fet {type w l nf share {origin {0 0}}} {
     }
 
     # Source and drain contacts
-    set column [expr {(2 * $count - 1) * $licon}]
-    set cy0 [down [expr {$y0 + ($w - $column) / 2.0}]]
     set terminals {}
     for {set index 0} {$index <= $nf} {incr index} {
         if {($index == 0 && "left" in [dict get $sides $share]) || ($index == $nf && "right" in [dict get $sides $share])} {
@@ -176,14 +174,7 @@ proc imvt::fet {type w l nf share {origin {0 0}}} {
         } else {
             set cx [expr {[lindex $gates [expr {$index - 1}] 1] + [rule licon.11] + $licon / 2.0}]
         }
-        for {set k 0} {$k < $count} {incr k} {
-            set cy [expr {$cy0 + 2 * $k * $licon}]
-            rect $contact [expr {$cx - $licon / 2.0}] $cy [expr {$cx + $licon / 2.0}] [expr {$cy + $licon}]
-        }
-        set li [list [snap [expr {$cx - $licon / 2.0}]] [snap [expr {$cy0 - [rule li.5]}]] \
-            [snap [expr {$cx + $licon / 2.0}]] [snap [expr {$cy0 + $column + [rule li.5]}]]]
-        rect locali {*}$li
-        lappend terminals [dict create x [snap $cx] li $li]
+        lappend terminals [dict create x [snap $cx] li [contact_column $contact $cx $y0 $w]]
     }
 
     # Implant

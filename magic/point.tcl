@@ -93,23 +93,13 @@ proc imvt::point::fet {type w l nf share {tie column} {origin {0 0}}} {
         S [expr {$y0 - $cap - [::imvt::rule li.3] - $strap}] \
         D [expr {$bar_top + [::imvt::rule li.3]}]]
     foreach net {S D} {
-        set low [dict get $bars $net]
-        set edges {}
+        set pieces {}
         foreach terminal $terminals name $nets {
-            if {$name ne $net} {
-                continue
+            if {$name eq $net} {
+                lappend pieces [dict get $terminal li]
             }
-            lassign [dict get $terminal li] left bottom right top
-            if {$net eq "S"} {
-                ::imvt::rect locali $left $low $right $top
-            } else {
-                ::imvt::rect locali $left $bottom $right [expr {$low + $strap}]
-            }
-            lappend edges $left $right
         }
-        set bar [list [::tcl::mathfunc::min {*}$edges] [::imvt::snap $low] \
-            [::tcl::mathfunc::max {*}$edges] [::imvt::snap [expr {$low + $strap}]]]
-        ::imvt::rect locali {*}$bar
+        set bar [li_bar $pieces [dict get $bars $net] [expr {$net eq "S"}]]
         dict set shapes $net [list locali $bar inout signal]
     }
     set bounds [list $x0 $y0 [::imvt::snap [expr {$pcx + $half + [::imvt::rule licon.8]}]] $y1]
@@ -205,6 +195,27 @@ proc imvt::point::boundary {} {
 }
 
 
+# LI1 BARS
+# An li1 bar of li.1 from y low under or over li1 pieces, each joined to it by a strap, which
+# runs down from a piece when down is true and up otherwise.
+proc imvt::point::li_bar {pieces low down} {
+    set strap [::imvt::rule li.1]
+    set edges {}
+    foreach piece $pieces {
+        lassign $piece left bottom right top
+        if {$down} {
+            ::imvt::rect locali $left $low $right $top
+        } else {
+            ::imvt::rect locali $left $bottom $right [expr {$low + $strap}]
+        }
+        lappend edges $left $right
+    }
+    set bar [list [::tcl::mathfunc::min {*}$edges] [::imvt::snap $low] \
+        [::tcl::mathfunc::max {*}$edges] [::imvt::snap [expr {$low + $strap}]]]
+    ::imvt::rect locali {*}$bar
+    return $bar
+}
+
 # STACK
 # The stack with a tap column on the left. Output contacts join on a met1 bar across the
 # diffusion, rail contacts run away from the contact track to an li1 bar, and each position's
@@ -232,23 +243,13 @@ proc imvt::point::stack {polarity types w l chains} {
 
     # RAIL
     set far [expr {$polarity eq "n" ? $y0 - $cap - [::imvt::rule li.3] - $strap : $y1 + $cap + [::imvt::rule li.3]}]
-    set edges {}
+    set pieces {}
     foreach terminal [dict get $stack terminals] {
-        if {[dict get $terminal net] ne "rail"} {
-            continue
+        if {[dict get $terminal net] eq "rail"} {
+            lappend pieces [dict get $terminal li]
         }
-        lassign [dict get $terminal li] left bottom right top
-        if {$polarity eq "n"} {
-            ::imvt::rect locali $left $far $right $top
-        } else {
-            ::imvt::rect locali $left $bottom $right [expr {$far + $strap}]
-        }
-        lappend edges $left $right
     }
-    set bar [list [::tcl::mathfunc::min {*}$edges] [::imvt::snap $far] [::tcl::mathfunc::max {*}$edges] \
-        [::imvt::snap [expr {$far + $strap}]]]
-    ::imvt::rect locali {*}$bar
-    dict set shapes S [list locali $bar inout signal]
+    dict set shapes S [list locali [li_bar $pieces $far [expr {$polarity eq "n"}]] inout signal]
 
     # INPUTS
     set pitch [expr {[::imvt::rule ct.1] + 2 * [::imvt::rule m1.4] + [::imvt::rule m1.2]}]
