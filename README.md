@@ -112,7 +112,8 @@ where the threshold changes. Each run of same-type gates gets its own LVTN or HV
 mixed stack reads back with the drawn types. Odd chains mirror even ones, so that neighbouring
 chains share a contact and the gates beside it share a pad. In a schematic every stack device is
 one nf=1 instance per chain, and `imvt::netlist::stack` groups an exported netlist into chains
-from the output to the rail.
+from the output to the rail. A gate whose column carries another net in the other region takes
+its pad from `imvt::jog_pad`, jogged along the row to a place opposite a source or drain contact.
 
 The sweep's list also holds a demonstration cell, `demo_nand3_llh`: a three-input NAND with an
 LLH pull-down and three pfet_01v8 in parallel (`imvt::parallel`), drawn by `magic/demo.tcl` from
@@ -185,7 +186,7 @@ b411f1a on an 8-core machine. CI must end within 60 minutes.
 | total | 731.3 | 490.8 |
 
 `make test` runs all of these stages. The signoff stage includes the five planted faults of
-`signoff/central.toml` and the two of `signoff/primitives.toml`. Each rebuilds the layouts in a
+`signoff/central.toml` and the three of `signoff/primitives.toml`. Each rebuilds the layouts in a
 copy of the project, and `tap_tie_routed` also characterises the cells at tt and flows the tour
 again. The unit tests include `make sweep-full` on the covering array. `make sweep-full` on the
 full list is not part of CI. Its run at commit 5867d8d took 4 min 56 s on 8 cores.
