@@ -167,26 +167,27 @@ itself, open the GDS in KLayout with those colours:
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-b411f1a on an 8-core machine. CI must end within 60 minutes.
+b59a8f5 on an 8-core machine. CI must end within 60 minutes.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
 | netlists | 0.4 | 0.2 |
-| layouts and LEF | 2.4 | 1.1 |
-| conformance test | 0.5 | 0.5 |
-| tie check | 0.4 | 0.4 |
-| signoff extract | 3.5 | 2.6 |
-| characterisation, Liberty and Verilog | 87.6 | 35.6 |
-| sizing sweep | 150.5 | 133.3 |
-| tour place and route | 50.4 | 43.2 |
-| primitive sweep, covering array | 3.1 | 1.6 |
-| signoff runs, central and primitives | 238.4 | 124.5 |
-| device check of the sweep | 16.0 | 4.7 |
-| unit tests | 178.1 | 142.9 |
-| total | 731.3 | 490.8 |
+| layouts and LEF | 2.6 | 0.9 |
+| conformance test | 1.9 | 1.6 |
+| tie check | 0.4 | 0.3 |
+| signoff extract | 3.8 | 2.3 |
+| characterisation, Liberty and Verilog | 75.3 | 26.5 |
+| sizing sweep | 98.1 | 98.3 |
+| tour place and route | 47.3 | 49.1 |
+| primitive sweep, covering array | 8.7 | 2.6 |
+| signoff runs, central and primitives | 334.1 | 154.2 |
+| device check of the sweep | 43.2 | 13.4 |
+| unit tests | 209.6 | 142.6 |
+| total | 825.3 | 492.0 |
 
 `make test` runs all of these stages. The signoff stage includes the five planted faults of
 `signoff/central.toml` and the three of `signoff/primitives.toml`. Each rebuilds the layouts in a
 copy of the project, and `tap_tie_routed` also characterises the cells at tt and flows the tour
 again. The unit tests include `make sweep-full` on the covering array. `make sweep-full` on the
-full list is not part of CI. Its run at commit 5867d8d took 4 min 56 s on 8 cores.
+full list is not part of CI. Its run at commit df4ec47 (`make sweep-full`, 767 points and the
+demonstration cell) took 11 min 37 s on 8 cores.
