@@ -25,7 +25,9 @@ proc imvt::up {value} {
 }
 
 # KIT RULES
-# Names as the sky130 periphery rules and the kit's Magic deck give them.
+# Names as the sky130 periphery rules and the kit's Magic deck give them. lvtn.3a, lvtn.3b and
+# hvtp.4 hold the Magic deck's distances from device to device, which add lvtn.4b (hvtp.5) to the
+# periphery rules' distances from the implant to a gate.
 set imvt::rule [dict create \
     poly.1a 0.15 \
     poly.2 0.21 \

@@ -192,4 +192,35 @@ test stack-parallel "parallel gates need a contacted middle between them" -body 
     lmap terminal [dict get [drawn parallel_contacted] terminals] {dict get $terminal x}
 } -result {0.125 0.555 0.985}
 
+# DEMONSTRATION CELL
+# magic/demo.tcl draws from the netlist it finds in IMVT_BUILD, and a netlist whose pull-down
+# is no stack or whose pull-up is no group of one type stops it with exit 1 and no GDS.
+proc demo {case} {
+    global env root
+    set build [file join $root build tests demo $case]
+    file delete -force $build
+    file mkdir [file join $build sweep ci netlist]
+    file copy [file join $root tests cases demo $case.spice] [file join $build sweep ci netlist demo_nand3_llh.spice]
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {exec env IMVT_SWEEP_LIST=ci IMVT_BUILD=$build \
+        magic -dnull -noconsole -rcfile $magicrc magic/demo.tcl 2>@1} output]
+    set errors [lsearch -all -inline -glob [split $output \n] demo.tcl:*]
+    list $status [file exists [file join $build sweep ci gds demo_nand3_llh.gds]] $errors
+}
+
+test stack-demo-good "the demonstration cell builds from a grouped netlist" -body {
+    lrange [demo good] 0 1
+} -result {0 1}
+
+foreach {case pattern} {
+    ungrouped {*demo_nand3_llh: XM2 leads back to Y*}
+    fingered {*demo_nand3_llh: XM2 has 2 fingers*series chain*li.1 plus li.3*}
+    pfet_types {*demo_nand3_llh: the parallel pfets differ in type*}
+} {
+    test stack-demo-$case "a netlist that the builder cannot take stops it: $case" -body {
+        lassign [demo $case] status gds errors
+        list $status $gds [string match $pattern $errors]
+    } -result {1 0 1}
+}
+
 cleanupTests
