@@ -56,8 +56,8 @@ proc demo::nand3 {cell netlist} {
 
     # Full-width bands only where every device of a polarity shares its type
     set implants {}
-    foreach types [list [dict get $nfets types] [list [dict get $pfets_drawn type]]] {
-        set kinds [lsort -unique [lmap type $types {dict get $::imvt::device $type implant}]]
+    foreach group [list [dict get $nfets types] [list [dict get $pfets_drawn type]]] {
+        set kinds [lsort -unique [lmap type $group {dict get $::imvt::device $type implant}]]
         if {[llength $kinds] == 1 && $kinds ne "none"} {
             lappend implants $kinds
         }

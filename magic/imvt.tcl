@@ -628,7 +628,6 @@ proc imvt::check_pads {pads polys} {
 # The drawn devices of a stack, one per position from the output, after every refusal that the
 # arguments can meet. Draws nothing, so tclsh can run it.
 proc imvt::stack_of {polarity types w l chains} {
-    variable device
     if {$polarity ni {n p}} {
         fail polarity "unknown polarity '$polarity' (n, p)"
     }
