@@ -99,7 +99,11 @@ The current bench holds each fet and stack point's drain current, at the on bias
 corner, to that of its devices written from the arguments, within 0.1%. lvs merges parallel
 fingers and takes a special_nfet_01v8 drawn as nfet_01v8, so the device check holds the finger
 count and the type, and for a stack point it follows each chain from the output to the rail and
-reads the type of every position and the number of chains.
+reads the type and gate of every position and the number of chains.
+
+`make sweep-full` names its run by the commit, so it is run on a tree without changes, and its
+report is committed after it. `reports/primitive_sweep.md` gives the points of both lists and the
+results of the last full run.
 
 ### Stacks
 
@@ -119,9 +123,6 @@ The sweep's list also holds a demonstration cell, `demo_nand3_llh`: a three-inpu
 LLH pull-down and three pfet_01v8 in parallel (`imvt::parallel`), drawn by `magic/demo.tcl` from
 its exported netlist. It is no library cell, and `signoff/primitives.toml` judges it as a row cell
 between taps of `imvt__tap_1`. `reports/primitive_sweep.md` gives its width and what set it.
-`make sweep-full` names its run by the commit, so it is run on a tree without changes, and its
-report is committed after it. `reports/primitive_sweep.md` gives the points of both lists and the
-results of the last full run.
 
 ## Characterisation
 
