@@ -660,6 +660,18 @@ proc imvt::stack_of {polarity types w l chains} {
     return $entries
 }
 
+# Bottom and top of a diffusion of width w in a row whose bottom edge is at y0, on the nfet top
+# or the pfet bottom, with its Magic diffusion and contact layers.
+proc imvt::row_diffusion {polarity w y0} {
+    variable row
+    if {$polarity eq "n"} {
+        set top [expr {$y0 + [dict get $row nfet_top]}]
+        return [list [expr {$top - $w}] $top ndiff ndc]
+    }
+    set bottom [expr {$y0 + [dict get $row pfet_bottom]}]
+    return [list $bottom [expr {$bottom + $w}] pdiff pdc]
+}
+
 # Space between neighbouring gates of one chain: room for both pads on the contact track, and
 # lvtn.3b or hvtp.4 where the threshold changes, as the kit's Magic rules check them device to
 # device.
@@ -741,18 +753,7 @@ proc imvt::stack {polarity types w l chains {origin {0 0}}} {
     lassign [lmap value $origin {snap $value}] x0 y0
     set count [llength $entries]
 
-    # Diffusion heights
-    if {$polarity eq "n"} {
-        set top [expr {$y0 + [dict get $row nfet_top]}]
-        set bottom [expr {$top - $w}]
-        set diffusion ndiff
-        set contact ndc
-    } else {
-        set bottom [expr {$y0 + [dict get $row pfet_bottom]}]
-        set top [expr {$bottom + $w}]
-        set diffusion pdiff
-        set contact pdc
-    }
+    lassign [row_diffusion $polarity $w $y0] bottom top diffusion contact
 
     # Gates from the left
     set lengths [terminal_lengths]
@@ -874,15 +875,7 @@ proc imvt::parallel {type w l lefts {origin {0 0}}} {
     lassign [lmap value $origin {snap $value}] x0 y0
     set polarity [dict get $entry polarity]
     set lengths [terminal_lengths]
-    if {$polarity eq "n"} {
-        set top [expr {$y0 + [dict get $row nfet_top]}]
-        set bottom [expr {$top - $w}]
-        lassign [list ndiff ndc] diffusion contact
-    } else {
-        set bottom [expr {$y0 + [dict get $row pfet_bottom]}]
-        set top [expr {$bottom + $w}]
-        lassign [list pdiff pdc] diffusion contact
-    }
+    lassign [row_diffusion $polarity $w $y0] bottom top diffusion contact
     lassign [dict get $row pad_span] pad_low pad_high
 
     # Gates
