@@ -554,24 +554,11 @@ proc imvt::poly_contact_side {} {
     return [up [expr {max($poly, $npc) + [rule licon.1] / 2.0}]]
 }
 
-# Poly contact on the li1 track that lies between the nfet and pfet regions, licon.14 from the
-# nfets and licon.9 from the pfets.
+# Poly contact on the contact track between the nfet and pfet regions.
 proc imvt::input_contact {cx} {
     variable row
     set half [expr {[rule licon.1] / 2.0}]
-    set low [expr {[dict get $row nfet_top] + [rule licon.14] + $half}]
-    set high [expr {[dict get $row pfet_bottom] - [rule licon.9] - $half}]
-    lassign [dict get $row li_track_y] start pitch
-    set cy ""
-    for {set y $start} {$y <= $high + 1e-6} {set y [expr {$y + $pitch}]} {
-        if {$y >= $low - 1e-6} {
-            set cy [snap $y]
-            break
-        }
-    }
-    if {$cy eq ""} {
-        fail input "no li1 track between $low and $high holds a poly contact"
-    }
+    set cy [dict get $row contact_track]
     rect pc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
     set poly [list [snap [expr {$cx - $half - [rule licon.8]}]] [snap [expr {$cy - $half - [rule licon.8a]}]] \
         [snap [expr {$cx + $half + [rule licon.8]}]] [snap [expr {$cy + $half + [rule licon.8a]}]]]

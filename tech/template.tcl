@@ -160,7 +160,8 @@ namespace eval imvt {
     set licon [dict get $r licon.1]
     set lowest [expr {$nfet_top + [dict get $r licon.14] + $licon / 2.0}]
     set highest [expr {$pfet_bottom - [dict get $r licon.9] - $licon / 2.0}]
-    lassign {0.17 0.34} track pitch
+    set li_track_y {0.17 0.34}
+    lassign $li_track_y track pitch
     while {$track < $lowest - 1e-6} {
         set track [expr {$track + $pitch}]
     }
@@ -184,7 +185,7 @@ namespace eval imvt {
         site_width 0.46 \
         height $height \
         li_track_x {0.23 0.46} \
-        li_track_y {0.17 0.34} \
+        li_track_y $li_track_y \
         met1_track_x {0.17 0.34} \
         met1_track_y {0.17 0.34} \
         met2_track_x {0.23 0.46} \
@@ -229,7 +230,7 @@ namespace eval imvt {
     unset key value
     unset r height select_overhang band_inset gate_row_edge implant_gate_row_edge gate_side_edge
     unset tap_length nfet_top pfet_bottom ntap_top ntap_bottom tap_nsdm_bottom select_split ptap_bottom ptap_top nwell_bottom
-    unset licon lowest highest track pitch pad_half pad_low pad_high space column clearance gap across
+    unset li_track_y licon lowest highest track pitch pad_half pad_low pad_high space column clearance gap across
 }
 
 # A cell name as {flavour function drive}, the flavour empty for cells without one.
