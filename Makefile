@@ -23,9 +23,10 @@ endif
 GROUPS := $(sort $(foreach cell,$(CELLS),$(firstword $(subst __, ,$(cell)))))
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CHAR := $(BUILD)/char
-CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl tech/limits.tcl tech/template.tcl \
-    signoff/central.limits.toml \
-    signoff/central.toml
+CHAR_SOURCES := char/run.tcl char/char.tcl char/cells.tcl char/verilog.tcl char/refine.tcl tech/limits.tcl \
+    tech/template.tcl signoff/central.limits.toml signoff/central.toml
+GRIDS := char/grids.tcl
+LOGIC_CELLS := $(shell tclsh char/run.tcl logic $(CELLS))
 LIBERTY := $(foreach corner,$(CORNERS),$(GROUPS:%=$(BUILD)/lib/%__$(corner).lib))
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -120,7 +121,7 @@ $(foreach config,$(CONFIGS),$(foreach cell,$(shell tclsh scripts/cells.tcl signo
 characterise: $(foreach corner,$(CORNERS),$(CELLS:%=$(CHAR)/$(corner)/%.tcl))
 
 define corner_rules
-$(CHAR)/$(1)/%.tcl: $(BUILD)/extracted/%.spice $(CHAR_SOURCES)
+$(CHAR)/$(1)/%.tcl: $(BUILD)/extracted/%.spice $(CHAR_SOURCES) $(GRIDS)
 	tclsh char/run.tcl characterise $$* $(1) $$< $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -130,7 +131,7 @@ liberty: $(LIBERTY)
 
 define library_rules
 $(BUILD)/lib/$(1)__$(2).lib: $(patsubst %,$(CHAR)/$(2)/%.tcl,$(filter $(1)__%,$(CELLS))) \
-    $(patsubst %,$(BUILD)/lef/%.lef,$(filter $(1)__%,$(CELLS))) char/liberty.tcl
+    $(patsubst %,$(BUILD)/lef/%.lef,$(filter $(1)__%,$(CELLS))) char/liberty.tcl char/verilog.tcl
 	tclsh char/run.tcl liberty $(2) $$@ $(BUILD)/lef $(patsubst %,$(CHAR)/$(2)/%.tcl,$(filter $(1)__%,$(CELLS)))
 endef
 $(foreach corner,$(CORNERS),$(foreach group,$(GROUPS),$(eval $(call library_rules,$(group),$(corner)))))
@@ -143,6 +144,23 @@ $(BUILD)/verilog/$(1).v: $(BUILD)/lib/$(firstword $(subst __, ,$(1)))__tt.lib ch
 	tclsh char/run.tcl verilog $(1) $$< $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call verilog_rules,$(cell))))
+
+# GRIDS
+# make grids refines each logic cell's grid outside CI, from the starting grid of the cell table,
+# at every corner, and writes char/grids.tcl and reports/grids.md, which are committed. It names
+# its run by the commit, so it runs on a tree without changes. CI characterises on the committed
+# grids, and signoff/models.toml simulates a point between them.
+GRID_CELLS ?= $(LOGIC_CELLS)
+GRID_BUDGET ?= 196
+GRID_REPORT ?= reports/grids.md
+GRID_FILE ?= $(GRIDS)
+
+.PHONY: grids
+grids: $(GRID_CELLS:%=$(BUILD)/grids/%.tcl)
+	tclsh char/run.tcl grids $(GRID_FILE) $(GRID_REPORT) $^
+
+$(BUILD)/grids/%.tcl: $(BUILD)/extracted/%.spice $(CHAR_SOURCES)
+	tclsh char/run.tcl refine $* $< $@ $(GRID_BUDGET)
 
 # BENCHES
 # The edges and flavours decks list every arc, side state and input vector of the cell table in
@@ -278,9 +296,10 @@ sweep-full:
 	    --demo $(BUILD)/sweep/ci/demo.txt --output $(FULL_REPORT)
 
 # SIGN-OFF
-# The library configurations come first, then the primitive sweep's covering array.
+# The library configurations come first, then the Liberty of every characterised cell against
+# ngspice, then the primitive sweep's covering array.
 signoff: all
-	@for config in $(CONFIGS) primitives; do \
+	@for config in $(CONFIGS) models primitives; do \
 	    signoff run signoff/$$config.toml | tee $(BUILD)/signoff-$$config.txt; \
 	    tail -n 1 $(BUILD)/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done

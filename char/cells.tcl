@@ -19,9 +19,10 @@ namespace eval char {
     variable spec_loads [dict create rdbuf_2 0.02]
     variable thresholds [dict create low 0.2 delay 0.5 high 0.8]
 
-    # GRIDS
-    # Input slews in ns (low to high threshold) and output loads in pF per drive. Each cell's spec
-    # point is a grid point, so that capacitance and the Verilog delays are read there.
+    # STARTING GRIDS
+    # Input slews in ns (low to high threshold) and output loads in pF per drive, from which make
+    # grids refines each cell's own grid (char/grids.tcl). The spec point is a point of every grid,
+    # so that capacitance and the Verilog delays are read there.
     variable slews {0.01 0.04 0.1 0.4 1.5}
     variable loads [dict create \
         1 {0.0005 0.0025 0.01 0.03 0.08} \

@@ -2,12 +2,17 @@ namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable configuration signoff/central.toml
     variable edge_keys {delay slew charge input_charge settled}   ;# measured on each edge
-    variable step_ps 1                  ;# largest transient step
-    variable settle_window_ns 2         ;# after the ramp, before the load's share
-    variable settle_ns_per_pf 100
+    variable step_ps 2                  ;# largest transient step
+    variable settle_window_ns 1         ;# after the ramp, before the load's share
+    variable settle_ns_per_pf 40
     variable settle_tolerance 0.02      ;# share of the supply
+
+    # bypass=1 skips a device's evaluation where its terminals did not move, so the quiet part
+    # of each window costs little. Delays and slews stay within 0.1% of a run without it.
+    variable spice_options bypass=1
 }
 source [file join $char::root char cells.tcl]
+source [file join $char::root char grids.tcl]
 source [file join $char::root tech limits.tcl]
 source [file join $char::root tech template.tcl]
 
@@ -46,7 +51,9 @@ proc char::ramp {slew} {
     return [expr {double($slew) / ([threshold high] - [threshold low])}]
 }
 
-proc char::grid_of {cell} {
+# The grid that refinement starts from: the cell table's slews and the loads of the cell's drive,
+# with the spec point on both.
+proc char::start_grid {cell} {
     variable slews
     variable loads
     variable spec_slew
@@ -56,14 +63,35 @@ proc char::grid_of {cell} {
     }
     set grid [dict create slews $slews loads [dict get $loads $drive] \
         spec_slew $spec_slew spec_load [spec_load $cell]]
+    return [check_grid $cell $grid]
+}
 
-    # A cell without outputs (tap, fill) drives no load, so only its slews are held.
+# A cell with outputs is characterised on its own grid from char/grids.tcl. A cell without
+# outputs (tap, fill) drives no load and keeps the starting grid, of which only the slews are held.
+proc char::grid_of {cell} {
+    variable grids
+    if {![dict size [dict get [function_of $cell] outputs]]} {
+        return [start_grid $cell]
+    }
+    if {![dict exists $grids $cell]} {
+        error "$cell: no grid in char/grids.tcl, run make grids"
+    }
+    set grid [dict merge [dict get $grids $cell] [dict create spec_slew [dict get [start_grid $cell] spec_slew] \
+        spec_load [spec_load $cell]]]
+    return [check_grid $cell $grid]
+}
+
+proc char::check_grid {cell grid} {
     set points {slews spec_slew loads spec_load}
     if {![dict size [dict get [function_of $cell] outputs]]} {
         set points {slews spec_slew}
     }
     foreach {axis point} $points {
-        if {[lsearch -real [dict get $grid $axis] [dict get $grid $point]] < 0} {
+        set values [dict get $grid $axis]
+        if {[lsort -real -unique $values] ne $values} {
+            error "$cell: the $axis grid {$values} is not in rising order"
+        }
+        if {[lsearch -exact -real $values [dict get $grid $point]] < 0} {
             error "$cell: the spec point [dict get $grid $point] is not on the $axis grid"
         }
     }
@@ -71,8 +99,28 @@ proc char::grid_of {cell} {
 }
 
 # LOGIC
-# A function string is evaluated by expr with each pin replaced by 0 or 1.
+# A function string is evaluated by expr with each pin replaced by 0 or 1. Outside its pin names
+# it may hold only what Liberty, Verilog and expr read alike: the constants 0 and 1, !, &, |, ^,
+# parentheses and spaces, so + (OR to Liberty, a sum to Verilog) and ~ are refused. Liberty binds
+# ^ before &, where Verilog and expr bind & first, so ^ and & within one pair of parentheses are
+# refused too.
 proc char::evaluate {expression values} {
+    set rest [regsub -all {[A-Za-z_][A-Za-z0-9_]*|\m[01]\M} $expression {}]
+    if {[regexp {[^!&|^() ]} $rest character]} {
+        error "function '$expression' has '$character', which Liberty, Verilog and expr do not read alike"
+    }
+    set groups {}
+    set levels $rest
+    while {[regexp {\([^()]*\)} $levels]} {
+        lappend groups {*}[regexp -all -inline {\([^()]*\)} $levels]
+        set levels [regsub -all {\([^()]*\)} $levels {}]
+    }
+    foreach group [lappend groups $levels] {
+        if {[string first ^ $group] >= 0 && [string first & $group] >= 0} {
+            error "function '$expression' has ^ beside & without parentheses, which Liberty reads apart\
+                from Verilog and expr"
+        }
+    }
     set pins [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression]]
     foreach pin $pins {
         if {![dict exists $values $pin]} {
@@ -210,47 +258,76 @@ proc char::models {} {
     return $path
 }
 
-proc char::deck {cell corner setting netlist} {
+# One instance of the cell per load, each with its own load and its own ammeters on the supply
+# and the inputs, all driven by the same ideal sources. One transient then gives every load of a
+# slew, and both edges of the arc. The points default to the cell's grid.
+proc char::deck {cell corner setting netlist {slews {}} {loads {}}} {
     variable root
     variable edge_keys
     variable configuration
     variable step_ps
     variable settle_window_ns
     variable settle_ns_per_pf
+    variable spice_options
     set function [function_of $cell]
     set grid [grid_of $cell]
+    if {![llength $slews]} {
+        set slews [dict get $grid slews]
+    }
+    if {![llength $loads]} {
+        set loads [dict get $grid loads]
+    }
+    if {![llength [dict get $function outputs]]} {
+        set loads [lrange $loads 0 0]
+    }
     set ports [ports $netlist $cell]
     check_ports $cell $ports $function
     set inputs [dict get $function inputs]
+    set outputs [dict keys [dict get $function outputs]]
     set vdd [dict get $setting supply]
     set high [number $vdd]
     set half [number [expr {$vdd * [threshold delay]}]]
     set low20 [number [expr {$vdd * [threshold low]}]]
     set high80 [number [expr {$vdd * [threshold high]}]]
     set swing [number [expr {[threshold high] - [threshold low]}]]
+    set heaviest [tcl::mathfunc::max {*}$loads]
 
     set lines [list "$cell characterisation at $corner" \
         ".lib [models] [dict get $setting section]" \
         ".include [file normalize $netlist]" \
         ".temp [dict get $setting temperature]"]
-    set options [limits::spice_options [file join $root $configuration]]
-    if {$options ne ""} {
-        lappend lines ".options $options"
-    }
+    lappend lines ".options [string trim "[limits::spice_options [file join $root $configuration]] $spice_options"]"
     lappend lines "" \
         "* SUPPLY AND INPUTS" \
         "VPWR vpwr 0 $high"
     foreach pin $inputs {
         lappend lines "V[string tolower $pin] [node $pin] 0 PWL(0 0 1 0)"
     }
-    lappend lines "" "* CELL AND LOADS"
-    set nodes {}
-    foreach port $ports {
-        lappend nodes [node $port]
-    }
-    lappend lines "Xcell $nodes $cell"
-    foreach output [dict keys [dict get $function outputs]] {
-        lappend lines "Cload_[string tolower $output] [node $output] 0 [dict get $grid spec_load]p"
+
+    # The ammeters are 0 V sources whose positive node is the cell's, so that their currents have
+    # the sign of the supply's own.
+    lappend lines "" "* CELLS AND LOADS"
+    set instance 0
+    foreach load $loads {
+        incr instance
+        set nodes {}
+        foreach port $ports {
+            set node [node $port]
+            if {$node eq "vpwr" || $port in $inputs || $port in $outputs} {
+                set node ${node}_$instance
+            }
+            lappend nodes $node
+        }
+        lappend lines "Vsupply_$instance vpwr_$instance vpwr 0"
+        foreach pin $inputs {
+            set node [node $pin]
+            lappend lines "Vin_${node}_$instance ${node}_$instance $node 0"
+        }
+        lappend lines "Xcell_$instance $nodes $cell"
+        foreach output $outputs {
+            set node [node $output]
+            lappend lines "Cload_${node}_$instance ${node}_$instance 0 [number $load]p"
+        }
     }
 
     lappend lines "" ".control" "set num_threads=1" "" "* LEAKAGE"
@@ -259,19 +336,18 @@ proc char::deck {cell corner setting netlist} {
         dict for {pin value} $vector {
             lappend lines [level_source $pin [expr {$value ? $high : 0}]]
         }
-        lappend lines "op" "let power = -i(vpwr) * $high" \
+        lappend lines "op" "let power = -i(vsupply_1) * $high" \
             "echo \"leakage state=$index power=\$&power\"" "destroy all"
         incr index
     }
 
     # ARCS
-    # The input rises at t1 and falls at t2, so one transient gives both edges of the arc.
+    # The input rises at t1 and falls at t2. Each edge is given the settling time of the heaviest
+    # load.
     lappend lines "" "* ARCS"
     foreach arc [arcs $function] {
         set pin [dict get $arc input]
         set source v[string tolower $pin]
-        set output [node [dict get $arc output]]
-        set load Cload_$output
         set state 0
         foreach entry [dict get $arc states] {
             dict for {side value} [dict get $entry side] {
@@ -280,33 +356,40 @@ proc char::deck {cell corner setting netlist} {
             set first [dict get $entry on_rise]
             set second [expr {$first eq "rise" ? "fall" : "rise"}]
             set id "[dict get $arc input]:[dict get $arc output]:$state"
-            lappend lines "foreach s [dict get $grid slews]" " foreach c [dict get $grid loads]" \
-                "  let ramp = \$s * 1e-9 / $swing" \
-                "  let window = ${settle_window_ns}e-9 + ${settle_ns_per_pf}e-9 * \$c + ramp" \
-                "  let t1 = 0.2e-9" "  let t1e = t1 + ramp" "  let t2 = t1e + window" \
-                "  let t2e = t2 + ramp" "  let tend = t2e + window" "  let stop = tend + 10e-12" \
-                "  alter $load = \$c * 1e-12" \
-                "  alter @$source\[pwl\] = \[ 0 0 \$&t1 0 \$&t1e $high \$&t2 $high \$&t2e 0 \]" \
-                "  tran ${step_ps}p \$&stop 0 ${step_ps}p"
-            foreach {edge in_edge out_edge from to} [list 1 rise $first t1 t2 2 fall $second t2 tend] {
-                lappend lines \
-                    "  meas tran delay$edge trig v([node $pin]) val=$half $in_edge=1 td=\$&$from targ v($output) val=$half $out_edge=1 td=\$&$from" \
-                    [expr {$out_edge eq "rise"
-                        ? "  meas tran slew$edge trig v($output) val=$low20 rise=1 td=\$&$from targ v($output) val=$high80 rise=1 td=\$&$from"
-                        : "  meas tran slew$edge trig v($output) val=$high80 fall=1 td=\$&$from targ v($output) val=$low20 fall=1 td=\$&$from"}] \
-                    "  meas tran charge$edge integ i(vpwr) from=\$&$from to=\$&$to" \
-                    "  meas tran input_charge$edge integ i($source) from=\$&$from to=\$&$to" \
-                    "  meas tran settled$edge find v($output) at=\$&$to"
-            }
-            set fields {}
-            foreach edge {1 2} {
-                foreach key $edge_keys {
-                    lappend fields "$key$edge=\$&$key$edge"
+            lappend lines "foreach s $slews" \
+                " let ramp = \$s * 1e-9 / $swing" \
+                " let window = ${settle_window_ns}e-9 + ${settle_ns_per_pf}e-9 * [number $heaviest] + ramp" \
+                " let t1 = 0.2e-9" " let t1e = t1 + ramp" " let t2 = t1e + window" \
+                " let t2e = t2 + ramp" " let tend = t2e + window" " let stop = tend + 10e-12" \
+                " alter @$source\[pwl\] = \[ 0 0 \$&t1 0 \$&t1e $high \$&t2 $high \$&t2e 0 \]" \
+                " tran ${step_ps}p \$&stop 0 ${step_ps}p" \
+                " let span = window + ramp"
+            set instance 0
+            foreach load $loads {
+                incr instance
+                set input [node $pin]_$instance
+                set output [node [dict get $arc output]]_$instance
+                set ammeter vin_[node $pin]_$instance
+                foreach {edge in_edge out_edge from to} [list 1 rise $first t1 t2 2 fall $second t2 tend] {
+                    set suffix ${edge}_$instance
+                    lappend lines \
+                        " meas tran delay$suffix trig v($input) val=$half $in_edge=1 td=\$&$from targ v($output) val=$half $out_edge=1 td=\$&$from" \
+                        [expr {$out_edge eq "rise"
+                            ? " meas tran slew$suffix trig v($output) val=$low20 rise=1 td=\$&$from targ v($output) val=$high80 rise=1 td=\$&$from"
+                            : " meas tran slew$suffix trig v($output) val=$high80 fall=1 td=\$&$from targ v($output) val=$low20 fall=1 td=\$&$from"}] \
+                        " meas tran charge$suffix integ i(vsupply_$instance) from=\$&$from to=\$&$to" \
+                        " meas tran input_charge$suffix integ i($ammeter) from=\$&$from to=\$&$to" \
+                        " meas tran settled$suffix find v($output) at=\$&$to"
                 }
+                set fields {}
+                foreach edge {1 2} {
+                    foreach key $edge_keys {
+                        lappend fields "$key$edge=\$&$key${edge}_$instance"
+                    }
+                }
+                lappend lines " echo \"arc id=$id slew=\$s load=[number $load] span=\$&span [join $fields { }]\""
             }
-            lappend lines "  let span = window + ramp" \
-                "  echo \"arc id=$id slew=\$s load=\$c span=\$&span [join $fields { }]\"" \
-                "  destroy all" " end" "end"
+            lappend lines " destroy all" "end"
             incr state
         }
     }
@@ -464,9 +547,11 @@ proc char::worst {states} {
     return $result
 }
 
-proc char::figures {cell parsed vdd} {
+proc char::figures {cell parsed vdd {grid {}}} {
     set function [function_of $cell]
-    set grid [grid_of $cell]
+    if {![dict size $grid]} {
+        set grid [grid_of $cell]
+    }
     set inputs [dict get $function inputs]
     set vectors [vectors $inputs]
 
@@ -520,32 +605,43 @@ proc char::figures {cell parsed vdd} {
 }
 
 # RUN
-# Writes the deck into its own folder, runs ngspice once, and returns the figures. A failed run,
-# an error line or a failed measure stops it with a message naming the cell, corner and log.
-proc char::characterise {cell corner setting netlist folder} {
+# A deck is written into its own folder and ngspice started there in the background, because it
+# writes side files into its working folder. Finishing waits for it and reads the log. A failed
+# run, an error line or a failed measure stops it with a message naming the cell, corner and log.
+proc char::start_deck {text folder name} {
     file mkdir $folder
-    set deck [file join $folder $cell.sp]
-    set log [file join $folder $cell.log]
-    set text [deck $cell $corner $setting $netlist]
-    set handle [open $deck w]
+    set handle [open [file join $folder $name.sp] w]
     puts -nonewline $handle $text
     close $handle
-    # ngspice writes side files into its working folder, so it runs in the cell's own.
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2>@1} message]
+    set failed [catch {open |[list ngspice -b $name.sp > $name.log 2>@1] w} channel]
     cd $here
     if {$failed} {
-        error "$cell at $corner: ngspice failed ($message), see $log"
+        error "ngspice could not be started in $folder ($channel)"
     }
-    set text [limits::read_text $log "$cell at $corner: ngspice left no log $log"]
+    return [list $channel [file join $folder $name.log]]
+}
+
+proc char::finish_deck {run what} {
+    lassign $run channel log
+    if {[catch {close $channel} message]} {
+        error "$what: ngspice failed ($message), see $log"
+    }
+    set text [limits::read_text $log "$what: ngspice left no log $log"]
     set errors [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|Timestep too small).*$} $text]
     if {[llength $errors]} {
-        error "$cell at $corner: ngspice reported '[lindex $errors 0]', see $log"
+        error "$what: ngspice reported '[lindex $errors 0]', see $log"
     }
+    return $text
+}
+
+proc char::characterise {cell corner setting netlist folder} {
+    set run [start_deck [deck $cell $corner $setting $netlist] $folder $cell]
+    set text [finish_deck $run "$cell at $corner"]
     set function [function_of $cell]
     if {[catch {parse_log $text $cell $function [grid_of $cell]} parsed]} {
-        error "$parsed (at $corner, see $log)"
+        error "$parsed (at $corner, see [lindex $run 1])"
     }
     set figures [figures $cell $parsed [dict get $setting supply]]
     dict set figures supplies [check_ports $cell [ports $netlist $cell] $function]

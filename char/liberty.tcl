@@ -1,7 +1,3 @@
-namespace eval char {
-    variable max_transition 1.5
-}
-
 # FORMAT
 proc char::value {number} {
     return [format %.6g $number]
@@ -65,36 +61,132 @@ proc char::lef_size {path cell} {
     return [list $width $height]
 }
 
-# One table in Liberty's layout, rows by input slew and columns by load.
-proc char::table {name template grid points field indent} {
-    set slews [dict get $grid slews]
-    set loads [dict get $grid loads]
+# The rows of one field by slew, each by load, in the digits that the tables are written with
+proc char::rows_of {grid points field} {
     set rows {}
-    foreach slew $slews {
+    foreach slew [dict get $grid slews] {
         set row {}
-        foreach load $loads {
+        foreach load [dict get $grid loads] {
             if {![dict exists $points [list $slew $load]]} {
                 error "no $field at slew $slew ns, load $load pF"
             }
-            lappend row [dict get $points [list $slew $load] $field]
+            lappend row [value [dict get $points [list $slew $load] $field]]
         }
-        lappend rows [quoted_list $row]
+        lappend rows $row
     }
+    return $rows
+}
+
+# One table in Liberty's layout, rows by input slew and columns by load.
+proc char::table {name template grid points field indent} {
+    set rows [lmap row [rows_of $grid $points $field] {quoted_list $row}]
     set lines [list "$indent$name (\"$template\") \{" \
-        "$indent    index_1 ([quoted_list $slews]);" \
-        "$indent    index_2 ([quoted_list $loads]);" \
+        "$indent    index_1 ([quoted_list [dict get $grid slews]]);" \
+        "$indent    index_2 ([quoted_list [dict get $grid loads]]);" \
         "$indent    values ([join $rows ", \\\n$indent        "]);" \
         "$indent\}"]
     return [join $lines \n]
 }
 
-proc char::template_name {kind grid} {
-    return ${kind}_[llength [dict get $grid slews]]x[llength [dict get $grid loads]]
+proc char::template_name {kind cell} {
+    return ${kind}_$cell
+}
+
+# LIMITS
+# The six-digit value one unit in the last digit below text
+proc char::next_below {text} {
+    set unit [expr {10.0 ** (floor(log10($text)) - 5)}]
+    return [value [expr {$text - $unit}]]
+}
+
+proc char::round_down {number} {
+    set text [value $number]
+    while {$text > $number} {
+        set text [next_below $text]
+    }
+    return $text
+}
+
+# The load on a row of transitions by load where it first reaches limit, on the straight line
+# between the load indices either side of the first value past it. A row that stays within limit
+# gives nothing, and one past it from the start gives its first load.
+proc char::crossing {loads row limit} {
+    for {set j 0} {$j < [llength $row]} {incr j} {
+        if {[lindex $row $j] > $limit} {
+            break
+        }
+    }
+    if {$j == [llength $row]} {
+        return ""
+    }
+    if {$j == 0} {
+        return [lindex $loads 0]
+    }
+    set low [lindex $loads [expr {$j - 1}]]
+    set high [lindex $loads $j]
+    set before [lindex $row [expr {$j - 1}]]
+    set after [lindex $row $j]
+    return [expr {$low + ($limit - $before) * ($high - $low) / double($after - $before)}]
+}
+
+# The output's rise_transition and fall_transition tables from the figures, as name -> rows
+proc char::transition_tables {figures output} {
+    set tables [dict create]
+    foreach arc [dict get $figures arcs] {
+        if {[dict get $arc output] ne $output} {
+            continue
+        }
+        foreach direction {rise fall} {
+            dict set tables "${direction}_transition from [dict get $arc input]" \
+                [rows_of [dict get $figures grid] [dict get $arc tables $direction] slew]
+        }
+    }
+    return $tables
+}
+
+# The last load index, or else the load where the first output transition reaches the cell's
+# max_transition, whichever is less. It works on the six-digit values that the tables carry, so that
+# the check reads the same numbers back.
+proc char::max_capacitance {figures output} {
+    set cell [dict get $figures cell]
+    set slews [lmap slew [dict get $figures grid slews] {value $slew}]
+    set loads [lmap load [dict get $figures grid loads] {value $load}]
+    set limit [lindex $slews end]
+    set tables [transition_tables $figures $output]
+
+    # Crossings over rows and tables
+    set least [lindex $loads end]
+    dict for {table rows} $tables {
+        foreach slew $slews row $rows {
+            if {[lindex $row 0] > $limit} {
+                error "$cell: output $output has $table [lindex $row 0] ns at slew $slew ns and its first\
+                    load [lindex $loads 0] pF, past max_transition $limit ns"
+            }
+            set crossing [crossing $loads $row $limit]
+            if {$crossing ne "" && $crossing < $least} {
+                set least $crossing
+            }
+        }
+    }
+    if {$least == [lindex $loads end]} {
+        return $least
+    }
+
+    # Rounding down can still leave a transition a few ulps past the limit where the crossing falls on
+    # a six-digit value, so the written value is looked up again as the check will.
+    set written [round_down $least]
+    dict for {table rows} $tables {
+        foreach slew $slews {
+            while {[bilinear $slews $loads $rows $slew $written "$cell $output $table"] > $limit} {
+                set written [next_below $written]
+            }
+        }
+    }
+    return $written
 }
 
 # LIBRARY
 proc char::liberty {corner name paths lef_folder} {
-    variable max_transition
     if {![llength $paths]} {
         error "$name: no figures to write"
     }
@@ -130,8 +222,17 @@ proc char::liberty {corner name paths lef_folder} {
         "    current_unit : \"1mA\";" \
         "    pulling_resistance_unit : \"1kohm\";" \
         "    leakage_power_unit : \"1nW\";" \
-        "    capacitive_load_unit (1, \"pf\");" \
-        "    default_max_transition : [value $max_transition];" \
+        "    capacitive_load_unit (1, \"pf\");"]
+
+    # A library of taps and fills has no tables, and so no transition limit.
+    set timed [lmap figures [lsort -command compare_cells $cells] {
+        expr {[llength [dict get $figures arcs]] ? $figures : [continue]}
+    }]
+    if {[llength $timed]} {
+        set least [tcl::mathfunc::min {*}[lmap figures $timed {lindex [dict get $figures grid slews] end}]]
+        lappend lines "    default_max_transition : [value $least];"
+    }
+    lappend lines \
         "    default_cell_leakage_power : 0;" \
         "    default_input_pin_cap : 0;" \
         "    default_output_pin_cap : 0;" \
@@ -158,32 +259,31 @@ proc char::liberty {corner name paths lef_folder} {
         "    voltage_map (\"VPWR\", $vdd);" \
         "    voltage_map (\"VPB\", $vdd);" \
         "    voltage_map (\"VGND\", 0);" \
-        "    voltage_map (\"VNB\", 0);"]
+        "    voltage_map (\"VNB\", 0);"
 
     # TEMPLATES
-    set templates [dict create]
-    foreach figures $cells {
-        if {[llength [dict get $figures arcs]]} {
-            set grid [dict get $figures grid]
-            dict set templates [template_name delay $grid] [list lu_table_template input_net_transition $grid]
-            dict set templates [template_name energy $grid] [list power_lut_template input_transition_time $grid]
+    foreach figures $timed {
+        set grid [dict get $figures grid]
+        foreach {group kind variable} {
+            lu_table_template delay input_net_transition
+            power_lut_template energy input_transition_time
+        } {
+            lappend lines "    $group (\"[template_name $kind [dict get $figures cell]]\") \{" \
+                "        variable_1 : \"$variable\";" \
+                "        variable_2 : \"total_output_net_capacitance\";" \
+                "        index_1 ([quoted_list [dict get $grid slews]]);" \
+                "        index_2 ([quoted_list [dict get $grid loads]]);" \
+                "    \}"
         }
-    }
-    dict for {template entry} $templates {
-        lassign $entry group variable grid
-        lappend lines "    $group (\"$template\") \{" \
-            "        variable_1 : \"$variable\";" \
-            "        variable_2 : \"total_output_net_capacitance\";" \
-            "        index_1 ([quoted_list [dict get $grid slews]]);" \
-            "        index_2 ([quoted_list [dict get $grid loads]]);" \
-            "    \}"
     }
 
     foreach figures [lsort -command compare_cells $cells] {
         lappend lines "" [cell_group $figures $lef_folder]
     }
     lappend lines "\}"
-    return "[join $lines \n]\n"
+    set text "[join $lines \n]\n"
+    check_library [parse_liberty $text "$name as written"]
+    return $text
 }
 
 proc char::compare_cells {left right} {
@@ -191,8 +291,9 @@ proc char::compare_cells {left right} {
 }
 
 proc char::cell_group {figures lef_folder} {
-    variable max_transition
     set cell [dict get $figures cell]
+    set grid [dict get $figures grid]
+    set max_transition [value [lindex [dict get $grid slews] end]]
     set function [function_of $cell]
     lassign [lef_size [file join $lef_folder $cell.lef] $cell] width height
     set lines [list "    cell (\"$cell\") \{" \
@@ -230,7 +331,7 @@ proc char::cell_group {figures lef_folder} {
             "            capacitance : [value [expr {($rise + $fall) / 2.0}]];" \
             "            rise_capacitance : [value $rise];" \
             "            fall_capacitance : [value $fall];" \
-            "            max_transition : [value $max_transition];" \
+            "            max_transition : $max_transition;" \
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";" \
             "        \}"
@@ -238,12 +339,11 @@ proc char::cell_group {figures lef_folder} {
 
     # OUTPUTS
     foreach {output expression} [dict get $function outputs] {
-        set grid [dict get $figures grid]
         lappend lines "        pin (\"$output\") \{" \
             "            direction : \"output\";" \
             "            function : \"$expression\";" \
-            "            max_capacitance : [value [lindex [dict get $grid loads] end]];" \
-            "            max_transition : [value $max_transition];" \
+            "            max_capacitance : [value [max_capacitance $figures $output]];" \
+            "            max_transition : $max_transition;" \
             "            power_down_function : \"(!VPWR + VGND)\";" \
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";"
@@ -252,8 +352,8 @@ proc char::cell_group {figures lef_folder} {
                 continue
             }
             set tables [dict get $arc tables]
-            set delay [template_name delay $grid]
-            set energy [template_name energy $grid]
+            set delay [template_name delay $cell]
+            set energy [template_name energy $cell]
             lappend lines "            timing () \{" \
                 "                related_pin : \"[dict get $arc input]\";" \
                 "                timing_sense : \"[dict get $arc sense]\";" \
@@ -273,4 +373,83 @@ proc char::cell_group {figures lef_folder} {
     }
     lappend lines "    \}"
     return [join $lines \n]
+}
+
+# CHECK
+# Holds each input and output pin of a library to its limits: max_transition is the last slew index
+# of every table of the pin, and at max_capacitance no output transition passes max_transition.
+# Returns the number of pins held.
+proc char::check_limits {path} {
+    return [check_library [read_liberty $path]]
+}
+
+proc char::limit_of {pin name where} {
+    if {![has_attribute $pin $name]} {
+        error "$where has no $name"
+    }
+    set value [numbers [attribute $pin $name] "$where $name"]
+    if {[llength $value] != 1} {
+        error "$where: $name is '[attribute $pin $name]', not one number"
+    }
+    return $value
+}
+
+proc char::check_library {library} {
+    set held 0
+    foreach cell [groups $library cell] {
+        set name [lindex $cell 2 0]
+
+        # Tables as {output related label table}
+        set tables {}
+        foreach pin [groups $cell pin] {
+            set output [lindex $pin 2 0]
+            foreach group [concat [groups $pin timing] [groups $pin internal_power]] {
+                if {![has_attribute $group related_pin]} {
+                    error "$name pin $output: a [lindex $group 1] group has no related_pin"
+                }
+                set related [attribute $group related_pin]
+                foreach table [lsearch -all -inline -index 0 [lindex $group 3] group] {
+                    lappend tables [list $output $related "[lindex $table 1] from $related" $table]
+                }
+            }
+        }
+
+        foreach pin [groups $cell pin] {
+            set pin_name [lindex $pin 2 0]
+            set direction [expr {[has_attribute $pin direction] ? [attribute $pin direction] : ""}]
+            if {$direction ni {input output}} {
+                continue
+            }
+            set where "$name pin $pin_name"
+            set limit [limit_of $pin max_transition $where]
+            set own [lsearch -all -inline -exact -index [expr {$direction eq "input" ? 1 : 0}] $tables $pin_name]
+            foreach entry $own {
+                lassign $entry output related label table
+                lassign [table_indices $table $library "$where $label"] slews loads
+                if {[lindex $slews end] != $limit} {
+                    error "$where: max_transition $limit ns is not the last slew index [lindex $slews end] ns\
+                        of $label to $output"
+                }
+            }
+            if {$direction eq "output"} {
+                set capacitance [limit_of $pin max_capacitance $where]
+                foreach entry $own {
+                    lassign $entry output related label table
+                    if {[lindex $table 1] ni {rise_transition fall_transition}} {
+                        continue
+                    }
+                    lassign [table_indices $table $library "$where $label"] slews loads
+                    foreach slew $slews {
+                        set value [lookup $table $slew $capacitance "$where $label" $library]
+                        if {$value > $limit} {
+                            error "$where: $label is [value $value] ns at slew $slew ns and max_capacitance\
+                                $capacitance pF, past max_transition $limit ns"
+                        }
+                    }
+                }
+            }
+            incr held
+        }
+    }
+    return $held
 }

@@ -1,12 +1,16 @@
 source [file join [file dirname [info script]] char.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] verilog.tcl]
+source [file join [file dirname [info script]] refine.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh char/run.tcl corners
        tclsh char/run.tcl characterise CELL CORNER NETLIST OUT.tcl
        tclsh char/run.tcl liberty CORNER OUT.lib LEF_FOLDER FIGURES.tcl ...
-       tclsh char/run.tcl verilog CELL LIBERTY OUT.v"
+       tclsh char/run.tcl verilog CELL LIBERTY OUT.v
+       tclsh char/run.tcl logic CELL ...
+       tclsh char/run.tcl refine CELL NETLIST OUT.tcl BUDGET
+       tclsh char/run.tcl grids GRIDS.tcl REPORT.md RESULT.tcl ..."
     exit 2
 }
 
@@ -52,6 +56,30 @@ proc main {arguments} {
             if {[llength $arguments] != 4} usage
             lassign $arguments -> cell liberty out
             write_atomic $out [char::verilog $cell $liberty]
+        }
+        logic {
+            puts [lmap cell [lrange $arguments 1 end] {
+                expr {[dict size [dict get [char::function_of $cell] outputs]] ? $cell : [continue]}
+            }]
+        }
+        refine {
+            if {[llength $arguments] != 5} usage
+            lassign $arguments -> cell netlist out budget
+            if {![string is integer -strict $budget] || $budget < 1} {
+                error "the point budget '$budget' is not a whole number of points"
+            }
+            set folder [file join [file dirname $out] run_$cell]
+            set result [char::refine $cell [char::start_grid $cell] \
+                [list char::measure $cell $netlist $folder] $budget]
+            write_atomic $out "$result\n"
+        }
+        grids {
+            if {[llength $arguments] < 4} usage
+            lassign $arguments -> grids report
+            set results [lmap path [lrange $arguments 3 end] {char::read_result $path}]
+            set commit [char::run_commit $char::root [list $grids $report]]
+            write_atomic $grids [char::grids_file $results $commit]
+            write_atomic $report [char::grids_report $results $commit]
         }
         default usage
     }

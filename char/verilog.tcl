@@ -110,7 +110,11 @@ proc char::liberty_statements {tokensName indexName path {closing 0}} {
 }
 
 proc char::read_liberty {path} {
-    set text [limits::read_text $path "no Liberty $path"]
+    return [parse_liberty [limits::read_text $path "no Liberty $path"] $path]
+}
+
+# path names the text in messages.
+proc char::parse_liberty {text path} {
     set tokens [liberty_tokens $text $path]
     set index 0
     set statements [liberty_statements tokens index $path]
@@ -131,6 +135,15 @@ proc char::attribute {statement name} {
         }
     }
     error "no $name in [lindex $statement 1] ([lindex $statement 2])"
+}
+
+proc char::has_attribute {statement name} {
+    foreach entry [lindex $statement 3] {
+        if {[lindex $entry 0] in {simple complex} && [lindex $entry 1] eq $name} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc char::numbers {text what} {
@@ -166,16 +179,12 @@ proc char::bracket {axis value what} {
     return [list $i [expr {$i + 1}] [expr {($value - $low) / double($high - $low)}]]
 }
 
-proc char::lookup {table slew load what} {
-    set slews [numbers [lindex [attribute $table index_1] 0] "$what index_1"]
-    set loads [numbers [lindex [attribute $table index_2] 0] "$what index_2"]
-    set rows {}
-    foreach row [attribute $table values] {
-        set row [numbers $row "$what values"]
+# rows are by slew, each a list of values by load.
+proc char::bilinear {slews loads rows slew load what} {
+    foreach row $rows {
         if {[llength $row] != [llength $loads]} {
             error "$what: a row of [llength $row] values for [llength $loads] loads"
         }
-        lappend rows $row
     }
     if {[llength $rows] != [llength $slews]} {
         error "$what: [llength $rows] rows for [llength $slews] slews"
@@ -187,6 +196,34 @@ proc char::lookup {table slew load what} {
     set c [lindex $rows $i1 $j0]
     set d [lindex $rows $i1 $j1]
     return [expr {(1 - $u) * (1 - $v) * $a + (1 - $u) * $v * $b + $u * (1 - $v) * $c + $u * $v * $d}]
+}
+
+# A table's index_1 and index_2, each its own or else that of the template that the table names.
+# Power tables name a power_lut_template, the others a lu_table_template.
+proc char::table_indices {table library what} {
+    set kind [expr {[string match *power [lindex $table 1]] ? "power_lut_template" : "lu_table_template"}]
+    set name [lindex $table 2 0]
+    set templates [lmap group [groups $library $kind] {
+        expr {[lindex $group 2 0] eq $name ? $group : [continue]}
+    }]
+    set indices {}
+    foreach index {index_1 index_2} {
+        if {[has_attribute $table $index]} {
+            set text [attribute $table $index]
+        } elseif {[llength $templates] == 1 && [has_attribute [lindex $templates 0] $index]} {
+            set text [attribute [lindex $templates 0] $index]
+        } else {
+            error "$what: no $index, in the table or in one $kind (\"$name\") of the library"
+        }
+        lappend indices [numbers [lindex $text 0] "$what $index"]
+    }
+    return $indices
+}
+
+proc char::lookup {table slew load what {library {}}} {
+    lassign [table_indices $table $library $what] slews loads
+    set rows [lmap row [attribute $table values] {numbers $row "$what values"}]
+    return [bilinear $slews $loads $rows $slew $load $what]
 }
 
 # VERILOG
@@ -230,8 +267,18 @@ proc char::verilog {cell liberty_path} {
                 if {[llength $tables] != 1} {
                     error "$cell: $related to $output has [llength $tables] $name tables"
                 }
-                lappend delays [format %.4f [lookup [lindex $tables 0] [dict get $grid spec_slew] \
-                    [dict get $grid spec_load] "$cell $related to $output $name"]]
+                set table [lindex $tables 0]
+                set what "$cell $related to $output $name"
+
+                # The spec point must be a grid point, so that the delay is a figure and not a blend.
+                lassign [table_indices $table $library $what] slews loads
+                foreach {point index axis} [list spec_slew index_1 $slews spec_load index_2 $loads] {
+                    if {[lsearch -exact -real $axis [dict get $grid $point]] < 0} {
+                        error "$what: the $point [dict get $grid $point] is not a value of $index ([join $axis {, }])"
+                    }
+                }
+                lappend delays [format %.4f [lookup $table [dict get $grid spec_slew] [dict get $grid spec_load] \
+                    $what $library]]
             }
             lappend paths "        ($related => $output) = ([join $delays {, }]);"
         }

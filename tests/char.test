@@ -114,6 +114,72 @@ test char-lookup-between "a point between grid points is the bilinear value" -bo
         [::char_test::rounded [char::lookup $table 0.25 0.02 between]]
 } -result {0.048 0.12}
 
+test char-bilinear-rows "bilinear on rows as lists gives the lookup's value" -body {
+    ::char_test::rounded [char::bilinear {0.04 0.1 0.4} {0.0025 0.01 0.03} \
+        {{0.02 0.05 0.13} {0.03 0.06 0.14} {0.07 0.1 0.18}} 0.16 0.005 rows]
+} -result 0.048
+
+foreach {name rows message} {
+    short-row {{0.02 0.05} {0.03 0.06} {0.07 0.1}} {rows: a row of 2 values for 3 loads}
+    two-rows {{0.02 0.05 0.13} {0.03 0.06 0.14}} {rows: 2 rows for 3 slews}
+} {
+    test char-bilinear-$name "rows that do not fit the indices fail: $name" -body {
+        char::bilinear {0.04 0.1 0.4} {0.0025 0.01 0.03} $rows 0.16 0.005 rows
+    } -returnCodes error -result $message
+}
+
+# The first cell_rise, or rise_power, of imvt_f__inv_1 in a Liberty case, with the library
+proc ::char_test::first_table {name kind} {
+    set library [char::read_liberty [case $name]]
+    set cell [lindex [lsearch -all -inline -index 2 [char::groups $library cell] imvt_f__inv_1] 0]
+    set pin [lindex [lsearch -all -inline -index 2 [char::groups $cell pin] Y] 0]
+    set group [expr {$kind eq "rise_power" ? "internal_power" : "timing"}]
+    return [list [lindex [char::groups [lindex [char::groups $pin $group] 0] $kind] 0] $library]
+}
+
+# The same point as char-lookup-between. On rise_power a third of the way from 0.004 to 0.005 is
+# 0.00433333 and from 0.007 to 0.008 is 0.00733333, so 0.8 * 0.00433333 + 0.2 * 0.00733333.
+test char-lookup-template-indices "tables without their own indices take those of the template they name" -body {
+    lassign [::char_test::first_table template_index.lib cell_rise] rise library
+    lassign [::char_test::first_table template_index.lib rise_power] power
+    list [::char_test::rounded [char::lookup $rise 0.16 0.005 template $library]] \
+        [::char_test::rounded [char::lookup $power 0.16 0.005 template $library]] \
+        [::char_test::specify [char::verilog imvt_f__inv_1 [::char_test::case template_index.lib]]]
+} -result {0.048 0.00493333 {(A => Y) = (0.0600, 0.0400);}}
+
+test char-lookup-no-template "a table without indices whose template the library lacks fails" -body {
+    char::verilog imvt_f__inv_1 [::char_test::case no_template.lib]
+} -returnCodes error \
+    -result {imvt_f__inv_1 A to Y cell_rise: no index_1, in the table or in one lu_table_template ("delay_4x4") of the library}
+
+test char-lookup-template-not-given "a table without indices, looked up without its library, fails" -body {
+    char::lookup [lindex [::char_test::first_table template_index.lib cell_rise] 0] 0.1 0.01 alone
+} -returnCodes error -result {alone: no index_1, in the table or in one lu_table_template ("delay_3x3") of the library}
+
+# small.lib with one index of its grid moved off the spec point (0.1 ns, 0.01 pF)
+proc ::char_test::moved_grid {name map} {
+    set text [string map $map [read_text [case small.lib]]]
+    set path [file join [folder $name] small.lib]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+foreach {name map message} {
+    slew {"0.04, 0.1, 0.4" "0.04, 0.11, 0.4"} {imvt_f__inv_1 A to Y cell_rise: the spec_slew 0.1 is not a value of index_1 (0.04, 0.11, 0.4)}
+    load {"0.0025, 0.01, 0.03" "0.0025, 0.011, 0.03"} {imvt_f__inv_1 A to Y cell_rise: the spec_load 0.01 is not a value of index_2 (0.0025, 0.011, 0.03)}
+} {
+    test char-verilog-spec-off-$name "a spec point off the $name index is refused, not interpolated" -body {
+        char::verilog imvt_f__inv_1 [::char_test::moved_grid spec_off_$name $map]
+    } -returnCodes error -result $message
+}
+
+test char-verilog-spec-digits "a spec point written with other digits is on the grid" -body {
+    ::char_test::specify [char::verilog imvt_f__inv_1 [::char_test::moved_grid spec_digits \
+        {"0.04, 0.1, 0.4" "0.040, 0.10, 0.4" "0.0025, 0.01, 0.03" "0.0025, 1e-2, 0.03"}]]
+} -result {(A => Y) = (0.0600, 0.0400);}
+
 # WORST SIDE STATE
 set ::char_test::slow {
     rise {{0.1 0.01} {delay 0.3 slew 0.1 energy 0.01} {0.4 0.03} {delay 0.5 slew 0.2 energy 0.02}}
@@ -193,6 +259,45 @@ test char-evaluate-unknown-pin "a function that reads a pin without a value fail
     char::evaluate "!(A&C)" {A 1 B 0}
 } -returnCodes error -result {function '!(A&C)' reads C, which has no value}
 
+foreach {name expression character} {
+    plus A+B +
+    tilde ~A ~
+    digit A&2 2
+    tab "A&\tB" "\t"
+} {
+    test char-evaluate-$name "a function that Liberty, Verilog and expr read apart is refused: $name" -body {
+        char::evaluate $expression {A 1 B 0}
+    } -returnCodes error \
+        -result "function '$expression' has '$character', which Liberty, Verilog and expr do not read alike"
+}
+
+# ^ binds before |, in Liberty, Verilog and expr alike.
+test char-evaluate-shared "a function of the shared operators evaluates" -body {
+    list [char::evaluate "!(A&B)|C^D" {A 1 B 1 C 0 D 1}] [char::evaluate "!(A&B)|C^D" {A 1 B 1 C 1 D 1}] \
+        [char::evaluate "!(A&B)|C^D" {A 0 B 1 C 1 D 1}]
+} -result {1 0 1}
+
+test char-evaluate-constants "the constants 0 and 1 are read alike and evaluate" -body {
+    list [char::evaluate "A&1" {A 1}] [char::evaluate "A|0" {A 0}] [char::evaluate "1" {}] [char::evaluate "!1" {}]
+} -result {1 0 1 0}
+
+foreach {name expression} {
+    and-first "A&B^C"
+    xor-first "A^B&C"
+    inner "!(A^B&C)|D"
+} {
+    test char-evaluate-xor-and-$name "^ beside & in one pair of parentheses is refused: $expression" -body {
+        char::evaluate $expression {A 1 B 0 C 1 D 0}
+    } -returnCodes error -result "function '$expression' has ^ beside & without parentheses, which Liberty reads\
+        apart from Verilog and expr"
+}
+
+# (A^(B|C))&D: the ^ and the & stand in different pairs of parentheses.
+test char-evaluate-xor-and-grouped "^ and & in different pairs of parentheses evaluate" -body {
+    list [char::evaluate "(A&B)^C" {A 1 B 1 C 1}] [char::evaluate "(A^(B|C))&D" {A 1 B 0 C 0 D 1}] \
+        [char::evaluate "A^(B&C)" {A 1 B 1 C 1}]
+} -result {0 1 0}
+
 test char-arcs-unknown-pin "arcs of a function that reads a pin that is not an input fail" -body {
     char::arcs [dict create inputs {A B} outputs {Y "!(A&C)"}]
 } -returnCodes error -result {function '!(A&C)' reads C, which has no value}
@@ -209,7 +314,45 @@ test char-characterise-stuck-output "an output that never switches stops the run
     set folder [::char_test::folder stuck_output]
     char::characterise imvt_f__inv_1 tt $setting [::char_test::case stuck_output.spice] $folder
 } -returnCodes error -match glob \
-    -result {imvt_f__inv_1 at tt: ngspice reported 'Error: measure  delay1 *', see */build/tests/char/stuck_output/imvt_f__inv_1.log}
+    -result {imvt_f__inv_1 at tt: ngspice reported 'Error: measure  delay1_1 *', see */build/tests/char/stuck_output/imvt_f__inv_1.log}
+
+# DECK
+# One transient per slew and arc state, with one instance of the cell per load, each with its own
+# load, supply ammeter and input ammeter, and every edge given the heaviest load's settling time
+proc ::char_test::deck {cell slews loads} {
+    set setting [dict create section tt supply 1.8 temperature 25]
+    set netlist [::char_test::case [expr {$cell eq "imvt__tap_1" ? "tap.spice" : "stuck_output.spice"}]]
+    return [split [char::deck $cell tt $setting $netlist $slews $loads] \n]
+}
+
+proc ::char_test::count {lines pattern} {
+    return [llength [lsearch -all -regexp $lines $pattern]]
+}
+
+test char-deck-instances "a deck of two slews and three loads" -body {
+    set lines [::char_test::deck imvt_f__inv_1 {0.04 0.1} {0.0005 0.01 0.08}]
+    list [::char_test::count $lines {^Xcell_}] [::char_test::count $lines {^Vsupply_\d+ vpwr_\d+ vpwr 0$}] \
+        [::char_test::count $lines {^Vin_a_\d+ a_\d+ a 0$}] [lsearch -all -inline -regexp $lines {^Cload_}] \
+        [::char_test::count $lines {^foreach s 0.04 0.1$}] [::char_test::count $lines {^ tran }] \
+        [lsearch -all -inline -regexp $lines {let window}] [::char_test::count $lines {^ echo "arc }] \
+        [lsearch -all -inline -regexp $lines {^Xcell_2 }]
+} -result [list 3 3 3 {{Cload_y_1 y_1 0 0.0005p} {Cload_y_2 y_2 0 0.01p} {Cload_y_3 y_3 0 0.08p}} 1 1 \
+    [list " let window = 1e-9 + 40e-9 * 0.08 + ramp"] 3 {{Xcell_2 a_2 0 0 vpwr_2 vpwr_2 y_2 imvt_f__inv_1}}]
+
+test char-deck-measures "each instance measures its own output, supply and input" -body {
+    set lines [::char_test::deck imvt_f__inv_1 {0.1} {0.0005 0.01}]
+    list [lsearch -all -inline -regexp $lines {^ meas tran (delay|charge|input_charge)1_2 }] \
+        [lsearch -all -inline -regexp $lines {^ echo "arc .* load=0.01 }]
+} -result [list [list \
+    { meas tran delay1_2 trig v(a_2) val=0.9 rise=1 td=$&t1 targ v(y_2) val=0.9 fall=1 td=$&t1} \
+    { meas tran charge1_2 integ i(vsupply_2) from=$&t1 to=$&t2} \
+    { meas tran input_charge1_2 integ i(vin_a_2) from=$&t1 to=$&t2}] \
+    [list { echo "arc id=A:Y:0 slew=$s load=0.01 span=$&span delay1=$&delay1_2 slew1=$&slew1_2 charge1=$&charge1_2 input_charge1=$&input_charge1_2 settled1=$&settled1_2 delay2=$&delay2_2 slew2=$&slew2_2 charge2=$&charge2_2 input_charge2=$&input_charge2_2 settled2=$&settled2_2"}]]
+
+test char-deck-no-outputs "a cell without outputs gets one instance and no transient" -body {
+    set lines [::char_test::deck imvt__tap_1 {0.04 0.1} {0.0005 0.01 0.08}]
+    list [::char_test::count $lines {^Xcell_}] [::char_test::count $lines {^ tran }] [::char_test::count $lines {^op$}]
+} -result {1 0 1}
 
 # NETLIST
 test char-ports "ports of a netlist, continuation lines joined" -body {
@@ -469,6 +612,150 @@ test char-liberty-round-trip "written Liberty reads back with the figures' spec-
     set cell [lindex [char::groups [char::read_liberty $path] cell] 0]
     list [char::attribute $cell area] [::char_test::specify [char::verilog imvt_f__inv_1 $path]]
 } -result {3.2844 {(A => Y) = (0.0620, 0.0470);}}
+
+# TABLE LIMITS
+# figures_limit.tcl has slews {0.1 1.5} and loads {0.01 0.03}, so max_transition is 1.5 ns. Its
+# rise transitions, by point {0.1 0.01} {0.1 0.03} {1.5 0.01} {1.5 0.03}, are 0.3 0.9 0.7 1.5001 and
+# its fall transitions 0.25 0.8 0.6 1.2.
+proc ::char_test::limit_figures {folder rise fall {cell imvt_f__inv_1}} {
+    set figures [read_text [case figures_limit.tcl]]
+    set arc [lindex [dict get $figures arcs] 0]
+    foreach direction {rise fall} values [list $rise $fall] {
+        foreach point {{0.1 0.01} {0.1 0.03} {1.5 0.01} {1.5 0.03}} value $values {
+            dict set arc tables $direction $point slew $value
+        }
+    }
+    dict set figures arcs [list $arc]
+    dict set figures cell $cell
+    set path [file join $folder $cell.tcl]
+    set handle [open $path w]
+    puts $handle $figures
+    close $handle
+    return $path
+}
+
+proc ::char_test::write_library {folder name paths} {
+    set path [file join $folder $name.lib]
+    set handle [open $path w]
+    puts -nonewline $handle [char::liberty tt $name $paths [case lef]]
+    close $handle
+    return $path
+}
+
+proc ::char_test::pin_attribute {path cell pin name} {
+    set library [char::read_liberty $path]
+    set cell [lindex [lsearch -all -inline -index 2 [char::groups $library cell] $cell] 0]
+    set pin [lindex [lsearch -all -inline -index 2 [char::groups $cell pin] $pin] 0]
+    return [char::attribute $pin $name]
+}
+
+# The max_capacitance of Y written for figures_limit.tcl with other transitions, and the pins that the
+# check then holds
+proc ::char_test::limited {name rise fall} {
+    set folder [folder $name]
+    set path [write_library $folder imvt_f__tt [list [limit_figures $folder $rise $fall]]]
+    return [list [pin_attribute $path imvt_f__inv_1 Y max_capacitance] [char::check_limits $path]]
+}
+
+test char-check-limits-last-load "the check refuses a library whose last load takes a transition past max_transition" -body {
+    char::check_limits [::char_test::case limit_last_load.lib]
+} -returnCodes error \
+    -result {imvt_f__inv_1 pin Y: rise_transition from A is 1.5001 ns at slew 1.5 ns and max_capacitance 0.03 pF, past max_transition 1.5 ns}
+
+# Rise at slew 1.5 ns reaches 1.5 ns at 0.01 + 0.02 * (1.5 - 0.7) / (1.5001 - 0.7) = 0.0299975003 pF,
+# written 0.0299975 pF.
+test char-liberty-limit-solved "max_capacitance comes down to where the transition reaches max_transition" -body {
+    set path [::char_test::write_library [::char_test::folder limit_solved] imvt_f__tt \
+        [list [::char_test::case figures_limit.tcl]]]
+    list [::char_test::pin_attribute $path imvt_f__inv_1 Y max_capacitance] \
+        [::char_test::pin_attribute $path imvt_f__inv_1 Y max_transition] \
+        [::char_test::pin_attribute $path imvt_f__inv_1 A max_transition] [char::check_limits $path]
+} -result {0.0299975 1.5 1.5 2}
+
+test char-liberty-limit-exact "a transition of exactly max_transition at the last load keeps the last load" -body {
+    ::char_test::limited limit_exact {0.3 0.9 0.7 1.5} {0.25 0.8 0.6 1.2}
+} -result {0.03 2}
+
+# Row {0.3 1.7} reaches 1.5 at 0.01 + 0.02 * 1.2 / 1.4 = 0.0271428571 pF and row {0.7 1.6} at
+# 0.01 + 0.02 * 0.8 / 0.9 = 0.0277777778 pF.
+foreach {name rise fall} {
+    first-row {0.3 1.7 0.7 1.6} {0.25 0.8 0.6 1.2}
+    second-row {0.7 1.6 0.3 1.7} {0.25 0.8 0.6 1.2}
+    rise-table {0.3 0.9 0.3 1.7} {0.25 0.8 0.7 1.6}
+    fall-table {0.3 0.9 0.7 1.6} {0.25 0.8 0.3 1.7}
+} {
+    test char-liberty-limit-least-$name "the least crossing is taken, here in the $name" -body {
+        ::char_test::limited limit_$name $rise $fall
+    } -result {0.0271428 2}
+}
+
+# Row {0.9 1.7} reaches 1.5 at 0.01 + 0.02 * 0.6 / 0.8 = 0.025 pF, where bilinear gives
+# 1.5000000000000002 ns.
+test char-liberty-limit-six-digits "a crossing on a six-digit load is written one digit lower" -body {
+    ::char_test::limited limit_six_digits {0.3 0.9 0.9 1.7} {0.25 0.8 0.6 1.2}
+} -result {0.0249999 2}
+
+test char-liberty-limit-first-load "a transition past max_transition at the first load fails" -body {
+    ::char_test::limited limit_first_load {0.3 0.9 1.5001 1.6} {0.25 0.8 0.6 1.2}
+} -returnCodes error -result {imvt_f__inv_1: output Y has rise_transition from A 1.5001 ns at slew 1.5 ns and its first load 0.01 pF, past max_transition 1.5 ns}
+
+# limit_last_load.lib with both pins' max_transition a digit off the last slew index
+foreach {name value} {below 1.4999 above 1.5001} {
+    test char-check-limits-transition-$name "a max_transition $name the last slew index fails" -body {
+        set text [string map [list "max_transition : 1.5;" "max_transition : $value;"] \
+            [::char_test::read_text [::char_test::case limit_last_load.lib]]]
+        set path [file join [::char_test::folder transition_$name] limit.lib]
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+        char::check_limits $path
+    } -returnCodes error \
+        -result "imvt_f__inv_1 pin A: max_transition $value ns is not the last slew index 1.5 ns of cell_rise from A to Y"
+}
+
+foreach {name file message} {
+    garbled unclosed.lib {*/tests/cases/char/unclosed.lib:[0-9]*: *}
+    missing missing.lib {no Liberty */tests/cases/char/missing.lib}
+} {
+    test char-check-limits-$name "the check of a $name Liberty fails" -body {
+        char::check_limits [::char_test::case $file]
+    } -returnCodes error -match glob -result $message
+}
+
+# imvt_f__inv_1 from figures_tt.tcl (slews {0.04 0.1}) beside imvt_s__inv_1 (slews {0.1 1.5})
+foreach {name order} {fast-first {fast slow} slow-first {slow fast}} {
+    test char-liberty-templates-$name "each cell has its own templates and limits, $name" -body {
+        set folder [::char_test::folder templates_$name]
+        set files [dict create fast [file join $folder imvt_f__inv_1.tcl] \
+            slow [::char_test::limit_figures $folder {0.3 0.9 0.7 1.2} {0.25 0.8 0.6 1.2} imvt_s__inv_1]]
+        file copy [::char_test::case figures_tt.tcl] [dict get $files fast]
+        set path [::char_test::write_library $folder imvt__tt [lmap file $order {dict get $files $file}]]
+        set library [char::read_liberty $path]
+        set result [list [char::attribute $library default_max_transition]]
+        foreach kind {lu_table_template power_lut_template} {
+            foreach template [char::groups $library $kind] {
+                lappend result [lindex $template 2 0] [char::attribute $template index_1]
+            }
+        }
+        foreach cell {imvt_f__inv_1 imvt_s__inv_1} {
+            set group [lindex [lsearch -all -inline -index 2 [char::groups $library cell] $cell] 0]
+            set pin [lindex [lsearch -all -inline -index 2 [char::groups $group pin] Y] 0]
+            set names {}
+            foreach timing [concat [char::groups $pin timing] [char::groups $pin internal_power]] {
+                foreach table [lsearch -all -inline -index 0 [lindex $timing 3] group] {
+                    lappend names [lindex $table 2 0]
+                }
+            }
+            lappend result $cell [lsort -unique $names] [char::attribute $pin max_transition]
+        }
+        lappend result [char::check_limits $path]
+    } -result {0.1 delay_imvt_f__inv_1 {{0.04, 0.1}} delay_imvt_s__inv_1 {{0.1, 1.5}} energy_imvt_f__inv_1 {{0.04, 0.1}} energy_imvt_s__inv_1 {{0.1, 1.5}} imvt_f__inv_1 {delay_imvt_f__inv_1 energy_imvt_f__inv_1} 0.1 imvt_s__inv_1 {delay_imvt_s__inv_1 energy_imvt_s__inv_1} 1.5 4}
+}
+
+test char-liberty-no-arcs "a library of taps writes no templates and no default_max_transition" -body {
+    set text [char::liberty tt imvt__tt [list [::char_test::case figures_tap.tcl]] [::char_test::case lef]]
+    list [regexp -all {max_transition|_template} $text] [regexp -all {cell \(} $text]
+} -result {0 1}
 
 # SPICE OPTIONS
 test char-options-read "the options of the \[spice\] table, not those of another table" -body {
