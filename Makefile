@@ -154,12 +154,13 @@ GRID_CELLS ?= $(LOGIC_CELLS)
 GRID_BUDGET ?= 196
 GRID_REPORT ?= reports/grids.md
 GRID_FILE ?= $(GRIDS)
+GRID_RUNS ?= $(BUILD)/grids
 
 .PHONY: grids
-grids: $(GRID_CELLS:%=$(BUILD)/grids/%.tcl)
+grids: $(GRID_CELLS:%=$(GRID_RUNS)/%.tcl)
 	tclsh char/run.tcl grids $(GRID_FILE) $(GRID_REPORT) $^
 
-$(BUILD)/grids/%.tcl: $(BUILD)/extracted/%.spice $(CHAR_SOURCES)
+$(GRID_RUNS)/%.tcl: $(BUILD)/extracted/%.spice $(CHAR_SOURCES)
 	tclsh char/run.tcl refine $* $< $@ $(GRID_BUDGET)
 
 # BENCHES

@@ -134,8 +134,8 @@ Findings of the design review
      - medium
      - ``verilog/*.v`` delays are generated from the tt Liberty by the characteriser and held by
        ``[[rebuilt]]``.
-     - The function models in ``verilog/`` are judged by signoff's logic check now. The specify
-       delays come with the characteriser in step 2 (pending as ``imvtgen:char:liberty``).
+     - ``[[rebuilt]]`` in ``signoff/central.toml``, signoff's logic check of the function models
+       and its liberty check, which holds each specify delay within its tables' range (finding 37).
    * - 15
      - The 0.74 um n-p gate gap had no fixed height. A slow cell (nfet to 0.655 um, HVTP from
        1.215 um) beside a fast cell (LVTN to 0.97 um) met the template each, yet their bands were
@@ -264,6 +264,130 @@ Findings of the design review
        with li.3 to the first pad.
      - The demonstration section of ``reports/primitive_sweep.md``, rebuilt in every CI run, and
        drc and lvs of ``demo_nand3_llh`` in ``signoff/primitives.toml``.
+
+   * - 26
+     - With the fast pull-up, three pfet_01v8 leak at least 355 pA in the all-ones vector, so at
+       least 96% of nand3_1's mean leakage over eight vectors is common to all eight stack orders
+       at tt.
+     - medium
+     - The stack study reports the pull-down stack's own off current over the seven vectors where
+       it is off, and the cell's mean leakage apart.
+     - Pending with the stack study (``stack_study:*`` in ``signoff/pending``).
+   * - 27
+     - The Liberty tables equalled ngspice at their grid points but not between them. A
+       ``signoff/models.toml`` run on the Liberty of 8723464 failed 7 of the arcs check's 150
+       items, all of them between grid points: imvt_s__inv_1's cell_fall at tt reads 111.2 ps at
+       slew 250 ps and load 6.25 fF, where ngspice gives 122.3 ps (-9.1%). Neighbouring indices
+       were up to five times apart.
+     - high
+     - Each logic cell has its own grid, chosen outside CI by ``make grids``, which adds the
+       midpoint of every gap where the table misses a midpoint's delay or slew by more than 2% and
+       1 ps, at tt and ss, until every midpoint holds. CI characterises on the committed grids.
+     - ``signoff/models.toml`` in CI, whose arcs check simulates one point between grid points of
+       every table. ``reports/grids.md`` gives every table's worst midpoint, held to the committed
+       grids by ``tests/grids.test``, which also runs the refinement on stand-in curves.
+   * - 28
+     - Bench instances listed by hand can leave out a side state and print an optimistic band.
+     - medium
+     - The decks are generated from the function table (finding D21).
+     - ``tests/bench_decks.test`` and ``[[rebuilt]]`` (finding D21).
+   * - 29
+     - A report written after a later commit names that commit above the old run's figures.
+     - medium
+     - The report compares the input hashes of signoff's report.json with the tree (finding D23).
+     - ``tests/report.test`` (finding D23).
+   * - 30
+     - A tap builder that loses its tap diffusion gives no finding in drc or lvs.
+     - high
+     - The configuration's tap cell must hold a ptap reaching VGND and an ntap reaching VPWR
+       (finding D24).
+     - ``tests/ties.test`` and the faults ``tap_tie`` and ``tap_tie_routed`` (finding D24).
+   * - 31
+     - Taps placed at exactly LU.2 leave row ends past 15 um once positions round to sites.
+     - high
+     - Taps at LU.2 less half the tap and one site (finding D20).
+     - ``tests/tapcell.test`` and ``make taps`` (finding D20).
+   * - 32
+     - The li1 y pitch 0.34 um changed to 0.345 um passed every check once the views were rebuilt.
+     - high
+     - The template's pitches and offsets are held to the sky130hd technology LEF (finding D25).
+     - ``tests/tracks.test`` (finding D25).
+   * - 33
+     - ``make pictures`` failed on a fresh clone.
+     - low
+     - One rule per tour, and every README command runs in CI or a test (finding D27).
+     - ``tests/tour.test`` (finding D27).
+   * - 34
+     - Kind analog takes a cell as a block with its wells tied inside, so untapped study cells get
+       nwell.4, LU.2 and LU.3 from Magic.
+     - high
+     - ``signoff/stack_study.toml`` sets row, tap and joined as central does.
+     - Pending with the stack study (``stack_study:*``).
+   * - 35
+     - Refinement in CI costs about 280 transients per arc and corner, about 36 minutes on two
+       cores for nand3_1 alone.
+     - high
+     - ``make grids`` runs outside CI and its indices are committed. The deck gives each load its
+       own instance, so one transient per slew gives every load, and ngspice runs with
+       ``bypass=1``. One changed cell is extracted and characterised alone (finding D26).
+     - The timing table of ``README.md``, with its projection for the whole library.
+   * - 36
+     - One Liberty file per flavour holds every configuration's cells, so a models check at CI
+       order 1 would judge latch_p_1 and mux2i_1 before their configurations.
+     - medium
+     - ``signoff/models.toml`` runs after the last configuration of kind cells, which today is
+       central.
+     - The order of ``make signoff`` (central, models, primitives).
+   * - 37
+     - Specify delays written from the characteriser's figures would not come from the Liberty
+       file (finding 14).
+     - medium
+     - The Verilog writer reads the tt Liberty. Its reader takes a table's indices from the
+       table or from the template that it names, and refuses a spec point that is not an index
+       value of the cell's own table.
+     - ``tests/char.test`` (templates, a missing template, a spec point off either index), and
+       signoff's liberty check, which holds each specify delay within its tables' range.
+   * - 38
+     - The sizing engine's pin capacitance before layout sits within 5% of the fast cell's, while
+       the extracted Liberty gives +6.3% (mixed) and +8.9% (slow) for inv_1.
+     - medium
+     - The input-capacitance row is settled only by the Liberty's figure.
+     - ``tests/liberty.test``, whose four misses stand with the pending row
+       ``imvtgen:sizing:input_capacitance``.
+   * - 39
+     - Central's budget share was below what its six cells cost, and characterisation grows about
+       sevenfold when nand3_1 and rdbuf_2 arrive.
+     - high
+     - Shares are set from a measured cost per arc, and the README projects the whole library.
+       Loading the models once per corner and worker, and the overhead row, are not built yet.
+     - The timing table of ``README.md`` and its projection.
+   * - 40
+     - A template change can move the sizing pick while CI's re-simulation of the old pick still
+       passes.
+     - medium
+     - Each sizing report records the sha256 of the search's inputs, and CI fails with "run make
+       sizes" when one differs. Not built yet.
+     - Not covered yet. The sizing report is still rebuilt in CI and held by ``[[rebuilt]]``.
+   * - 41
+     - A disabled fast rdbuf_2 draws 693 pA with Z held low and 346 pA with Z held high, beyond
+       signoff's factor of 1.35 within one input state.
+     - medium
+     - Liberty and the flavours bench use the input states with Z floating, and the sizing
+       report gives the leakage with Z held at each rail.
+     - Pending with rdbuf_2 (``imvtgen:cell:rdbuf_2``).
+   * - 42
+     - With the data devices nearest Z, a disabled rdbuf_2 shows Z internal nodes that depend on
+       A, 2.4 to 5 times Z's own junction.
+     - medium
+     - The enable devices sit nearest Z, and Z's capacitance is measured at both levels of A and
+       the larger written.
+     - Pending with rdbuf_2 (``imvtgen:cell:rdbuf_2``).
+   * - 43
+     - The fast rdbuf_2 needs about 4.83 um with three chains, past the 4.60 um of ten sites.
+     - low
+     - No site target before the sizing report fixes the chains. The kit comparison uses the area
+       drawn.
+     - Pending with rdbuf_2 and the kit bench (``imvtgen:bench:kit``).
 
 Findings while drawing
 ----------------------

@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set run_name central
 set configuration [file join $root signoff $run_name.toml]
 set cell_table [file join $root char cells.tcl]
-set code [lmap path {scripts/central_report.tcl char/char.tcl tech/limits.tcl tech/template.tcl} {
+set code [lmap path {scripts/central_report.tcl char/char.tcl char/grids.tcl tech/limits.tcl tech/template.tcl} {
     file join $root $path
 }]
 

@@ -16,7 +16,7 @@ stages=(
     "tap distance of the tour|make taps"
     "picture of the tour|make pictures"
     "primitive sweep, covering array|make sweep"
-    "signoff runs, central and primitives|make signoff"
+    "signoff runs, central, models and primitives|make signoff"
     "central report|make report REPORT=build/reports/central.md"
     "device check of the sweep|make sweep-check"
     "unit tests|make unit"

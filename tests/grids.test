@@ -251,6 +251,17 @@ test grids-commit-changed "a changed input refuses to name the commit" -body {
     char::run_commit $tree grids.tcl
 } -returnCodes error -match glob -result {the tree differs from commit *, so the run can't be named by it: *a.txt}
 
+# MAKE GRIDS
+# The recipe of make grids on one cell with a budget that its first round passes, which stops it
+# there: 9 slews by 9 loads, as the starting grid of five slews and five loads gains every midpoint.
+test grids-make "make grids runs the refinement and stops at its budget" -body {
+    set runs [::grids_test::folder make]
+    set status [catch {exec make -C $::grids_test::root grids GRID_CELLS=imvt_f__inv_1 GRID_BUDGET=30 \
+        GRID_RUNS=$runs GRID_FILE=$runs/grids.tcl GRID_REPORT=$runs/grids.md 2>@1} output]
+    list $status [regexp -inline -line {^char: imvt_f__inv_1: after round 1 .*$} $output] \
+        [file exists $runs/imvt_f__inv_1.tcl] [file exists $runs/grids.tcl]
+} -match glob -result {1 {{char: imvt_f__inv_1: after round 1 the grid needs 9 slews by 9 loads, 81 points, past the budget of 30 points (* midpoints failed)}} 0 0}
+
 # THE COMMITTED GRIDS
 # Every logic cell of the configurations has a grid, and reports/grids.md gives the same indices
 # and a worst midpoint within 2% or 1 ps for each of its tables.

@@ -52,8 +52,9 @@ On a fresh machine, from the top of a clone:
     make          # the track check, netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog, the benches, the sizing sweep, the tours, their pictures and the primitive sweep
     make test     # every signoff configuration in order, the central report, the sweep's device check, then the unit tests
 
-`make test` signs off `signoff/central.toml` and then `signoff/primitives.toml`. It stops at the
-first configuration whose verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, writes the central
+`make test` signs off `signoff/central.toml`, then `signoff/models.toml` and then
+`signoff/primitives.toml`. It stops at the first configuration whose verdict is neither SIGNOFF
+PASS nor SIGNOFF OPEN, writes the central
 report of that run into `build/reports/`, and closes on the unit tests' line `N passed, N failed`. CI runs `.ci/run`, which installs
 what is missing, prints `signoff/pending` and calls `make test`.
 
@@ -140,12 +141,41 @@ corner. The corners are those of the specification, tt (1.80 V, 25 C) and ss (1.
 The spec point is written once, in the cell table (`char/cells.tcl`): a straight input ramp of
 0.1 ns between the 20 and 80% thresholds, delays at 50%, and each cell's spec load (10 fF, and
 20 fF for rdbuf_2). The table of built cells gives each cell's own load. The characteriser, the benches, the sizing sweep and the
-central report read it there. Each arc is swept over a grid of five input slews and five output
-loads, and a delay is that of the slowest side state that the arc allows. Pin capacitance is the
-charge over the swing at the cell's spec point, and leakage is given per input state. The internal energy of an edge is
-what the supply delivers less leakage and, on a rising output, less the load's C V^2. A cell is added to the
-characteriser by a line in the cell table, `char/cells.tcl`, which holds each function in the
-form that Liberty, Verilog and Tcl all read.
+central report read it there. A delay is that of the slowest side state that the arc allows. Pin
+capacitance is the charge over the swing at the cell's spec point, and leakage is given per input
+state. The internal energy of an edge is what the supply delivers less leakage and, on a rising
+output, less the load's C V^2. A cell is added to the characteriser by a line in the cell table,
+`char/cells.tcl`, which holds each function in the form that Liberty, Verilog and Tcl all read
+(pin names, 0, 1, `!`, `&`, `|`, `^` and parentheses, with `^` and `&` never in one pair of
+parentheses, because Liberty binds `^` first).
+
+The deck holds one instance of the cell per output load, each with its own load and its own
+ammeters on the supply and the inputs, all driven by the same ideal sources. One transient per
+input slew then gives every load of that slew, and both edges of the arc. Each edge lasts the
+heaviest load's settling time, and the run stops at a point whose output has not settled within
+2% of the supply. ngspice runs with `bypass=1`, which skips the evaluation of devices whose
+terminals did not move, and a largest step of 2 ps.
+
+Each logic cell has its own grid of input slews and output loads, committed in `char/grids.tcl`
+and named in its Liberty by its own templates (`delay_CELL`, `energy_CELL`). `make grids` chooses
+the grids outside CI. It starts from the grid of the cell table and simulates, at every corner, the
+midpoint between each pair of neighbouring slews at every load, between each pair of neighbouring
+loads at every slew, and at the centre of each cell of the grid. Where the table's bilinear value
+misses a midpoint's delay or slew by more than 2% and by more than 1 ps, the midpoint becomes an
+index value, and the rounds stop when every midpoint holds. A grid that grows past its budget of
+points (`GRID_BUDGET`, 196) fails. `make grids` names its run by the commit, so it is run on a tree
+without changes, and `reports/grids.md` gives each cell's indices and the worst midpoint of every
+table. `tests/grids.test` holds the report to `char/grids.tcl`.
+
+The last slew index is each pin's max_transition. An output's max_capacitance is its last load
+index, or less where an output transition at that load would pass max_transition, and the
+Liberty writer reads its own library back to check both. The Verilog delays are read from the tt
+Liberty at the spec point, which must be a point of the cell's own grid.
+
+`signoff/models.toml` re-simulates each characterised logic cell's Liberty at tt and ss against
+its extracted netlist: its logic, the Liberty's agreement with the other views, and every table
+at a grid point and at one point between grid points, within 5% or 2 ps. Its reference check has
+nothing to compare, because the kit ships no cell of these names.
 
 The edges and flavours benches (`benches/`) measure the specification's figures at the spec
 point, and signoff runs them at both corners. `benches/generate.tcl` writes both decks from the
