@@ -53,7 +53,7 @@ proc char::ramp {slew} {
 }
 
 # The grid that refinement starts from: the cell table's slews and the loads of the cell's drive,
-# with the spec point on both.
+# each with the cell's spec point added where it lacks it.
 proc char::start_grid {cell} {
     variable slews
     variable loads
@@ -62,8 +62,10 @@ proc char::start_grid {cell} {
     if {![dict exists $loads $drive]} {
         error "$cell: no load grid for drive $drive in the cell table (char/cells.tcl)"
     }
-    set grid [dict create slews $slews loads [dict get $loads $drive] \
-        spec_slew $spec_slew spec_load [spec_load $cell]]
+    set spec_load [spec_load $cell]
+    set grid [dict create slews [lsort -real -unique [concat $slews $spec_slew]] \
+        loads [lsort -real -unique [concat [dict get $loads $drive] $spec_load]] \
+        spec_slew $spec_slew spec_load $spec_load]
     return [check_grid $cell $grid]
 }
 
@@ -271,11 +273,9 @@ proc char::deck {cell corner setting netlist {slews {}} {loads {}}} {
     variable settle_ns_per_pf
     variable spice_options
     set function [function_of $cell]
-    set grid [grid_of $cell]
-    if {![llength $slews]} {
+    if {![llength $slews] || ![llength $loads]} {
+        set grid [grid_of $cell]
         set slews [dict get $grid slews]
-    }
-    if {![llength $loads]} {
         set loads [dict get $grid loads]
     }
     if {![llength [dict get $function outputs]]} {

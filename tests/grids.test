@@ -58,6 +58,16 @@ proc ::grids_test::step {slews loads replace} {
     return [list [dict get $step failures] [dict get $step slews] [dict get $step loads]]
 }
 
+# A cell without a committed grid is refined from its starting grid, on the points given. Its
+# spec load of 10 fF joins the drive's starting loads.
+test grids-deck-new-cell "a deck at given points for a cell that has no grid yet" -body {
+    set setting [dict create section tt supply 1.8 temperature 25]
+    set lines [split [char::deck imvt_f__inv_2 tt $setting [file join $::grids_test::cases inv_2.spice] \
+        {0.01 0.1} {0.001 0.02 0.16}] \n]
+    list [catch {char::grid_of imvt_f__inv_2} message] $message [llength [lsearch -all -regexp $lines {^Xcell_}]] \
+        [lsearch -inline -regexp $lines {^foreach s }] [dict get [char::start_grid imvt_f__inv_2] loads]
+} -result {1 {imvt_f__inv_2: no grid in char/grids.tcl, run make grids} 3 {foreach s 0.01 0.1} {0.001 0.005 0.01 0.02 0.06 0.16}}
+
 # MIDPOINTS
 test grids-midpoints "midpoints of an axis, and the axis with them" -body {
     list [char::midpoints {0.01 0.04 0.1}] [char::dense {0.0005 0.0025 0.01}]
