@@ -307,7 +307,7 @@ test grids-committed-cells "every logic cell has a committed grid, and no other 
 foreach row [::grids_test::report_rows Grids] {
     lassign $row cell slews loads
     test grids-committed-$cell "reports/grids.md gives the committed grid of $cell" -body {
-        list [join [split $slews ,]] [join [split $loads ,]]
+        list [regexp -all -inline {[^, ]+} $slews] [regexp -all -inline {[^, ]+} $loads]
     } -result [list [dict get $char::grids $cell slews] [dict get $char::grids $cell loads]]
 }
 
