@@ -2,10 +2,17 @@ namespace eval char {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable configuration signoff/central.toml
     variable edge_keys {delay slew charge input_charge settled}   ;# measured on each edge
-    variable step_ps 2                  ;# largest transient step
     variable settle_window_ns 1         ;# after the ramp, before the load's share
     variable settle_ns_per_pf 40
     variable settle_tolerance 0.02      ;# share of the supply
+    variable settle_tries 3             ;# runs, each with windows twice as long as the last
+
+    # The largest transient step is step_ps plus a share of the input's rail-to-rail ramp, because
+    # a slow input gives slow output edges even at the lightest load. Against a run at 1 ps, on
+    # imvt_f__inv_1 at tt and imvt_s__inv_1 at ss on their grids, it moved delays and slews by at
+    # most 0.1 ps and took half of the transients' time.
+    variable step_ps 2
+    variable step_share 0.005
 
     # bypass=1 skips a device's evaluation where its terminals did not move, so the quiet part
     # of each window costs little. On imvt_s__inv_1 at ss, slew 0.1 ns and nine loads, it moved
@@ -264,11 +271,12 @@ proc char::models {} {
 # One instance of the cell per load, each with its own load and its own ammeters on the supply
 # and the inputs, all driven by the same ideal sources. One transient then gives every load of a
 # slew, and both edges of the arc. The points default to the cell's grid.
-proc char::deck {cell corner setting netlist {slews {}} {loads {}}} {
+proc char::deck {cell corner setting netlist {slews {}} {loads {}} {stretch 1}} {
     variable root
     variable edge_keys
     variable configuration
     variable step_ps
+    variable step_share
     variable settle_window_ns
     variable settle_ns_per_pf
     variable spice_options
@@ -359,11 +367,13 @@ proc char::deck {cell corner setting netlist {slews {}} {loads {}}} {
             set id "[dict get $arc input]:[dict get $arc output]:$state"
             lappend lines "foreach s $slews" \
                 " let ramp = \$s * 1e-9 / $swing" \
-                " let window = ${settle_window_ns}e-9 + ${settle_ns_per_pf}e-9 * [number $heaviest] + ramp" \
+                " let window = [number [expr {$stretch * $settle_window_ns}]]e-9 +\
+                    [number [expr {$stretch * $settle_ns_per_pf}]]e-9 * [number $heaviest] + ramp" \
                 " let t1 = 0.2e-9" " let t1e = t1 + ramp" " let t2 = t1e + window" \
                 " let t2e = t2 + ramp" " let tend = t2e + window" " let stop = tend + 10e-12" \
                 " alter @$source\[pwl\] = \[ 0 0 \$&t1 0 \$&t1e $high \$&t2 $high \$&t2e 0 \]" \
-                " tran ${step_ps}p \$&stop 0 ${step_ps}p" \
+                " let largest = ${step_ps}e-12 + $step_share * ramp" \
+                " tran ${step_ps}p \$&stop 0 \$&largest" \
                 " let span = window + ramp"
             set instance 0
             foreach load $loads {
@@ -508,7 +518,7 @@ proc char::edge_figures {cell entry vdd leakage_after grid} {
             set target [expr {$direction eq "rise" ? $vdd : 0.0}]
             set settled [dict get $values settled$edge]
             if {abs($settled - $target) > $settle_tolerance * $vdd} {
-                error "$cell: at slew $slew ns, load $load pF the output is at $settled V, not\
+                return -code error -errorcode {CHAR UNSETTLED} "$cell: at slew $slew ns, load $load pF the output is at $settled V, not\
                     settled at $target V, at the end of the $direction edge"
             }
             set delay [dict get $values delay$edge]
@@ -637,14 +647,38 @@ proc char::finish_deck {run what} {
     return $text
 }
 
-proc char::characterise {cell corner setting netlist folder} {
-    set run [start_deck [deck $cell $corner $setting $netlist] $folder $cell]
-    set text [finish_deck $run "$cell at $corner"]
+# The figures of a started deck. Where an output has not settled at the end of an edge, the deck
+# runs again with every window twice as long, up to settle_tries runs, because the weakest cells
+# at ss need more than the window that suits the rest.
+proc char::settled_figures {run cell corner setting netlist folder grid} {
+    variable settle_tries
     set function [function_of $cell]
-    if {[catch {parse_log $text $cell $function [grid_of $cell]} parsed]} {
-        error "$parsed (at $corner, see [lindex $run 1])"
+    set stretch 1
+    for {set try 1} {1} {incr try} {
+        set text [finish_deck $run "$cell at $corner"]
+        if {[catch {parse_log $text $cell $function $grid} parsed]} {
+            error "$parsed (at $corner, see [lindex $run 1])"
+        }
+        if {![catch {figures $cell $parsed [dict get $setting supply] $grid} figures options]} {
+            return $figures
+        }
+        if {[dict get $options -errorcode] ne {CHAR UNSETTLED}} {
+            return -options $options $figures
+        }
+        if {$try == $settle_tries} {
+            error "$figures (at $corner, after $try runs, the last with windows $stretch times as long,\
+                see [lindex $run 1])"
+        }
+        set stretch [expr {2 * $stretch}]
+        set run [start_deck [deck $cell $corner $setting $netlist [dict get $grid slews] [dict get $grid loads] \
+            $stretch] $folder $cell]
     }
-    set figures [figures $cell $parsed [dict get $setting supply]]
-    dict set figures supplies [check_ports $cell [ports $netlist $cell] $function]
+}
+
+proc char::characterise {cell corner setting netlist folder} {
+    set grid [grid_of $cell]
+    set run [start_deck [deck $cell $corner $setting $netlist] $folder $cell]
+    set figures [settled_figures $run $cell $corner $setting $netlist $folder $grid]
+    dict set figures supplies [check_ports $cell [ports $netlist $cell] [function_of $cell]]
     return $figures
 }

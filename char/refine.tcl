@@ -173,7 +173,6 @@ proc char::measure {cell netlist folder slews loads} {
     variable grid_tables
     set corners [limits::corners [file join $char::root signoff central.limits.toml]]
     set grid [dict merge [start_grid $cell] [dict create slews $slews loads $loads]]
-    set function [function_of $cell]
     set runs [dict create]
     dict for {corner setting} $corners {
         dict set runs $corner [start_deck [deck $cell $corner $setting $netlist $slews $loads] \
@@ -181,12 +180,8 @@ proc char::measure {cell netlist folder slews loads} {
     }
     set tables [dict create]
     dict for {corner setting} $corners {
-        set run [dict get $runs $corner]
-        set text [finish_deck $run "$cell at $corner"]
-        if {[catch {parse_log $text $cell $function $grid} parsed]} {
-            error "$parsed (at $corner, see [lindex $run 1])"
-        }
-        set figures [figures $cell $parsed [dict get $setting supply] $grid]
+        set figures [settled_figures [dict get $runs $corner] $cell $corner $setting $netlist \
+            [file join $folder $corner] $grid]
         foreach arc [dict get $figures arcs] {
             set arc_name [dict get $arc input]-[dict get $arc output]
             foreach {direction field table} $grid_tables {

@@ -354,6 +354,32 @@ test char-deck-no-outputs "a cell without outputs gets one instance and no trans
     list [::char_test::count $lines {^Xcell_}] [::char_test::count $lines {^ tran }] [::char_test::count $lines {^op$}]
 } -result {1 0 1}
 
+# SETTLING
+# slow_output_50k.spice follows the inverse of A through 50 kOhm into the 10 fF load (0.5 ns). The
+# first run's window after the ramp is 1 ns + 40 ns/pF * 0.01 pF = 1.4 ns, which leaves the output
+# 6% off its rail, and the second run's 2.8 ns leave 0.3%. Its delay is close to 0.5 ns * ln 2.
+# slow_tail.spice keeps a tenth of its swing on a 10 ns tail, which is still 57% of that tenth off
+# after the third run's 5.6 ns.
+proc ::char_test::settle {name} {
+    set setting [dict create section tt supply 1.8 temperature 25]
+    set grid [dict create slews {0.1} loads {0.01} spec_slew 0.1 spec_load 0.01]
+    set netlist [::char_test::case $name.spice]
+    set folder [::char_test::folder settle_$name]
+    set run [char::start_deck [char::deck imvt_f__inv_1 tt $setting $netlist {0.1} {0.01}] $folder imvt_f__inv_1]
+    set figures [char::settled_figures $run imvt_f__inv_1 tt $setting $netlist $folder $grid]
+    set text [::char_test::read_text [file join $folder imvt_f__inv_1.sp]]
+    set delay [dict get [lindex [dict get $figures arcs] 0] tables fall {0.1 0.01} delay]
+    list [lindex [regexp -inline {let window = [^\n]*} $text] 0] [expr {abs($delay - 0.5 * log(2)) < 0.005}]
+}
+
+test char-settle-second-run "an output that settles only in a window twice as long is run again" -body {
+    ::char_test::settle slow_output_50k
+} -result {{let window = 2e-9 + 80e-9 * 0.01 + ramp} 1}
+
+test char-settle-tries "an output that settles in no run fails after the third" -body {
+    ::char_test::settle slow_tail
+} -returnCodes error -match glob -result {imvt_f__inv_1: at slew 0.1 ns, load 0.01 pF the output is at * V, not settled at 0.0 V, at the end of the fall edge (at tt, after 3 runs, the last with windows 4 times as long, see */settle_slow_tail/imvt_f__inv_1.log)}
+
 # NETLIST
 test char-ports "ports of a netlist, continuation lines joined" -body {
     list [char::ports [::char_test::case stuck_output.spice] imvt_f__inv_1] \
