@@ -12,6 +12,6 @@ module imvt_f__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0933, 0.0868);
+        (A => Y) = (0.0932, 0.0868);
     endspecify
 endmodule
