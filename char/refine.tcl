@@ -49,38 +49,36 @@ proc char::midpoint_error {kind gap slew load table simulated} {
 # Every midpoint of one table: between neighbouring slews at each load, between neighbouring loads
 # at each slew, and at the centre of each cell of the grid, where signoff's between-point items lie.
 proc char::midpoint_errors {slews loads values what} {
-    set rows [lmap slew $slews {lmap load $loads {value_at $values $slew $load $what}}]
     set slew_gaps [midpoints $slews]
     set load_gaps [midpoints $loads]
-    set records {}
+    set points {}
     set i 0
     foreach middle $slew_gaps {
-        foreach load $loads {
-            lappend records [midpoint_error slew $i $middle $load \
-                [bilinear $slews $loads $rows $middle $load $what] [value_at $values $middle $load $what]]
-        }
+        lappend points {*}[lmap load $loads {list slew $i $middle $load}]
         incr i
     }
     set j 0
     foreach middle $load_gaps {
-        foreach slew $slews {
-            lappend records [midpoint_error load $j $slew $middle \
-                [bilinear $slews $loads $rows $slew $middle $what] [value_at $values $slew $middle $what]]
-        }
+        lappend points {*}[lmap slew $slews {list load $j $slew $middle}]
         incr j
     }
     set i 0
-    foreach slew_middle $slew_gaps {
+    foreach slew $slew_gaps {
         set j 0
-        foreach load_middle $load_gaps {
-            lappend records [midpoint_error centre [list $i $j] $slew_middle $load_middle \
-                [bilinear $slews $loads $rows $slew_middle $load_middle $what] \
-                [value_at $values $slew_middle $load_middle $what]]
+        foreach load $load_gaps {
+            lappend points [list centre [list $i $j] $slew $load]
             incr j
         }
         incr i
     }
-    return $records
+
+    # Edge midpoints come before centres, which refine_step weighs against them.
+    set rows [lmap slew $slews {lmap load $loads {value_at $values $slew $load $what}}]
+    return [lmap point $points {
+        lassign $point kind gap slew load
+        midpoint_error $kind $gap $slew $load [bilinear $slews $loads $rows $slew $load $what] \
+            [value_at $values $slew $load $what]
+    }]
 }
 
 # REFINEMENT
