@@ -328,9 +328,13 @@ Findings of the design review
        cores for nand3_1 alone.
      - high
      - ``make grids`` runs outside CI and its indices are committed. The deck gives each load its
-       own instance, so one transient per slew gives every load, and ngspice runs with
-       ``bypass=1``. One changed cell is extracted and characterised alone (finding D26).
-     - The timing table of ``README.md``, with its projection for the whole library.
+       own instance, so one transient per slew gives every load. ngspice runs with ``bypass=1`` and
+       a largest step that grows with the input ramp, and a deck runs again with longer windows
+       only where an output has not settled. One changed cell is extracted and characterised
+       alone (finding D26). The grids that hold 2% have about six times the points of the old
+       5 x 5 grids, so the whole library is projected past the budget.
+     - The timing table of ``README.md`` and its projection for the whole library, which stays
+       pending as ``imvtgen:ci:characterisation_budget``.
    * - 36
      - One Liberty file per flavour holds every configuration's cells, so a models check at CI
        order 1 would judge latch_p_1 and mux2i_1 before their configurations.
@@ -358,9 +362,11 @@ Findings of the design review
      - Central's budget share was below what its six cells cost, and characterisation grows about
        sevenfold when nand3_1 and rdbuf_2 arrive.
      - high
-     - Shares are set from a measured cost per arc, and the README projects the whole library.
-       Loading the models once per corner and worker, and the overhead row, are not built yet.
-     - The timing table of ``README.md`` and its projection.
+     - Shares are set from a measured cost per arc, and the README projects the whole library
+       from the cost of one arc state at one corner. Loading the models once per corner and
+       worker, and the overhead row, are not built yet.
+     - The timing table of ``README.md`` and its projection, pending as
+       ``imvtgen:ci:characterisation_budget``.
    * - 40
      - A template change can move the sizing pick while CI's re-simulation of the old pick still
        passes.

@@ -218,33 +218,70 @@ KLayout with the same layer file.
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-a6a88f2 on an 8-core machine. CI must end within 60 minutes.
+816e688 on an 8-core machine, whose two-core pass shared the machine with a CI run on the other
+six cores. CI must end within 60 minutes.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
 | track check | 0.2 | 0.1 |
 | netlists | 0.5 | 0.2 |
-| layouts and LEF | 2.1 | 1.0 |
-| conformance test | 2.2 | 1.5 |
+| layouts and LEF | 2.6 | 1.1 |
+| conformance test | 2.0 | 2.0 |
 | tie check | 0.5 | 0.5 |
-| signoff extract | 5.9 | 2.7 |
-| characterisation, Liberty and Verilog | 98.6 | 28.5 |
+| signoff extract | 6.6 | 2.6 |
+| characterisation, Liberty and Verilog | 106.4 | 33.2 |
 | bench decks | 0.2 | 0.1 |
-| sizing sweep | 121.9 | 134.4 |
-| tour place and route | 41.5 | 47.3 |
+| sizing sweep | 130.8 | 135.9 |
+| tour place and route | 46.3 | 48.8 |
 | tap distance of the tour | 0.2 | 0.1 |
-| picture of the tour | 0.8 | 0.8 |
-| primitive sweep, covering array | 7.6 | 2.9 |
-| signoff runs, central and primitives | 303.8 | 148.4 |
-| central report | 0.5 | 0.5 |
-| device check of the sweep | 47.8 | 12.3 |
-| unit tests | 305.1 | 222.8 |
-| total | 939.3 | 604.1 |
+| picture of the tour | 0.8 | 0.9 |
+| primitive sweep, covering array | 7.5 | 3.2 |
+| signoff runs, central, models and primitives | 342.6 | 163.8 |
+| central report | 0.7 | 0.7 |
+| device check of the sweep | 53.0 | 15.4 |
+| unit tests | 375.0 | 287.9 |
+| total | 1075.9 | 696.4 |
 
 `make test` runs all of these stages. The signoff stage includes the five planted faults of
 `signoff/central.toml` and the three of `signoff/primitives.toml`. Each rebuilds the layouts in a
 copy of the project, and `tap_tie_routed` also characterises the tap cell at tt, the only cell
 whose extracted netlist the fault changes, and flows the tour again. The unit tests include `make
-sweep-full` on the covering array and an OpenROAD tapcell run on an empty block. `make sweep-full` on the
-full list is not part of CI. Its run at commit df4ec47 (`make sweep-full`, 767 points and the
-demonstration cell) took 11 min 37 s on 8 cores.
+sweep-full` on the covering array, `make grids` on one cell up to its budget, and an OpenROAD
+tapcell run on an empty block. `make sweep-full` on the full list is not part of CI. Its run at
+commit df4ec47 (`make sweep-full`, 767 points and the demonstration cell) took 11 min 37 s on 8
+cores. `make grids` is not part of CI either. Its run at commit 6a09a67 took 2 min 31 s on 8 cores
+for the three inverters.
+
+### Characterisation of the whole library
+
+The grids that hold every midpoint to 2% have 143 to 156 points for the inverters, against 25
+before, so characterisation is projected from the cost of one arc and side state at one corner.
+These costs were measured with single ngspice runs side by side on an 8-core machine at 649b220,
+with the inverters' committed grid for every cell:
+
+| run | seconds |
+|---|---|
+| loading the models | 10.5 |
+| imvt_f__inv_1, one arc at tt | 17.6 |
+| imvt_s__inv_1, one arc at ss | 22.4 |
+| demo_nand3_llh (extracted, three 0.42 um nfet_01v8_lvt in series), one arc state at tt | 39.2 |
+| the same at ss, with the second run that its 80 fF fall needs | 107 |
+
+On two cores the characterisation stage of today's six cells took 106.4 s, 0.87 core-seconds for
+each second of these runs. Scaled so, with three arc states per flavour for nand3_1, rdbuf_2 and
+latch_p_1, six for mux2i_1, twelve for a22oi_1 and one for inv_1 and buf_2, the library at tt and ss
+takes the following minutes on two cores. The low figure assumes that stacked cells settle in the
+first window at ss, as the sized ones should, and the high figure that they need the second run
+as the demonstration cell does.
+
+| configuration | arc states per corner | characterisation (min, 2 cores) | share of the plan's budget (min) |
+|---|---|---|---|
+| central | 21 | 14 to 22 | 20, with build, tour and signoff |
+| sequential | 9, without setup and hold | 6 to 10 | 6 |
+| extra | 38 | 25 to 40 | 8 |
+
+So characterisation on 2% grids does not fit the budget once the other cells arrive, and the
+pending row `imvtgen:ci:characterisation_budget` holds this. Simulating every side state only at
+the grid's corners, and the slowest one over the whole grid, would bring extra to about 12
+minutes. Loading the models once per corner and worker saves 10.5 s per cell and corner. A
+midpoint limit nearer signoff's 5% gives smaller grids (see the pending row).
