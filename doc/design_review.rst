@@ -287,7 +287,8 @@ Findings of the design review
        every table. ``reports/grids.md`` gives every table's worst midpoint, held to the committed
        grids by ``tests/grids.test``, which also runs the refinement on stand-in curves.
    * - 28
-     - Bench instances listed by hand can leave out a side state and print an optimistic band.
+     - Bench decks whose instances are not written from the function table can leave out a side
+       state and print an optimistic band.
      - medium
      - The decks are generated from the function table (finding D21).
      - ``tests/bench_decks.test`` and ``[[rebuilt]]`` (finding D21).

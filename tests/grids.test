@@ -272,6 +272,12 @@ test grids-make "make grids runs the refinement and stops at its budget" -body {
         [file exists $runs/imvt_f__inv_1.tcl] [file exists $runs/grids.tcl]
 } -match glob -result {1 {{char: imvt_f__inv_1: after round 1 the grid needs 9 slews by 9 loads, 81 points, past the budget of 30 points (* midpoints failed)}} 0 0}
 
+test grids-make-budget "a point budget that is no whole number fails" -body {
+    set status [catch {exec tclsh [file join $::grids_test::root char run.tcl] refine imvt_f__inv_1 \
+        [file join $::grids_test::cases nokit.spice] [file join [::grids_test::folder budget] out.tcl] 1e2 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {char: the point budget '1e2' is not a whole number of points}}
+
 # THE COMMITTED GRIDS
 # Every logic cell of the configurations has a grid, and reports/grids.md gives the same indices
 # and a worst midpoint within 2% or 1 ps for each of its tables.
@@ -290,13 +296,10 @@ proc ::grids_test::report_rows {section} {
     return $rows
 }
 
-set ::grids_test::configurations [glob -directory [file join $::grids_test::root signoff] central.toml]
 set ::grids_test::logic {}
-foreach configuration $::grids_test::configurations {
-    foreach cell [limits::cells $configuration] {
-        if {[dict size [dict get [char::function_of $cell] outputs]]} {
-            lappend ::grids_test::logic $cell
-        }
+foreach cell [exec make -s -C $::grids_test::root cells] {
+    if {[dict size [dict get [char::function_of $cell] outputs]]} {
+        lappend ::grids_test::logic $cell
     }
 }
 
