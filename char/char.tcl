@@ -425,12 +425,17 @@ proc char::fields {line what} {
     return $values
 }
 
+# Tcl takes nan and inf for doubles, and ngspice prints them for a failed measure.
+proc char::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 proc char::need_number {values key what} {
     if {![dict exists $values $key]} {
         error "$what: no $key"
     }
     set value [dict get $values $key]
-    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+    if {![is_number $value]} {
         error "$what: $key is '$value', not a number (a failed measure)"
     }
     return $value
