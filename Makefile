@@ -254,7 +254,7 @@ $(SWEEP)/results.txt $(SWEEP_POINTS:%=$(SWEEP)/gds/%.gds) &: $(SWEEP_SOURCES) ma
 
 # The demonstration cell is drawn from its exported netlist, as a library cell is.
 $(SWEEP)/gds/$(DEMO).gds $(SWEEP)/lef/$(DEMO).lef $(SWEEP)/demo.txt &: $(SWEEP)/netlist/$(DEMO).spice $(SWEEP_SOURCES) \
-    magic/demo.tcl magic/netlist.tcl
+    magic/demo.tcl magic/netlist.tcl magic/cells/nand3.tcl
 	IMVT_SWEEP_LIST=$(SWEEP_LIST) IMVT_BUILD=$(BUILD) $(MAGIC) magic/demo.tcl > $(SWEEP)/demo.log 2>&1 || { tail -20 $(SWEEP)/demo.log; exit 1; }
 
 $(SWEEP)/cells.toml: $(SWEEP_SOURCES) sweep/views.tcl

@@ -4,6 +4,7 @@ namespace eval char {
     # (!, &, |, ^ and parentheses), so the three views read the same string.
     variable functions [dict create \
         inv  [dict create about "Inverter." inputs {A} outputs {Y "!A"}] \
+        nand3 [dict create about "Three-input NAND." inputs {A B C} outputs {Y "!(A&B&C)"}] \
         tap  [dict create about "Well tap: ptap to VGND and ntap to VPWR." inputs {} outputs {}] \
         fill [dict create about "Fill." inputs {} outputs {}] \
     ]

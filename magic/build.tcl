@@ -39,7 +39,13 @@ proc main {} {
     set top [pwd]
     cd $scratch
     load $cell -silent
-    ::imvt::cell::$function $cell $drive [dict get $netlist devices]
+
+    # A builder that takes a fourth argument gets the netlist's ports in the schematic's order.
+    set arguments [list $cell $drive [dict get $netlist devices]]
+    if {[llength [info args ::imvt::cell::$function]] > 3} {
+        lappend arguments [dict get $netlist ports]
+    }
+    ::imvt::cell::$function {*}$arguments
     ::imvt::write_hints
     gds write $cell.gds
     lef write $cell.lef

@@ -50,6 +50,16 @@ test build-clean "a clean inverter netlist builds its GDS and LEF" -body {
     lappend outcome [file exists [file join $folder build lef imvt_f__inv_1.lef]]
 } -match glob -result {0 * 1 1}
 
+test build-nand3-clean "a clean nand3 netlist builds five sites, its ports in the schematic's order" -body {
+    set folder [tree nand3_clean imvt_m__nand3_1 imvt_m__nand3_1.spice]
+    set outcome [build $folder imvt_m__nand3_1]
+    set handle [open [file join $folder build lef imvt_m__nand3_1.lef]]
+    set lef [read $handle]
+    close $handle
+    regexp {SIZE (\S+) BY} $lef -> size
+    lappend outcome $size [lmap {- pin} [regexp -all -inline -line {^\s*PIN (\w+)$} $lef] {set pin}]
+} -match glob -result {0 * 1 2.300 {A B C VGND VNB VPB VPWR Y}}
+
 # FAILURES
 foreach {name cell netlist builders message} {
     builder_error imvt__broken_1 imvt__broken_1.spice broken.tcl
@@ -68,11 +78,37 @@ foreach {name cell netlist builders message} {
     {build.tcl: imvt_f__inv_1: imvt_f__inv_1: nfet_01v8 at W 0.380 is below its model floor *}
     four_columns imvt_f__inv_1 inv_four_columns.spice {}
     {build.tcl: imvt_f__inv_1: imvt: nf: imvt_f__inv_1 holds at most three gate columns, not 4}
+    nand3_wrong_gate imvt_m__nand3_1 nand3_wrong_gate.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: pull_up: imvt_m__nand3_1: 2 pfets from Y to VPWR have gate B (XMP2, XMP3), *}
+    nand3_stack_fingered imvt_m__nand3_1 nand3_stack_fingered.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt_m__nand3_1: XMN2 has 2 fingers (nf times m) in a series chain, *li.1 plus li.3*}
+    nand3_pull_up_fingered imvt_m__nand3_1 nand3_pull_up_fingered.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: nf: imvt_m__nand3_1: XMP1 has 2 fingers (nf times m), *}
+    nand3_pull_up_series imvt_m__nand3_1 nand3_pull_up_series.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: pull_up: imvt_m__nand3_1: XMP1 leads from Y to VPWR through 2 pfets in series, *}
+    nand3_two_chains imvt_m__nand3_1 nand3_two_chains.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: chains: imvt_m__nand3_1: the pull-down runs in 2 chains, *}
+    nand3_long imvt_m__nand3_1 nand3_long.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: lefts: gates at 0.400 and 1.110 leave no contacted source or drain *licon.11*}
+    nand3_pfet_wide imvt_m__nand3_1 nand3_pfet_wide.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: w: imvt_m__nand3_1: pfet W 0.700 is above 0.615 um, *gate_row_edge*}
+    nand3_lengths imvt_m__nand3_1 nand3_lengths.spice {}
+    {build.tcl: imvt_m__nand3_1: imvt: l: imvt_m__nand3_1: pfet L 0.180 and nfet L 0.150 differ, *}
 } {
     test build-$name "a build that fails ($name) exits 1 with its message and writes no GDS" -body {
         set folder [tree $name $cell $netlist $builders]
         build $folder $cell
     } -match glob -result [list 1 $message 0]
 }
+
+# SITE BUDGET
+# No netlist that the primitives take draws a nand3 of one chain wider than five sites, so the
+# case lowers the budget to four to see the refusal.
+test build-nand3-budget "a nand3 wider than its site budget is refused with its width" -body {
+    global env
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set output [exec magic -dnull -noconsole -rcfile $magicrc [file join $cases nand3_budget.tcl] 2>@1]
+    lsearch -inline -glob [split $output \n] "BUDGET *"
+} -match glob -result {BUDGET imvt: width: imvt_m__nand3_1 needs 5 sites (2.090 um, *), over the 4 sites *}
 
 cleanupTests

@@ -8,20 +8,21 @@ source tech/template.tcl
 source magic/netlist.tcl
 
 # POINTS OF THE LIBRARY
-# Each polarity of every cell with devices, read from its exported netlist, as the builders read it.
+# Every device type, W and L of each cell, read from its exported netlist as the builders read it,
+# with the fingers of that kind added up.
 set points [dict create]
 set expected [dict create]
 foreach cell [exec make -s --no-print-directory cells] {
-    set devices [dict get [imvt::netlist::read build/netlist/$cell.spice $cell] devices]
-    if {![llength $devices]} {
-        continue
+    set kinds [dict create]
+    foreach device [dict get [imvt::netlist::read build/netlist/$cell.spice $cell] devices] {
+        dict incr kinds [list [dict get $device type] [dict get $device w] [dict get $device l]] \
+            [dict get $device fingers]
     }
-    foreach side {n p} {
-        set device [imvt::netlist::fingers $cell $devices $side]
-        dict set points $cell/$side [list [dict get $device draw] [dict get $device w] [dict get $device l] \
-            [dict get $device nf] none]
-        dict set expected $cell/$side [list ok [list [dict get $device type] [dict get $device nf] \
-            [dict get $device nf] [dict get $device w]]]
+    dict for {kind fingers} $kinds {
+        lassign $kind type w l
+        set name $cell/$type/$w
+        dict set points $name [list [imvt::netlist::drawing_type $cell $type $w] $w $l $fingers none]
+        dict set expected $name [list ok [list $type $fingers $fingers $w]]
     }
 }
 
@@ -82,7 +83,8 @@ test fet-library-points "the library has devices to draw" -body {
 } -result 1
 
 dict for {name result} $expected {
-    test fet-$name "the [file tail $name] device of [file dirname $name] is drawn as its netlist gives it" \
+    lassign [split $name /] cell type w
+    test fet-$name "the $type of W $w in $cell is drawn as its netlist gives it" \
         -body [list outcome $name] -result $result
 }
 
