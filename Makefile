@@ -51,8 +51,11 @@ SWEEP_SYMBOLS := xschem/imvt_fet.sym xschem/imvt_via.sym xschem/imvt_guardring.s
 DEMO := demo_nand3_llh
 
 SIZING := $(BUILD)/sizing/check
-SIZING_SOURCES := benches/sizing/sizing.tcl benches/sizing/choice.tcl benches/sizing/inv_1.sp char/char.tcl char/cells.tcl \
-    tech/template.tcl tech/limits.tcl magic/imvt.tcl signoff/central.limits.toml signoff/central.toml
+SIZING_CELLS := $(shell tclsh benches/sizing/cells.tcl)
+SIZING_REPORTS := $(SIZING_CELLS:%=$(SIZING)/%_sizing.md)
+SIZING_SOURCES := $(wildcard benches/sizing/*.tcl) char/char.tcl char/cells.tcl char/grids.tcl char/verilog.tcl \
+    tech/template.tcl tech/limits.tcl magic/imvt.tcl magic/netlist.tcl signoff/central.limits.toml signoff/central.toml \
+    $(foreach cell,$(SIZING_CELLS),$(filter %__$(cell).spice,$(NETLISTS))) $(wildcard lib/imvt_*__*.lib)
 
 .PHONY: all tracks cells netlists layouts lef conformance ties extracted characterise liberty verilog benches sizes \
     tours taps pictures sweep sweep-check sweep-full points signoff test unit update-views clean
@@ -182,7 +185,7 @@ update-views: lef liberty verilog benches sizes
 	cp $(LIBERTY) $(VIEWS)/lib/
 	cp $(VERILOG) $(VIEWS)/verilog/
 	cp $(BENCH_DECKS) $(VIEWS)/benches/
-	cp $(SIZING)/inv_1_sizing.md $(VIEWS)/reports/
+	cp $(SIZING_REPORTS) $(VIEWS)/reports/
 
 # CHECKS
 # The sweep's demonstration cell is a row cell too.
@@ -231,10 +234,12 @@ endef
 $(foreach tour,$(TOURS),$(eval $(call picture_rules,$(tour))))
 
 # SIZING
-# The sweep writes its report into build/, where [[rebuilt]] holds the committed report to it.
-sizes: $(SIZING)/inv_1_sizing.md
+# The engine writes one report per described cell into build/, where [[rebuilt]] holds the
+# committed reports to them. It reads each cell's topology from the fast flavour's export, what
+# every flavour's schematic holds, and the committed Liberty for the capacitance after layout.
+sizes: $(SIZING_REPORTS)
 
-$(SIZING)/inv_1_sizing.md: $(SIZING_SOURCES)
+$(SIZING_REPORTS) &: $(SIZING_SOURCES)
 	tclsh benches/sizing/sizing.tcl $(SIZING)
 
 # PRIMITIVE SWEEP

@@ -158,13 +158,14 @@ proc benches::flavours {cells folder} {
 
     lappend lines "* INPUT VECTORS" \
         "* One instance per cell and input vector, each with its own supply VDD_CELL_VECTOR, where VECTOR" \
-        "* gives the inputs in the cell table's order. Inputs sit on the rails."
+        "* names each input and its level in the cell table's order (A1B0C1). Inputs sit on the rails."
     set vectors {}
     foreach cell $logic {
         set ports [ports_of $cell $folder]
         set function [char::function_of $cell]
         foreach vector [char::vectors [dict get $function inputs]] {
-            set code [join [dict values $vector] ""]
+            # ngspice reads a bare 001 in a setcs list as the number 1, so the name holds the pins.
+            set code [state_name $vector]
             set supply vpwr_${cell}_$code
             set nodes [dict create VPWR $supply VPB $supply]
             dict for {pin value} $vector {

@@ -11,7 +11,7 @@ stages=(
     "signoff extract|make extracted"
     "characterisation, Liberty and Verilog|make liberty verilog"
     "bench decks|make benches"
-    "sizing sweep|make sizes"
+    "sizing engine|make sizes"
     "tour place and route|make tours"
     "tap distance of the tour|make taps"
     "picture of the tour|make pictures"

@@ -89,11 +89,11 @@ test bench-decks-flavours-vectors "one leakage instance and supply per cell and 
     set text [stand_in flavours]
     list [lines_of $text Xleak_imvt_m__xor2_1] [lines_of $text "setcs vectors"] [lines_of $text "setcs functions"]
 } -result [list [list \
-    "Xleak_imvt_m__xor2_1_00 0 0 0 0 vpwr_imvt_m__xor2_1_00 vpwr_imvt_m__xor2_1_00 leak_imvt_m__xor2_1_00 imvt_m__xor2_1" \
-    "Xleak_imvt_m__xor2_1_01 0 vpwr 0 0 vpwr_imvt_m__xor2_1_01 vpwr_imvt_m__xor2_1_01 leak_imvt_m__xor2_1_01 imvt_m__xor2_1" \
-    "Xleak_imvt_m__xor2_1_10 vpwr 0 0 0 vpwr_imvt_m__xor2_1_10 vpwr_imvt_m__xor2_1_10 leak_imvt_m__xor2_1_10 imvt_m__xor2_1" \
-    "Xleak_imvt_m__xor2_1_11 vpwr vpwr 0 0 vpwr_imvt_m__xor2_1_11 vpwr_imvt_m__xor2_1_11 leak_imvt_m__xor2_1_11 imvt_m__xor2_1"] \
-    [list "setcs vectors = ( imvt_f__nand3_1 000 imvt_f__nand3_1 001 imvt_f__nand3_1 010 imvt_f__nand3_1 011 imvt_f__nand3_1 100 imvt_f__nand3_1 101 imvt_f__nand3_1 110 imvt_f__nand3_1 111 imvt_f__xor2_1 00 imvt_f__xor2_1 01 imvt_f__xor2_1 10 imvt_f__xor2_1 11 imvt_m__xor2_1 00 imvt_m__xor2_1 01 imvt_m__xor2_1 10 imvt_m__xor2_1 11 )"] \
+    "Xleak_imvt_m__xor2_1_A0B0 0 0 0 0 vpwr_imvt_m__xor2_1_A0B0 vpwr_imvt_m__xor2_1_A0B0 leak_imvt_m__xor2_1_A0B0 imvt_m__xor2_1" \
+    "Xleak_imvt_m__xor2_1_A0B1 0 vpwr 0 0 vpwr_imvt_m__xor2_1_A0B1 vpwr_imvt_m__xor2_1_A0B1 leak_imvt_m__xor2_1_A0B1 imvt_m__xor2_1" \
+    "Xleak_imvt_m__xor2_1_A1B0 vpwr 0 0 0 vpwr_imvt_m__xor2_1_A1B0 vpwr_imvt_m__xor2_1_A1B0 leak_imvt_m__xor2_1_A1B0 imvt_m__xor2_1" \
+    "Xleak_imvt_m__xor2_1_A1B1 vpwr vpwr 0 0 vpwr_imvt_m__xor2_1_A1B1 vpwr_imvt_m__xor2_1_A1B1 leak_imvt_m__xor2_1_A1B1 imvt_m__xor2_1"] \
+    [list "setcs vectors = ( imvt_f__nand3_1 A0B0C0 imvt_f__nand3_1 A0B0C1 imvt_f__nand3_1 A0B1C0 imvt_f__nand3_1 A0B1C1 imvt_f__nand3_1 A1B0C0 imvt_f__nand3_1 A1B0C1 imvt_f__nand3_1 A1B1C0 imvt_f__nand3_1 A1B1C1 imvt_f__xor2_1 A0B0 imvt_f__xor2_1 A0B1 imvt_f__xor2_1 A1B0 imvt_f__xor2_1 A1B1 imvt_m__xor2_1 A0B0 imvt_m__xor2_1 A0B1 imvt_m__xor2_1 A1B0 imvt_m__xor2_1 A1B1 )"] \
     [list "setcs functions = ( xor2_1 )"]]
 
 # DECKS HELD TO THE GENERATOR
@@ -107,10 +107,10 @@ test bench-decks-missing-side-state "a deck without one side state's instance fa
 
 test bench-decks-missing-vector "a deck without one input vector fails" -body {
     set expected [stand_in flavours]
-    benches::differences [without $expected {^(VDD|Xleak)_imvt_f__nand3_1_101 }] $expected
+    benches::differences [without $expected {^(VDD|Xleak)_imvt_f__nand3_1_A1B0C1 }] $expected
 } -result [list \
-    "missing: VDD_imvt_f__nand3_1_101 vpwr_imvt_f__nand3_1_101 0 {vdd}" \
-    "missing: Xleak_imvt_f__nand3_1_101 vpwr 0 vpwr 0 0 vpwr_imvt_f__nand3_1_101 vpwr_imvt_f__nand3_1_101 leak_imvt_f__nand3_1_101 imvt_f__nand3_1"]
+    "missing: VDD_imvt_f__nand3_1_A1B0C1 vpwr_imvt_f__nand3_1_A1B0C1 0 {vdd}" \
+    "missing: Xleak_imvt_f__nand3_1_A1B0C1 vpwr 0 vpwr 0 0 vpwr_imvt_f__nand3_1_A1B0C1 vpwr_imvt_f__nand3_1_A1B0C1 leak_imvt_f__nand3_1_A1B0C1 imvt_f__nand3_1"]
 
 test bench-decks-extra-line "a deck with a line of its own fails" -body {
     set expected [stand_in edges]

@@ -127,7 +127,8 @@ test rebuild-update-views "make update-views copies every built view into the tr
     }
     set cells [llength [limits::cells [file join $::root signoff central.toml]]]
     set libraries [llength [glob -directory [file join $::root build lib] *.lib]]
-    list [expr {$copied - (2 * $cells + 1 + $libraries + 3)}] $problems
+    set reports [llength [glob -directory [file join $::root build sizing check] *_sizing.md]]
+    list [expr {$copied - (2 * $cells + 1 + $libraries + 2 + $reports)}] $problems
 } -result {0 {}}
 
 cleanupTests

@@ -27,7 +27,7 @@ C {devices/iopin.sym} -400 20 0 0 {name=p4 lab=VPB}
 C {devices/iopin.sym} -400 60 0 0 {name=p5 lab=VPWR}
 C {devices/opin.sym} 400 0 0 0 {name=p6 lab=Y}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -120 0 0 {name=MP1
-W=0.435
+W=0.44
 L=0.15
 nf=1
 mult=1
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 -180 3 0 {name=l2 lab=VPWR}
 C {devices/lab_pin.sym} 20 -60 1 0 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 60 -120 2 0 {name=l4 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -120 0 0 {name=MP2
-W=0.435
+W=0.44
 L=0.15
 nf=1
 mult=1
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 220 -180 3 0 {name=l6 lab=VPWR}
 C {devices/lab_pin.sym} 220 -60 1 0 {name=l7 lab=Y}
 C {devices/lab_pin.sym} 260 -120 2 0 {name=l8 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -120 0 0 {name=MP3
-W=0.435
+W=0.44
 L=0.15
 nf=1
 mult=1

@@ -1,116 +1,125 @@
 # inv_1 pre-layout sizing
 
-Written by `tclsh benches/sizing/sizing.tcl`, which runs benches/sizing/inv_1.sp in ngspice at tt and ss. Every figure here is pre-layout (unextracted): each finger is one device with the kit's xschem diffusion estimates, and no wiring is modelled.
+Written by `tclsh benches/sizing/sizing.tcl` (`make sizes`), which builds its ngspice decks from the topology of the fast flavour's exported netlist and runs them at tt and ss with libs.tech/combined/sky130.lib.spice. Every figure here is pre-layout: each device carries the kit's xschem diffusion estimates for one finger, and no wiring is modelled.
 
-Delays are taken at 50% of the supply with a straight 0.1 ns input ramp (20 to 80%) and a 10 fF load. The band is (rise - fall) / max(rise, fall), positive when the rising output is the slower one. Leakage is the supply current at DC (VPWR with VPB) averaged over A = 0 and A = 1.
+Inputs are straight ramps of 0.1 ns from 20 to 80% of the supply, delays are taken at 50%, and the output carries 10 fF. Each arc and side state of the characteriser's function table has an instance of its own. The band of an arc is (rise - fall) / max(rise, fall), positive when the rising output is the slower one, and a corner's band is that of the arc furthest from zero. Worst arc is the largest delay over arcs, side states and both edges. A pin's capacitance is the charge its source gives over an input edge divided by the swing, the larger over side states, averaged over the rising and falling input, as the characteriser measures it. Leakage is the supply current at DC (VPWR with VPB) averaged over all 2 input vectors.
 
 | corner | process | supply | temperature | band limit |
 |---|---|---|---|---|
 | tt | tt | 1.80 V | 25 C | 10% |
 | ss | ss | 1.60 V | 100 C | 25% |
 
+## Device groups
+
+The engine reads the groups from build/netlist/imvt_f__inv_1.spice. magic/cells/inv.tcl draws each side as one device of one to three gate columns. Two columns fit in three sites and a third takes a fourth.
+
+| side | devices | inputs from Y | count in the search |
+|---|---|---|---|
+| pull-down | in parallel to VGND | A | 1 to 3 fingers per input |
+| pull-up | in parallel to VPWR | A | 1 to 3 fingers per input |
+
+An assignment is written pull-up / pull-down with one letter per type slot: one for devices in parallel, which share a type, and one per stack position from the output. L is nfet_01v8_lvt or pfet_01v8 and H is nfet_01v8 or pfet_01v8_hvt, and a stack holds its L positions nearest the output ("Design of Mixed Gates for Leakage Reduction", section 4.2). An nfet_01v8 finger below 0.42 um is drawn as special_nfet_01v8, and a stack takes one W for all its positions.
+
 ## Chosen sizes
 
-We size each flavour for equal worst rise and worst fall at constant input capacitance. The fast flavour is swept over every sizing the row allows, and its pick sets the reference total gate width (all nfet and pfet fingers together, 1.65 um). We take constant input capacitance to mean that the total gate width of every other flavour lies within 5% of that reference, which is 1.57 to 1.73 um here. The 5% is our own rule (gate_width_tolerance in tech/template.tcl), not a limit of the specification. The measured input capacitance of each flavour will replace the total gate width once the characteriser writes it.
+The fast flavour holds its pull-down at one chain or finger of its widest finger and searches the pull-up for the centred band, fewest sites first. Its pick sets each pin's capacitance target at each corner. Every other assignment is searched at that capacitance: each pin must lie within 5% of the fast pick's at both corners. The 5% is our own rule (gate_width_tolerance in tech/template.tcl), not a limit of the specification.
 
-Within an assignment we keep the sizings inside the band at both corners and among them those of the fewest sites. Two gate columns per device fit in three sites and a third column takes a fourth, so four sites are used only when no three-site sizing meets the band. Of these we keep the centred sizing, the one whose larger band-to-limit ratio over the two corners is least, so that both corners keep the most room after extraction. When no sizing within the tolerance meets the band, the centred one is kept and listed under Misses.
+Within an assignment the pick is the candidate inside the band at both corners (10% at tt and 25% at ss) with the fewest sites, and among those the centred one, whose larger band-to-limit ratio over the corners is least. When no candidate within the tolerance meets the band, the centred one is kept and listed under Misses.
 
-The first table gives the devices that each cell's schematic must hold, one line per device type, with its fingers, finger width and L. tests/sizing.test holds every schematic to it. The second gives the figures of each pick.
+The first table gives the devices that each schematic must hold, one line per type and finger width, and tests/sizing.test holds every schematic to it. The last gives the figures of each pick.
 
 | cell | device | fingers | finger W (um) | L (um) |
 |---|---|---|---|---|
 | imvt_f__inv_1 | nfet_01v8_lvt | 1 | 0.42 | 0.15 |
 | imvt_f__inv_1 | pfet_01v8 | 2 | 0.615 | 0.15 |
-| imvt_m__inv_1 | nfet_01v8 | 1 | 0.49 | 0.15 |
-| imvt_m__inv_1 | pfet_01v8 | 2 | 0.61 | 0.15 |
+| imvt_m__inv_1 | nfet_01v8 | 1 | 0.46 | 0.15 |
+| imvt_m__inv_1 | pfet_01v8 | 2 | 0.575 | 0.15 |
 | imvt_s__inv_1 | nfet_01v8 | 1 | 0.42 | 0.15 |
-| imvt_s__inv_1 | pfet_01v8_hvt | 3 | 0.435 | 0.15 |
+| imvt_s__inv_1 | pfet_01v8_hvt | 3 | 0.44 | 0.15 |
 
-| cell | total W (um) | sites | cell width (um) | tt band (%) | ss band (%) | leakage tt (pA) |
-|---|---|---|---|---|---|---|
-| imvt_f__inv_1 | 1.65 | 3 | 1.38 | +7.9 | -9.1 | 94.7 |
-| imvt_m__inv_1 | 1.71 | 3 | 1.38 | +3.7 | -10.3 | 91.6 |
-| imvt_s__inv_1 | 1.725 | 4 | 1.84 | +12.9 | +6.7 | 3.2 |
+| cell | assignment | sites | cell width (um) | band tt / ss (%) | worst arc tt / ss (ps) | leakage tt / ss (pA) | capacitance against fast (%) |
+|---|---|---|---|---|---|---|---|
+| imvt_f__inv_1 | L/L | 3 | 1.38 | +7.9 / -9.1 | 97.6 / 129.7 | 94.7 / 806.5 | +0.0 |
+| imvt_m__inv_1 | L/H | 3 | 1.38 | +4.2 / -10.9 | 102.5 / 140.4 | 72.6 / 670.1 | +1.3 |
+| imvt_s__inv_1 | H/H | 4 | 1.84 | +12.2 / +5.6 | 119.7 / 163.8 | 3.20 / 3.25 | +4.0 |
 
 ## Assignments
 
-Each row is the pick of one assignment of thresholds. An nfet_01v8 finger below 0.42 um is a special_nfet_01v8.
+Each row is the pick of one assignment. Counts and finger widths are given as pull-down / pull-up, and capacitance is the pin and corner furthest from the fast pick's.
 
-| assignment | devices (n, p) | nf (n / p) | finger W (n / p, um) | total W (um) | sites | tt rise (ps) | tt fall (ps) | tt band (%) | ss rise (ps) | ss fall (ps) | ss band (%) | leakage tt (pA) | worst arc tt / ss (ps) |
+| assignment | pull-down from Y | pull-up | count x W, down / up (um) | sites | tt rise (ps) | tt fall (ps) | tt band (%) | ss rise (ps) | ss fall (ps) | ss band (%) | worst arc tt / ss (ps) | leakage tt / ss (pA) | capacitance (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | nfet_01v8_lvt, pfet_01v8 | 1 / 2 | 0.42 / 0.615 | 1.65 | 3 | 97.6 | 89.9 | +7.9 | 117.8 | 129.7 | -9.1 | 94.7 | 97.6 / 129.7 |
-| slow | nfet_01v8, pfet_01v8_hvt | 1 / 3 | 0.42 / 0.435 | 1.725 | 4 | 120.5 | 105.0 | +12.9 | 165.7 | 154.6 | +6.7 | 3.2 | 120.5 / 165.7 |
-| mixed, lvt nfet | nfet_01v8_lvt, pfet_01v8_hvt | 1 / 3 | 0.42 / 0.435 | 1.725 | 4 | 120.0 | 90.4 | +24.6 | 164.8 | 130.5 | +20.8 | 3.6 | 120.0 / 164.8 |
-| mixed, nominal nfet | nfet_01v8, pfet_01v8 | 1 / 2 | 0.49 / 0.61 | 1.71 | 3 | 98.8 | 95.1 | +3.7 | 119.7 | 133.4 | -10.3 | 91.6 | 98.8 / 133.4 |
+| fast L/L | nfet_01v8_lvt | pfet_01v8 | 1 x 0.42 / 2 x 0.615 | 3 | 97.6 | 89.9 | +7.9 | 117.8 | 129.7 | -9.1 | 97.6 / 129.7 | 94.7 / 806.5 | +0.0 |
+| slow H/H | nfet_01v8 | pfet_01v8_hvt | 1 x 0.42 / 3 x 0.44 | 4 | 119.7 | 105.1 | +12.2 | 163.8 | 154.7 | +5.6 | 119.7 / 163.8 | 3.20 / 3.25 | +4.0 |
+| mixed L/H | nfet_01v8 | pfet_01v8 | 1 x 0.46 / 2 x 0.575 | 3 | 102.5 | 98.2 | +4.2 | 125.0 | 140.4 | -10.9 | 102.5 / 140.4 | 72.6 / 670.1 | +1.3 |
+| mixed H/L | nfet_01v8_lvt | pfet_01v8_hvt | 1 x 0.42 / 3 x 0.46 | 4 | 116.2 | 90.8 | +21.8 | 156.2 | 131.2 | +16.0 | 116.2 / 156.2 | 3.41 / 5.87 | +4.4 |
 
 ## Mixed flavour
 
-Within each mixed assignment the pick is made among the sizings whose worst arc is within 1.20 times that of the fast flavour and whose mean leakage is at most 0.99 times the fast flavour's at both corners, or among all when none is. The mixed flavour then keeps the assignment with the least mean leakage at tt whose pick meets the band and both ratios ("Integrating a Dual-Vth Design Flow Using Mixed Vth Cell Libraries in EDA Tool", chapter 4, section A). Both ratio limits are the specification's.
+Within each mixed assignment the pick is made among the candidates whose worst arc is at most 1.20 times the fast pick's and whose mean leakage is at most 0.99 times the fast pick's at both corners, or among all when none is. The mixed flavour keeps the assignment with the least mean leakage at tt whose pick meets the band and both ratios ("Integrating a Dual-Vth Design Flow Using Mixed Vth Cell Libraries in EDA Tool", chapter 4, section A). Both ratio limits are the specification's (inv_1_mixed_delay_ratio and inv_1_mixed_leakage_ratio).
 
 | assignment | worst arc over fast, tt | worst arc over fast, ss | leakage over fast, tt | leakage over fast, ss | result |
 |---|---|---|---|---|---|
-| mixed, lvt nfet | 1.23 | 1.27 | 0.04 | 0.01 | band +24.6% at tt, worst arc 1.230 times the fast one at tt, worst arc 1.271 times the fast one at ss |
-| mixed, nominal nfet | 1.01 | 1.03 | 0.97 | 0.98 | chosen |
+| L/H | 1.05 | 1.08 | 0.77 | 0.83 | chosen |
+| H/L | 1.19 | 1.20 | 0.04 | 0.01 | band +21.8% at tt, worst arc 1.205 times the fast one at ss |
 
-imvt_m__inv_1 uses nfet_01v8, pfet_01v8.
+imvt_m__inv_1 uses L/H: nfet_01v8 from Y with pfet_01v8. It leaks 72.6 pA at tt (0.77 times the fast pick's) with a worst arc 1.05 times the fast pick's at tt and 1.08 at ss, the only mixed assignment that meets the band and both ratios.
 
 ## Misses
 
-- slow: no sizing within the total rule meets the band. The centred one, 1 x 0.42 um of nfet_01v8 with 3 x 0.435 um of pfet_01v8_hvt (total 1.725 um, 4 sites), has a band of +12.9% at tt and +6.7% at ss against limits of 10% and 25%. The nearest reference sizing inside the band, 1 x 0.42 um with 3 x 0.46 um, has a total of 1.8 um (+9.1% against the fast total) and a band of +9.6% at tt and +1.1% at ss.
+- imvt_s__inv_1 (H/H): no candidate within the capacitance rule meets the band. The centred one, 1 x 0.42 um down (nfet_01v8 from Y) with 3 x 0.44 um up (pfet_01v8_hvt), at 4 sites and capacitance +4.0%, has a band of +12.2% at tt and +5.6% at ss against limits of 10% at tt and 25% at ss. No measured candidate of this assignment is inside the band.
 
-## Sweep
+## Schematics against the picks
 
-The sweep is a fixed list built from tech/template.tcl: 1 to 3 fingers per device and finger widths from each type's model floor (special_nfet_01v8 for nfet_01v8) to the widest finger its part of the row holds. The fast flavour is swept on the 0.005 um grid. The other assignments are swept within the total rule on the finest step that keeps each list to 450 sizings or fewer, together with reference sizings beyond the rule that are never chosen: one nfet finger at each model floor against 3 pfet fingers of every width. Each table lists the best five sizings within the rule by score, and the chosen one when it is not among them.
+The engine reads what each flavour's exported schematic holds and measures it beside the candidates, outside the search, so that a change of pick shows its cause.
 
-### Fast (nfet_01v8_lvt, pfet_01v8)
+| cell | schematic | pick | band tt / ss (%) | capacitance (%) | result |
+|---|---|---|---|---|---|
+| imvt_f__inv_1 | L/L 1x0.42/2x0.615 | L/L 1x0.42/2x0.615 | +7.9 / -9.1 | +0.0 | holds the pick |
+| imvt_m__inv_1 | L/H 1x0.49/2x0.61 | L/H 1x0.46/2x0.575 | +3.7 / -10.3 | +7.8 | differs: capacitance +7.8%, past 5% |
+| imvt_s__inv_1 | H/H 1x0.42/3x0.435 | H/H 1x0.42/3x0.44 | +12.9 / +6.7 | +3.2 | differs: band +12.9% at tt |
 
-360 sizings, every sizing.
+## Input capacitance before and after layout
 
-| score | nf (n / p) | finger W (n / p, um) | total W (um) | sites | tt rise (ps) | tt fall (ps) | tt band (%) | ss rise (ps) | ss fall (ps) | ss band (%) | leakage tt (pA) | worst arc tt / ss (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.48 | 1 / 3 | 0.42 / 0.455 | 1.785 | 4 | 94.9 | 90.7 | +4.4 | 115.4 | 131.1 | -12.0 | 33.4 | 94.9 / 131.1 |
-| 0.51 | 1 / 3 | 0.42 / 0.46 | 1.8 | 4 | 94.3 | 90.8 | +3.7 | 114.5 | 131.2 | -12.8 | 35.7 | 94.3 / 131.2 |
-| 0.51 | 1 / 3 | 0.42 / 0.45 | 1.77 | 4 | 95.5 | 90.7 | +5.1 | 116.3 | 131.0 | -11.2 | 31.1 | 95.5 / 131.0 |
-| 0.54 | 1 / 3 | 0.42 / 0.465 | 1.815 | 4 | 93.7 | 90.9 | +3.1 | 113.6 | 131.3 | -13.5 | 38.2 | 93.7 / 131.3 |
-| 0.57 | 1 / 3 | 0.42 / 0.47 | 1.83 | 4 | 93.2 | 90.9 | +2.4 | 112.7 | 131.5 | -14.3 | 40.7 | 93.2 / 131.5 |
-| 0.79 (chosen) | 1 / 2 | 0.42 / 0.615 | 1.65 | 3 | 97.6 | 89.9 | +7.9 | 117.8 | 129.7 | -9.1 | 94.7 | 97.6 / 129.7 |
+The Liberty in lib/ is characterised on the extracted cells with the same definition of pin capacitance. Each line sets it beside this engine's figure for the schematic that the Liberty was drawn from, so the difference is what layout adds: poly and li1 wiring, contacts and the drawn diffusion. Both deviations are against the fast flavour's own figure of the same kind.
 
-### Slow (nfet_01v8, pfet_01v8_hvt)
+| cell | sites | pin | corner | pre-layout (fF) | Liberty (fF) | layout adds (fF) | pre-layout against fast (%) | Liberty against fast (%) | cause |
+|---|---|---|---|---|---|---|---|---|---|
+| imvt_f__inv_1 | 3 | A | tt | 1.994 | 2.487 | 0.492 | +0.0 | +0.0 | within 5% before and after |
+| imvt_f__inv_1 | 3 | A | ss | 1.960 | 2.452 | 0.493 | +0.0 | +0.0 | within 5% before and after |
+| imvt_m__inv_1 | 3 | A | tt | 2.149 | 2.643 | 0.494 | +7.8 | +6.3 | past 5% before layout, in the devices |
+| imvt_m__inv_1 | 3 | A | ss | 2.110 | 2.604 | 0.494 | +7.7 | +6.2 | past 5% before layout, in the devices |
+| imvt_s__inv_1 | 4 | A | tt | 2.058 | 2.709 | 0.651 | +3.2 | +8.9 | layout adds +0.159 fF against the fast cell's pin |
+| imvt_s__inv_1 | 4 | A | ss | 1.973 | 2.626 | 0.653 | +0.7 | +7.1 | layout adds +0.160 fF against the fast cell's pin |
 
-407 sizings within the total rule on a 0.005 um step, and 14 reference sizings.
+The picks after layout follow from what layout added to the drawn flavours of the same site count, the mean where two give it. The search itself holds the pre-layout figure.
 
-| score | nf (n / p) | finger W (n / p, um) | total W (um) | sites | tt rise (ps) | tt fall (ps) | tt band (%) | ss rise (ps) | ss fall (ps) | ss band (%) | leakage tt (pA) | worst arc tt / ss (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1.29 (chosen) | 1 / 3 | 0.42 / 0.435 | 1.725 | 4 | 120.5 | 105.0 | +12.9 | 165.7 | 154.6 | +6.7 | 3.2 | 120.5 / 165.7 |
-| 1.35 | 1 / 3 | 0.42 / 0.43 | 1.71 | 4 | 121.4 | 104.9 | +13.5 | 167.7 | 154.4 | +7.9 | 3.3 | 121.4 / 167.7 |
-| 1.36 | 1 / 3 | 0.425 / 0.435 | 1.73 | 4 | 120.6 | 104.2 | +13.6 | 165.8 | 152.8 | +7.8 | 3.3 | 120.6 / 165.8 |
-| 1.42 | 1 / 3 | 0.425 / 0.43 | 1.715 | 4 | 121.4 | 104.1 | +14.2 | 167.8 | 152.6 | +9.0 | 3.3 | 121.4 / 167.8 |
-| 1.42 | 1 / 3 | 0.42 / 0.425 | 1.695 | 4 | 122.3 | 104.9 | +14.2 | 169.8 | 154.2 | +9.2 | 3.3 | 122.3 / 169.8 |
+| cell | sites | pin | corner | pre-layout (fF) | layout adds (fF) | estimate after layout (fF) | against the fast pick after layout (%) |
+|---|---|---|---|---|---|---|---|
+| imvt_f__inv_1 | 3 | A | tt | 1.994 | 0.493 | 2.487 | +0.0 |
+| imvt_f__inv_1 | 3 | A | ss | 1.960 | 0.493 | 2.453 | +0.0 |
+| imvt_m__inv_1 | 3 | A | tt | 2.020 | 0.493 | 2.514 | +1.1 |
+| imvt_m__inv_1 | 3 | A | ss | 1.982 | 0.493 | 2.476 | +0.9 |
+| imvt_s__inv_1 | 4 | A | tt | 2.075 | 0.651 | 2.726 | +9.6 |
+| imvt_s__inv_1 | 4 | A | ss | 1.990 | 0.653 | 2.643 | +7.7 |
 
-The best sizing with special_nfet_01v8 fingers, 1 x 0.36 um with 3 x 0.455 um, scores 1.48 with a band of +14.8% at tt and -8.2% at ss.
+## Search
 
-### Mixed, lvt nfet (nfet_01v8_lvt, pfet_01v8_hvt)
+A family is one assignment at one site count and one set of kit devices. Each round gives each family at most 4 new candidates, all of one round in one deck per corner. The first round of a family spreads its candidates over the family's range of pull-up to pull-down gate width, and each later one takes the candidates nearest the zero of the centring, interpolated between the measured candidates that bracket it. The fast flavour takes 2 rounds and the others 2, starting in the fast flavour's last round. The others keep each candidate's estimated capacitance 0.5 points inside the tolerance, from a linear model of each pin's capacitance in its gate width fitted to the measured candidates, and within each 1% step of ratio take the candidate nearest the target.
 
-21 sizings within the total rule on a 0.005 um step, and 9 reference sizings.
+This cell took 67 candidates over 3 rounds, each round one ngspice run per corner shared with the other cells.
 
-| score | nf (n / p) | finger W (n / p, um) | total W (um) | sites | tt rise (ps) | tt fall (ps) | tt band (%) | ss rise (ps) | ss fall (ps) | ss band (%) | leakage tt (pA) | worst arc tt / ss (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2.46 (chosen) | 1 / 3 | 0.42 / 0.435 | 1.725 | 4 | 120.0 | 90.4 | +24.6 | 164.8 | 130.5 | +20.8 | 3.6 | 120.0 / 164.8 |
-| 2.52 | 1 / 3 | 0.42 / 0.43 | 1.71 | 4 | 120.8 | 90.4 | +25.2 | 166.8 | 130.4 | +21.8 | 3.7 | 120.8 / 166.8 |
-| 2.58 | 1 / 3 | 0.42 / 0.425 | 1.695 | 4 | 121.7 | 90.3 | +25.8 | 168.9 | 130.3 | +22.8 | 3.7 | 121.7 / 168.9 |
-| 2.64 | 1 / 3 | 0.42 / 0.42 | 1.68 | 4 | 122.6 | 90.2 | +26.4 | 171.0 | 130.2 | +23.9 | 3.8 | 122.6 / 171.0 |
-| 6.18 | 2 / 2 | 0.42 / 0.445 | 1.73 | 3 | 153.9 | 58.9 | +61.8 | 216.9 | 85.3 | +60.7 | 2.9 | 153.9 / 216.9 |
-
-### Mixed, nominal nfet (nfet_01v8, pfet_01v8)
-
-393 sizings within the total rule on a 0.01 um step, and 68 reference sizings.
-
-| score | nf (n / p) | finger W (n / p, um) | total W (um) | sites | tt rise (ps) | tt fall (ps) | tt band (%) | ss rise (ps) | ss fall (ps) | ss band (%) | leakage tt (pA) | worst arc tt / ss (ps) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.41 (chosen) | 1 / 2 | 0.49 / 0.61 | 1.71 | 3 | 98.8 | 95.1 | +3.7 | 119.7 | 133.4 | -10.3 | 91.6 | 98.8 / 133.4 |
-| 0.43 | 1 / 2 | 0.5 / 0.615 | 1.73 | 3 | 98.3 | 94.1 | +4.3 | 119.1 | 131.3 | -9.3 | 94.3 | 98.3 / 131.3 |
-| 0.43 | 1 / 2 | 0.48 / 0.6 | 1.68 | 3 | 99.8 | 96.1 | +3.7 | 121.1 | 135.6 | -10.7 | 86.1 | 99.8 / 135.6 |
-| 0.43 | 1 / 3 | 0.47 / 0.42 | 1.73 | 4 | 100.3 | 97.7 | +2.6 | 124.0 | 139.0 | -10.8 | 19.0 | 100.3 / 139.0 |
-| 0.43 | 1 / 2 | 0.49 / 0.615 | 1.72 | 3 | 98.3 | 95.1 | +3.2 | 119.0 | 133.5 | -10.9 | 94.3 | 98.3 / 133.5 |
-
-The best sizing with special_nfet_01v8 fingers, 1 x 0.41 um with 2 x 0.58 um, scores 0.80 with a band of +5.7% at tt and -20.1% at ss.
+| assignment | devices | sites | round 1 | round 2 | round 3 |
+|---|---|---|---|---|---|
+| L/L | nfet_01v8_lvt, pfet_01v8 | 3 | 4 | - | - |
+| L/L | nfet_01v8_lvt, pfet_01v8 | 4 | 4 | 4 | - |
+| H/H | nfet_01v8, pfet_01v8_hvt | 3 | - | 4 | 4 |
+| H/H | special_nfet_01v8, pfet_01v8_hvt | 3 | - | 4 | - |
+| H/H | nfet_01v8, pfet_01v8_hvt | 4 | - | 4 | 1 |
+| H/H | special_nfet_01v8, pfet_01v8_hvt | 4 | - | 4 | 3 |
+| L/H | nfet_01v8, pfet_01v8 | 3 | - | 4 | 4 |
+| L/H | special_nfet_01v8, pfet_01v8 | 3 | - | 4 | 1 |
+| L/H | nfet_01v8, pfet_01v8 | 4 | - | 4 | - |
+| L/H | special_nfet_01v8, pfet_01v8 | 4 | - | 4 | - |
+| H/L | nfet_01v8_lvt, pfet_01v8_hvt | 3 | - | - | 2 |
+| H/L | nfet_01v8_lvt, pfet_01v8_hvt | 4 | - | 4 | 4 |
