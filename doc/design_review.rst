@@ -158,8 +158,10 @@ Findings of the design review
        pad closer than poly.2 to poly of another net, and ``imvt::pin_pieces`` grows each input's
        piece to the nearest li1 track crossing that keeps li.3 from its neighbours.
      - ``tests/stack.test`` (gaps, pitches, refused pads and pieces), drc and lvs of every stack
-       point of ``signoff/primitives.toml``, and the demonstration cell ``demo_nand3_llh`` there,
-       whose three inputs each hold an mcon landing in the conformance test.
+       point of ``signoff/primitives.toml``, and drc, lvs, abutment and routed of the three
+       nand3_1 cells in ``signoff/central.toml``, whose three inputs each hold an mcon landing in
+       the conformance test. ``magic/cells/nand3.tcl`` draws them and the demonstration cell
+       ``demo_nand3_llh``.
    * - 17
      - The frame draws each implant band over the whole cell, so the nfet_01v8 at the rail of an
        LLH stack would lie under LVTN and read back as nfet_01v8_lvt. The mixed stack cannot be
@@ -171,8 +173,10 @@ Findings of the design review
        where every device of that polarity shares its type.
      - The device check of ``make sweep-check``, which reads each chain's types from the output
        on the netlist that ``signoff extract`` writes, the conformance test's partial bands and
-       types, and the fault ``stack_band`` of ``signoff/primitives.toml``. The stack-device fault of nand3_1 stays pending as
-       ``imvtgen:fault:stack_device``.
+       types, the fault ``stack_band`` of ``signoff/primitives.toml``, and the fault
+       ``stack_device`` of ``signoff/central.toml``, which draws gate B of imvt_f__nand3_1 as
+       nfet_01v8 under no LVTN and must fail lvs. It is planted in the fast cell because the mixed
+       pick's stack holds no nfet_01v8_lvt.
    * - 18
      - ``magic/build.tcl`` called Magic's ``quit``, which ends the process with status 0 before a
        later ``exit 1``, so a builder error left no GDS and ``make layouts`` still succeeded.
@@ -224,9 +228,12 @@ Findings of the design review
      - ``imvt::stack`` takes a chain count. Chains run side by side, each odd one mirrored, so
        neighbouring chains share an output or rail contact and the two gates beside it share a
        pad. ``imvt::stack_of`` refuses a W above the row's widest finger of any type in the stack.
-       The sizing sweep's search over chains comes with rdbuf_2 and latch_p_1.
+       The sizing engine (``benches/sizing``) takes a range of chains per stack from each cell's
+       description. nand3_1 keeps one chain, because its builder draws one pfet column over each
+       stack gate in five sites.
      - The stack points of ``signoff/primitives.toml`` at one, two and three chains, the device
-       check's chain count, and ``tests/stack.test``.
+       check's chain count, ``tests/stack.test``, and ``tests/sizing.test``. The edges bench on
+       rdbuf_2 and latch_p_1 is pending with those cells.
    * - 23
      - A stack device of W 0.84 um and nf 2 needs li1 straps on its inner nodes (li.1 plus li.3
        on both sides, 0.51 um) where 0.33 um lies between contacted gates, and netgen merges
@@ -236,8 +243,9 @@ Findings of the design review
        ``imvt::netlist::chains`` groups a netlist's devices into chains from the output to the
        rail and refuses a fingered device in a series chain, naming li.3.
      - ``tests/netlist.test`` (fingered and multiplied stack devices, and every netlist that
-       cannot be grouped), lvs of the stack points, and the demonstration cell, which is drawn
-       from its exported netlist.
+       cannot be grouped), ``tests/build.test`` (a fingered stack device and a fingered pull-up
+       pfet of nand3_1 refused), lvs of the stack points, and lvs of the three nand3_1 cells,
+       whose schematics hold one nf=1 instance per stack device.
    * - 24
      - A pad's poly spans 1.025 to 1.355 um, and a neighbouring column of another net at 0.36 um
        pitch broke poly.2 in Magic. A column with nfet and pfet gates on different nets leaves
@@ -252,8 +260,9 @@ Findings of the design review
        No library cell has a split column yet (latch_p_1 and rdbuf_2 will).
      - ``tests/stack.test`` (pads at poly.2 and one grid step under it, along and corner to
        corner, and a split column in Magic's full rules with each pad 0.42 um from the other
-       net's end cap and one grid step closer refused), and drc of the stack points and the
-       demonstration cell.
+       net's end cap and one grid step closer refused), drc of the stack points and the
+       demonstration cell, and drc and abutment of the three nand3_1 cells, whose pads the
+       builder checks against the pull-up's columns.
    * - 25
      - Three contacted gates need 0.27 + 0.53 + 0.45 + 0.66 = 1.91 um (2.0 um with a threshold
        change), against the plan's four sites (1.84 um).
@@ -262,8 +271,9 @@ Findings of the design review
        needs 2.09 um and takes five sites (2.3 um): its diffusion starts at 0.23 um instead of
        diff_side_edge, so that the output's li1 crosses the contact track on the first li1 track
        with li.3 to the first pad.
-     - The demonstration section of ``reports/primitive_sweep.md``, rebuilt in every CI run, and
-       drc and lvs of ``demo_nand3_llh`` in ``signoff/primitives.toml``.
+     - The LEF of the three nand3_1 cells (five sites, 2.3 um, held by the lef check and
+       ``[[rebuilt]]``), ``tests/build.test`` (a nand3 that would need a sixth site is refused),
+       and the demonstration section of ``reports/primitive_sweep.md``.
 
    * - 26
      - With the fast pull-up, three pfet_01v8 leak at least 355 pA in the all-ones vector, so at
@@ -665,3 +675,34 @@ Findings while drawing
        cells or wires of its own, and an image left blank.
      - ``tests/tour.test`` (stand-in blocks, and the picture that ``make`` drew after the routed
        GDS).
+   * - D28
+     - The flavours deck named the input vectors of each cell 000 to 111 in a ``setcs`` list, which
+       ngspice reads as numbers, so 001 became 1 and every cell with two or more inputs failed the
+       flavours bench ('RHS ... i(vdd_imvt_f__nand3_1_1) invalid').
+     - high
+     - Each vector is named by its pins and levels (A1B0C1), as the side states are.
+     - ``tests/bench_decks.test`` (the vector names of the stand-in NAND3 and XOR2 cells) and the
+       flavours bench of ``signoff/central.toml`` on the three nand3_1 cells.
+   * - D29
+     - ngspice's operating point on a sizing deck of many candidates at gmin 1e-15 S ended on wrong
+       points, such as a supply current of -30 nA.
+     - medium
+     - The sizing engine solves each input vector with a shunt of 1e14 and 5e13 ohm on every node
+       (``rshunt``) and extrapolates to no shunt. The second simulation of the picks agrees within
+       0.5%.
+     - ``tests/sizing_cross.test`` (leakage of each pick from the schematic's own netlist, alone
+       in its deck) and the engine's log cases in ``tests/cases/sizing_logs/``.
+   * - D30
+     - The fast nand3_1, centred before layout at +8.5% at tt and -22.7% at ss, measures 10.7% at
+       tt and 22.5% at ss after extraction, because layout widens the gap between the corners.
+     - medium
+     - None yet. The engine centres on the schematic, and a pick re-centred on the extracted cell
+       needs the search to run on extracted netlists. The band stays a listed miss
+       (``central:spec:imvt_f__nand3_1_edge_band_tt``).
+     - The edges bench rows of ``signoff/central.toml``.
+   * - D31
+     - ``tests/fet.test`` read each cell's devices of one polarity as one ``imvt::fet`` and stopped
+       on the mixed-type stack of the first nand3_1 schematic.
+     - low
+     - The test draws every device type, W and L of each cell with its fingers added up.
+     - ``tests/fet.test``.

@@ -28,13 +28,21 @@ in `doc/design_review.rst`.
 | imvt_f__inv_1 | Y = !A | 3 | nfet_01v8_lvt 1 x 0.42, pfet_01v8 2 x 0.615 | 10 |
 | imvt_m__inv_1 | Y = !A | 3 | nfet_01v8 1 x 0.49, pfet_01v8 2 x 0.61 | 10 |
 | imvt_s__inv_1 | Y = !A | 4 | nfet_01v8 1 x 0.42, pfet_01v8_hvt 3 x 0.435 | 10 |
+| imvt_f__nand3_1 | Y = !(A & B & C) | 5 | nfet_01v8_lvt LLL 1 x 0.42, pfet_01v8 3 x 0.58 in parallel | 10 |
+| imvt_m__nand3_1 | Y = !(A & B & C) | 5 | nfet_01v8 HHH 1 x 0.455, pfet_01v8 3 x 0.49 in parallel | 10 |
+| imvt_s__nand3_1 | Y = !(A & B & C) | 5 | nfet_01v8 HHH 1 x 0.46, pfet_01v8_hvt 3 x 0.48 in parallel | 10 |
 | imvt__tap_1 | ptap to VGND, ntap to VPWR | 1 | none | none |
 | imvt__fill_1 | none | 1 | none | none |
 | imvt__fill_2 | none | 2 | none | none |
 
-The sizes come from the pre-layout sweep in `benches/sizing/` (`make sizes`), whose report is
-`reports/inv_1_sizing.md`. What the specification asks and is not built or met yet is listed in
-`signoff/pending`.
+A nand3_1 stack is named from the output to the rail (L for nfet_01v8_lvt, H for nfet_01v8). Input
+A sits nearest Y, B in the middle and C at VGND, and each input has one pfet from Y to VPWR. The
+three nand3_1 cells take five sites (2.3 um), with 2.005 um of diffusion and diff_side_edge. A
+stack that changes threshold would take 2.09 um, because lvtn.3b spaces its gates, and still fits.
+
+The sizes come from the pre-layout sizing engine in `benches/sizing/` (`make sizes`), whose
+reports are `reports/inv_1_sizing.md` and `reports/nand3_1_sizing.md`. What the specification
+asks and is not built or met yet is listed in `signoff/pending`.
 
 ## Tools
 
@@ -49,7 +57,7 @@ failing item is on `signoff/pending`, so nothing is released from such a run.
 
 On a fresh machine, from the top of a clone:
 
-    make          # the track check, netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog, the benches, the sizing sweep, the tours, their pictures and the primitive sweep
+    make          # the track check, netlists, layouts, LEF, the conformance and tie checks, Liberty, Verilog, the benches, the sizing engine, the tours, their pictures and the primitive sweep
     make test     # every signoff configuration in order, the central report, the sweep's device check, then the unit tests
 
 `make test` signs off `signoff/central.toml`, then `signoff/models.toml` and then
@@ -60,9 +68,9 @@ what is missing, prints `signoff/pending` and calls `make test`.
 
 Everything that `make` writes goes under `build/`. Committed LEF (`lef/`), Liberty (`lib/`),
 Verilog (`verilog/`), bench decks (`benches/edges.sp`, `benches/flavours.sp`) and the sizing
-report (`reports/inv_1_sizing.md`) must equal the rebuilt ones, Liberty figures within 1%. After
+reports (`reports/*_sizing.md`) must equal the rebuilt ones, Liberty figures within 1%. After
 a change to a builder, a schematic, the template, the cell table, the characteriser or the sizing
-sweep, run `make update-views` and commit what it copies.
+engine, run `make update-views` and commit what it copies.
 
 A change to one cell's schematic or layout extracts and characterises that cell alone. Each cell
 is extracted into `build/extract/CELL/`, and its netlist in `build/extracted/` is replaced only
@@ -74,8 +82,8 @@ and offsets of `tech/template.tcl` equal the PITCH and OFFSET of the tech LEF th
 scripts/tracks.tcl TECH_LEF [TEMPLATE]`).
 
 Each cell's devices (type, W, L and fingers) are written only in its schematic, and the builders
-read them from the netlist that xschem exports. When the sweep picks new sizes, edit the
-schematics to match the devices listed in the report, because `tests/sizing.test` holds each
+read them from the netlist that xschem exports. When the sizing engine picks new sizes, edit the
+schematics to match the devices listed in its reports, because `tests/sizing.test` holds each
 schematic to them.
 
 ## Primitive sweep
@@ -133,6 +141,28 @@ LLH pull-down and three pfet_01v8 in parallel (`imvt::parallel`), drawn by `magi
 its exported netlist. It is no library cell, and `signoff/primitives.toml` judges it as a row cell
 between taps of `imvt__tap_1`. `reports/primitive_sweep.md` gives its width and what set it.
 
+## Sizing
+
+`make sizes` runs the sizing engine (`benches/sizing/`), which picks each flavour's devices
+before layout and writes `reports/CELL_sizing.md` for every cell that `benches/sizing/cells.tcl`
+describes. A description gives the range of chains or fingers on each side and the builder's
+site count. The device groups, their inputs and the order of each stack come from the fast
+flavour's exported netlist, and the arcs, side states and input vectors from the cell table, so a
+new cell is a line or two.
+
+The fast flavour keeps its pull-down at one chain of its widest finger and searches the pull-up
+for the centred band, the one whose larger band-to-limit ratio over tt and ss is least. Its pin
+capacitance, measured as the characteriser measures it (charge over swing), is the target of
+every other assignment, which must hold each pin within 5% (`gate_width_tolerance`) at both
+corners. Each round gives every assignment at most four candidates, placed by interpolation
+towards the zero of the centring, and all candidates of a round share one ngspice run per
+corner. The mixed flavour is the assignment with the least mean leakage whose worst arc is at
+most 1.2 times the fast cell's and whose leakage is at most 0.99 times, at both corners. For
+nand3_1 the engine sizes the fast and slow flavours and the six mixed assignments of "Design of
+Mixed Gates for Leakage Reduction", sections 4.2 and 4.3 (pfet_01v8 or pfet_01v8_hvt in parallel
+over an LLL, LLH, LHH or HHH stack). `tests/sizing_cross.test` simulates each pick again from the
+schematic's own netlist.
+
 ## Characterisation
 
 The characteriser (`char/`) simulates the netlist that `signoff extract` writes for each cell
@@ -140,7 +170,7 @@ The characteriser (`char/`) simulates the netlist that `signoff extract` writes 
 corner. The corners are those of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 The spec point is written once, in the cell table (`char/cells.tcl`): a straight input ramp of
 0.1 ns between the 20 and 80% thresholds, delays at 50%, and each cell's spec load (10 fF, and
-20 fF for rdbuf_2). The table of built cells gives each cell's own load. The characteriser, the benches, the sizing sweep and the
+20 fF for rdbuf_2). The table of built cells gives each cell's own load. The characteriser, the benches, the sizing engine and the
 central report read it there. A delay is that of the slowest side state that the arc allows. Pin
 capacitance is the charge over the swing at the cell's spec point, and leakage is given per input
 state. The internal energy of an edge is what the supply delivers less leakage and, on a rising
