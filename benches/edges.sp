@@ -27,10 +27,40 @@ VIN_imvt_s__inv_1_A in imvt_s__inv_1_A_in 0
 Ximvt_s__inv_1_A imvt_s__inv_1_A_in 0 0 vpwr vpwr imvt_s__inv_1_A imvt_s__inv_1
 Cimvt_s__inv_1_A imvt_s__inv_1_A 0 10f
 
+VIN_imvt_f__nand3_1_A_B1C1 in imvt_f__nand3_1_A_B1C1_in 0
+Ximvt_f__nand3_1_A_B1C1 imvt_f__nand3_1_A_B1C1_in vpwr vpwr 0 0 vpwr vpwr imvt_f__nand3_1_A_B1C1 imvt_f__nand3_1
+Cimvt_f__nand3_1_A_B1C1 imvt_f__nand3_1_A_B1C1 0 10f
+VIN_imvt_f__nand3_1_B_A1C1 in imvt_f__nand3_1_B_A1C1_in 0
+Ximvt_f__nand3_1_B_A1C1 vpwr imvt_f__nand3_1_B_A1C1_in vpwr 0 0 vpwr vpwr imvt_f__nand3_1_B_A1C1 imvt_f__nand3_1
+Cimvt_f__nand3_1_B_A1C1 imvt_f__nand3_1_B_A1C1 0 10f
+VIN_imvt_f__nand3_1_C_A1B1 in imvt_f__nand3_1_C_A1B1_in 0
+Ximvt_f__nand3_1_C_A1B1 vpwr vpwr imvt_f__nand3_1_C_A1B1_in 0 0 vpwr vpwr imvt_f__nand3_1_C_A1B1 imvt_f__nand3_1
+Cimvt_f__nand3_1_C_A1B1 imvt_f__nand3_1_C_A1B1 0 10f
+
+VIN_imvt_m__nand3_1_A_B1C1 in imvt_m__nand3_1_A_B1C1_in 0
+Ximvt_m__nand3_1_A_B1C1 imvt_m__nand3_1_A_B1C1_in vpwr vpwr 0 0 vpwr vpwr imvt_m__nand3_1_A_B1C1 imvt_m__nand3_1
+Cimvt_m__nand3_1_A_B1C1 imvt_m__nand3_1_A_B1C1 0 10f
+VIN_imvt_m__nand3_1_B_A1C1 in imvt_m__nand3_1_B_A1C1_in 0
+Ximvt_m__nand3_1_B_A1C1 vpwr imvt_m__nand3_1_B_A1C1_in vpwr 0 0 vpwr vpwr imvt_m__nand3_1_B_A1C1 imvt_m__nand3_1
+Cimvt_m__nand3_1_B_A1C1 imvt_m__nand3_1_B_A1C1 0 10f
+VIN_imvt_m__nand3_1_C_A1B1 in imvt_m__nand3_1_C_A1B1_in 0
+Ximvt_m__nand3_1_C_A1B1 vpwr vpwr imvt_m__nand3_1_C_A1B1_in 0 0 vpwr vpwr imvt_m__nand3_1_C_A1B1 imvt_m__nand3_1
+Cimvt_m__nand3_1_C_A1B1 imvt_m__nand3_1_C_A1B1 0 10f
+
+VIN_imvt_s__nand3_1_A_B1C1 in imvt_s__nand3_1_A_B1C1_in 0
+Ximvt_s__nand3_1_A_B1C1 imvt_s__nand3_1_A_B1C1_in vpwr vpwr 0 0 vpwr vpwr imvt_s__nand3_1_A_B1C1 imvt_s__nand3_1
+Cimvt_s__nand3_1_A_B1C1 imvt_s__nand3_1_A_B1C1 0 10f
+VIN_imvt_s__nand3_1_B_A1C1 in imvt_s__nand3_1_B_A1C1_in 0
+Ximvt_s__nand3_1_B_A1C1 vpwr imvt_s__nand3_1_B_A1C1_in vpwr 0 0 vpwr vpwr imvt_s__nand3_1_B_A1C1 imvt_s__nand3_1
+Cimvt_s__nand3_1_B_A1C1 imvt_s__nand3_1_B_A1C1 0 10f
+VIN_imvt_s__nand3_1_C_A1B1 in imvt_s__nand3_1_C_A1B1_in 0
+Ximvt_s__nand3_1_C_A1B1 vpwr vpwr imvt_s__nand3_1_C_A1B1_in 0 0 vpwr vpwr imvt_s__nand3_1_C_A1B1 imvt_s__nand3_1
+Cimvt_s__nand3_1_C_A1B1 imvt_s__nand3_1_C_A1B1 0 10f
+
 .control
 set num_threads=1
-setcs cells = ( imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 )
-setcs arcs = ( imvt_f__inv_1 A imvt_f__inv_1_A imvt_m__inv_1 A imvt_m__inv_1_A imvt_s__inv_1 A imvt_s__inv_1_A )
+setcs cells = ( imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 imvt_f__nand3_1 imvt_m__nand3_1 imvt_s__nand3_1 )
+setcs arcs = ( imvt_f__inv_1 A imvt_f__inv_1_A imvt_m__inv_1 A imvt_m__inv_1_A imvt_s__inv_1 A imvt_s__inv_1_A imvt_f__nand3_1 A imvt_f__nand3_1_A_B1C1 imvt_f__nand3_1 B imvt_f__nand3_1_B_A1C1 imvt_f__nand3_1 C imvt_f__nand3_1_C_A1B1 imvt_m__nand3_1 A imvt_m__nand3_1_A_B1C1 imvt_m__nand3_1 B imvt_m__nand3_1_B_A1C1 imvt_m__nand3_1 C imvt_m__nand3_1_C_A1B1 imvt_s__nand3_1 A imvt_s__nand3_1_A_B1C1 imvt_s__nand3_1 B imvt_s__nand3_1_B_A1C1 imvt_s__nand3_1 C imvt_s__nand3_1_C_A1B1 )
 let half = supply * 0.5
 
 tran 1p 4.2n

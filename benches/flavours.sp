@@ -23,30 +23,102 @@ Cimvt_m__inv_1_A imvt_m__inv_1_A 0 10f
 Ximvt_s__inv_1_A in 0 0 vpwr vpwr imvt_s__inv_1_A imvt_s__inv_1
 Cimvt_s__inv_1_A imvt_s__inv_1_A 0 10f
 
+Ximvt_f__nand3_1_A_B1C1 in vpwr vpwr 0 0 vpwr vpwr imvt_f__nand3_1_A_B1C1 imvt_f__nand3_1
+Cimvt_f__nand3_1_A_B1C1 imvt_f__nand3_1_A_B1C1 0 10f
+Ximvt_f__nand3_1_B_A1C1 vpwr in vpwr 0 0 vpwr vpwr imvt_f__nand3_1_B_A1C1 imvt_f__nand3_1
+Cimvt_f__nand3_1_B_A1C1 imvt_f__nand3_1_B_A1C1 0 10f
+Ximvt_f__nand3_1_C_A1B1 vpwr vpwr in 0 0 vpwr vpwr imvt_f__nand3_1_C_A1B1 imvt_f__nand3_1
+Cimvt_f__nand3_1_C_A1B1 imvt_f__nand3_1_C_A1B1 0 10f
+
+Ximvt_m__nand3_1_A_B1C1 in vpwr vpwr 0 0 vpwr vpwr imvt_m__nand3_1_A_B1C1 imvt_m__nand3_1
+Cimvt_m__nand3_1_A_B1C1 imvt_m__nand3_1_A_B1C1 0 10f
+Ximvt_m__nand3_1_B_A1C1 vpwr in vpwr 0 0 vpwr vpwr imvt_m__nand3_1_B_A1C1 imvt_m__nand3_1
+Cimvt_m__nand3_1_B_A1C1 imvt_m__nand3_1_B_A1C1 0 10f
+Ximvt_m__nand3_1_C_A1B1 vpwr vpwr in 0 0 vpwr vpwr imvt_m__nand3_1_C_A1B1 imvt_m__nand3_1
+Cimvt_m__nand3_1_C_A1B1 imvt_m__nand3_1_C_A1B1 0 10f
+
+Ximvt_s__nand3_1_A_B1C1 in vpwr vpwr 0 0 vpwr vpwr imvt_s__nand3_1_A_B1C1 imvt_s__nand3_1
+Cimvt_s__nand3_1_A_B1C1 imvt_s__nand3_1_A_B1C1 0 10f
+Ximvt_s__nand3_1_B_A1C1 vpwr in vpwr 0 0 vpwr vpwr imvt_s__nand3_1_B_A1C1 imvt_s__nand3_1
+Cimvt_s__nand3_1_B_A1C1 imvt_s__nand3_1_B_A1C1 0 10f
+Ximvt_s__nand3_1_C_A1B1 vpwr vpwr in 0 0 vpwr vpwr imvt_s__nand3_1_C_A1B1 imvt_s__nand3_1
+Cimvt_s__nand3_1_C_A1B1 imvt_s__nand3_1_C_A1B1 0 10f
+
 * INPUT VECTORS
 * One instance per cell and input vector, each with its own supply VDD_CELL_VECTOR, where VECTOR
-* gives the inputs in the cell table's order. Inputs sit on the rails.
-VDD_imvt_f__inv_1_0 vpwr_imvt_f__inv_1_0 0 {vdd}
-Xleak_imvt_f__inv_1_0 0 0 0 vpwr_imvt_f__inv_1_0 vpwr_imvt_f__inv_1_0 leak_imvt_f__inv_1_0 imvt_f__inv_1
-VDD_imvt_f__inv_1_1 vpwr_imvt_f__inv_1_1 0 {vdd}
-Xleak_imvt_f__inv_1_1 vpwr 0 0 vpwr_imvt_f__inv_1_1 vpwr_imvt_f__inv_1_1 leak_imvt_f__inv_1_1 imvt_f__inv_1
+* names each input and its level in the cell table's order (A1B0C1). Inputs sit on the rails.
+VDD_imvt_f__inv_1_A0 vpwr_imvt_f__inv_1_A0 0 {vdd}
+Xleak_imvt_f__inv_1_A0 0 0 0 vpwr_imvt_f__inv_1_A0 vpwr_imvt_f__inv_1_A0 leak_imvt_f__inv_1_A0 imvt_f__inv_1
+VDD_imvt_f__inv_1_A1 vpwr_imvt_f__inv_1_A1 0 {vdd}
+Xleak_imvt_f__inv_1_A1 vpwr 0 0 vpwr_imvt_f__inv_1_A1 vpwr_imvt_f__inv_1_A1 leak_imvt_f__inv_1_A1 imvt_f__inv_1
 
-VDD_imvt_m__inv_1_0 vpwr_imvt_m__inv_1_0 0 {vdd}
-Xleak_imvt_m__inv_1_0 0 0 0 vpwr_imvt_m__inv_1_0 vpwr_imvt_m__inv_1_0 leak_imvt_m__inv_1_0 imvt_m__inv_1
-VDD_imvt_m__inv_1_1 vpwr_imvt_m__inv_1_1 0 {vdd}
-Xleak_imvt_m__inv_1_1 vpwr 0 0 vpwr_imvt_m__inv_1_1 vpwr_imvt_m__inv_1_1 leak_imvt_m__inv_1_1 imvt_m__inv_1
+VDD_imvt_m__inv_1_A0 vpwr_imvt_m__inv_1_A0 0 {vdd}
+Xleak_imvt_m__inv_1_A0 0 0 0 vpwr_imvt_m__inv_1_A0 vpwr_imvt_m__inv_1_A0 leak_imvt_m__inv_1_A0 imvt_m__inv_1
+VDD_imvt_m__inv_1_A1 vpwr_imvt_m__inv_1_A1 0 {vdd}
+Xleak_imvt_m__inv_1_A1 vpwr 0 0 vpwr_imvt_m__inv_1_A1 vpwr_imvt_m__inv_1_A1 leak_imvt_m__inv_1_A1 imvt_m__inv_1
 
-VDD_imvt_s__inv_1_0 vpwr_imvt_s__inv_1_0 0 {vdd}
-Xleak_imvt_s__inv_1_0 0 0 0 vpwr_imvt_s__inv_1_0 vpwr_imvt_s__inv_1_0 leak_imvt_s__inv_1_0 imvt_s__inv_1
-VDD_imvt_s__inv_1_1 vpwr_imvt_s__inv_1_1 0 {vdd}
-Xleak_imvt_s__inv_1_1 vpwr 0 0 vpwr_imvt_s__inv_1_1 vpwr_imvt_s__inv_1_1 leak_imvt_s__inv_1_1 imvt_s__inv_1
+VDD_imvt_s__inv_1_A0 vpwr_imvt_s__inv_1_A0 0 {vdd}
+Xleak_imvt_s__inv_1_A0 0 0 0 vpwr_imvt_s__inv_1_A0 vpwr_imvt_s__inv_1_A0 leak_imvt_s__inv_1_A0 imvt_s__inv_1
+VDD_imvt_s__inv_1_A1 vpwr_imvt_s__inv_1_A1 0 {vdd}
+Xleak_imvt_s__inv_1_A1 vpwr 0 0 vpwr_imvt_s__inv_1_A1 vpwr_imvt_s__inv_1_A1 leak_imvt_s__inv_1_A1 imvt_s__inv_1
+
+VDD_imvt_f__nand3_1_A0B0C0 vpwr_imvt_f__nand3_1_A0B0C0 0 {vdd}
+Xleak_imvt_f__nand3_1_A0B0C0 0 0 0 0 0 vpwr_imvt_f__nand3_1_A0B0C0 vpwr_imvt_f__nand3_1_A0B0C0 leak_imvt_f__nand3_1_A0B0C0 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A0B0C1 vpwr_imvt_f__nand3_1_A0B0C1 0 {vdd}
+Xleak_imvt_f__nand3_1_A0B0C1 0 0 vpwr 0 0 vpwr_imvt_f__nand3_1_A0B0C1 vpwr_imvt_f__nand3_1_A0B0C1 leak_imvt_f__nand3_1_A0B0C1 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A0B1C0 vpwr_imvt_f__nand3_1_A0B1C0 0 {vdd}
+Xleak_imvt_f__nand3_1_A0B1C0 0 vpwr 0 0 0 vpwr_imvt_f__nand3_1_A0B1C0 vpwr_imvt_f__nand3_1_A0B1C0 leak_imvt_f__nand3_1_A0B1C0 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A0B1C1 vpwr_imvt_f__nand3_1_A0B1C1 0 {vdd}
+Xleak_imvt_f__nand3_1_A0B1C1 0 vpwr vpwr 0 0 vpwr_imvt_f__nand3_1_A0B1C1 vpwr_imvt_f__nand3_1_A0B1C1 leak_imvt_f__nand3_1_A0B1C1 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A1B0C0 vpwr_imvt_f__nand3_1_A1B0C0 0 {vdd}
+Xleak_imvt_f__nand3_1_A1B0C0 vpwr 0 0 0 0 vpwr_imvt_f__nand3_1_A1B0C0 vpwr_imvt_f__nand3_1_A1B0C0 leak_imvt_f__nand3_1_A1B0C0 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A1B0C1 vpwr_imvt_f__nand3_1_A1B0C1 0 {vdd}
+Xleak_imvt_f__nand3_1_A1B0C1 vpwr 0 vpwr 0 0 vpwr_imvt_f__nand3_1_A1B0C1 vpwr_imvt_f__nand3_1_A1B0C1 leak_imvt_f__nand3_1_A1B0C1 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A1B1C0 vpwr_imvt_f__nand3_1_A1B1C0 0 {vdd}
+Xleak_imvt_f__nand3_1_A1B1C0 vpwr vpwr 0 0 0 vpwr_imvt_f__nand3_1_A1B1C0 vpwr_imvt_f__nand3_1_A1B1C0 leak_imvt_f__nand3_1_A1B1C0 imvt_f__nand3_1
+VDD_imvt_f__nand3_1_A1B1C1 vpwr_imvt_f__nand3_1_A1B1C1 0 {vdd}
+Xleak_imvt_f__nand3_1_A1B1C1 vpwr vpwr vpwr 0 0 vpwr_imvt_f__nand3_1_A1B1C1 vpwr_imvt_f__nand3_1_A1B1C1 leak_imvt_f__nand3_1_A1B1C1 imvt_f__nand3_1
+
+VDD_imvt_m__nand3_1_A0B0C0 vpwr_imvt_m__nand3_1_A0B0C0 0 {vdd}
+Xleak_imvt_m__nand3_1_A0B0C0 0 0 0 0 0 vpwr_imvt_m__nand3_1_A0B0C0 vpwr_imvt_m__nand3_1_A0B0C0 leak_imvt_m__nand3_1_A0B0C0 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A0B0C1 vpwr_imvt_m__nand3_1_A0B0C1 0 {vdd}
+Xleak_imvt_m__nand3_1_A0B0C1 0 0 vpwr 0 0 vpwr_imvt_m__nand3_1_A0B0C1 vpwr_imvt_m__nand3_1_A0B0C1 leak_imvt_m__nand3_1_A0B0C1 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A0B1C0 vpwr_imvt_m__nand3_1_A0B1C0 0 {vdd}
+Xleak_imvt_m__nand3_1_A0B1C0 0 vpwr 0 0 0 vpwr_imvt_m__nand3_1_A0B1C0 vpwr_imvt_m__nand3_1_A0B1C0 leak_imvt_m__nand3_1_A0B1C0 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A0B1C1 vpwr_imvt_m__nand3_1_A0B1C1 0 {vdd}
+Xleak_imvt_m__nand3_1_A0B1C1 0 vpwr vpwr 0 0 vpwr_imvt_m__nand3_1_A0B1C1 vpwr_imvt_m__nand3_1_A0B1C1 leak_imvt_m__nand3_1_A0B1C1 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A1B0C0 vpwr_imvt_m__nand3_1_A1B0C0 0 {vdd}
+Xleak_imvt_m__nand3_1_A1B0C0 vpwr 0 0 0 0 vpwr_imvt_m__nand3_1_A1B0C0 vpwr_imvt_m__nand3_1_A1B0C0 leak_imvt_m__nand3_1_A1B0C0 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A1B0C1 vpwr_imvt_m__nand3_1_A1B0C1 0 {vdd}
+Xleak_imvt_m__nand3_1_A1B0C1 vpwr 0 vpwr 0 0 vpwr_imvt_m__nand3_1_A1B0C1 vpwr_imvt_m__nand3_1_A1B0C1 leak_imvt_m__nand3_1_A1B0C1 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A1B1C0 vpwr_imvt_m__nand3_1_A1B1C0 0 {vdd}
+Xleak_imvt_m__nand3_1_A1B1C0 vpwr vpwr 0 0 0 vpwr_imvt_m__nand3_1_A1B1C0 vpwr_imvt_m__nand3_1_A1B1C0 leak_imvt_m__nand3_1_A1B1C0 imvt_m__nand3_1
+VDD_imvt_m__nand3_1_A1B1C1 vpwr_imvt_m__nand3_1_A1B1C1 0 {vdd}
+Xleak_imvt_m__nand3_1_A1B1C1 vpwr vpwr vpwr 0 0 vpwr_imvt_m__nand3_1_A1B1C1 vpwr_imvt_m__nand3_1_A1B1C1 leak_imvt_m__nand3_1_A1B1C1 imvt_m__nand3_1
+
+VDD_imvt_s__nand3_1_A0B0C0 vpwr_imvt_s__nand3_1_A0B0C0 0 {vdd}
+Xleak_imvt_s__nand3_1_A0B0C0 0 0 0 0 0 vpwr_imvt_s__nand3_1_A0B0C0 vpwr_imvt_s__nand3_1_A0B0C0 leak_imvt_s__nand3_1_A0B0C0 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A0B0C1 vpwr_imvt_s__nand3_1_A0B0C1 0 {vdd}
+Xleak_imvt_s__nand3_1_A0B0C1 0 0 vpwr 0 0 vpwr_imvt_s__nand3_1_A0B0C1 vpwr_imvt_s__nand3_1_A0B0C1 leak_imvt_s__nand3_1_A0B0C1 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A0B1C0 vpwr_imvt_s__nand3_1_A0B1C0 0 {vdd}
+Xleak_imvt_s__nand3_1_A0B1C0 0 vpwr 0 0 0 vpwr_imvt_s__nand3_1_A0B1C0 vpwr_imvt_s__nand3_1_A0B1C0 leak_imvt_s__nand3_1_A0B1C0 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A0B1C1 vpwr_imvt_s__nand3_1_A0B1C1 0 {vdd}
+Xleak_imvt_s__nand3_1_A0B1C1 0 vpwr vpwr 0 0 vpwr_imvt_s__nand3_1_A0B1C1 vpwr_imvt_s__nand3_1_A0B1C1 leak_imvt_s__nand3_1_A0B1C1 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A1B0C0 vpwr_imvt_s__nand3_1_A1B0C0 0 {vdd}
+Xleak_imvt_s__nand3_1_A1B0C0 vpwr 0 0 0 0 vpwr_imvt_s__nand3_1_A1B0C0 vpwr_imvt_s__nand3_1_A1B0C0 leak_imvt_s__nand3_1_A1B0C0 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A1B0C1 vpwr_imvt_s__nand3_1_A1B0C1 0 {vdd}
+Xleak_imvt_s__nand3_1_A1B0C1 vpwr 0 vpwr 0 0 vpwr_imvt_s__nand3_1_A1B0C1 vpwr_imvt_s__nand3_1_A1B0C1 leak_imvt_s__nand3_1_A1B0C1 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A1B1C0 vpwr_imvt_s__nand3_1_A1B1C0 0 {vdd}
+Xleak_imvt_s__nand3_1_A1B1C0 vpwr vpwr 0 0 0 vpwr_imvt_s__nand3_1_A1B1C0 vpwr_imvt_s__nand3_1_A1B1C0 leak_imvt_s__nand3_1_A1B1C0 imvt_s__nand3_1
+VDD_imvt_s__nand3_1_A1B1C1 vpwr_imvt_s__nand3_1_A1B1C1 0 {vdd}
+Xleak_imvt_s__nand3_1_A1B1C1 vpwr vpwr vpwr 0 0 vpwr_imvt_s__nand3_1_A1B1C1 vpwr_imvt_s__nand3_1_A1B1C1 leak_imvt_s__nand3_1_A1B1C1 imvt_s__nand3_1
 
 .control
 set num_threads=1
-setcs functions = ( inv_1 )
-setcs cells = ( imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 )
-setcs arcs = ( imvt_f__inv_1 A imvt_f__inv_1_A imvt_m__inv_1 A imvt_m__inv_1_A imvt_s__inv_1 A imvt_s__inv_1_A )
-setcs vectors = ( imvt_f__inv_1 0 imvt_f__inv_1 1 imvt_m__inv_1 0 imvt_m__inv_1 1 imvt_s__inv_1 0 imvt_s__inv_1 1 )
+setcs functions = ( inv_1 nand3_1 )
+setcs cells = ( imvt_f__inv_1 imvt_m__inv_1 imvt_s__inv_1 imvt_f__nand3_1 imvt_m__nand3_1 imvt_s__nand3_1 )
+setcs arcs = ( imvt_f__inv_1 A imvt_f__inv_1_A imvt_m__inv_1 A imvt_m__inv_1_A imvt_s__inv_1 A imvt_s__inv_1_A imvt_f__nand3_1 A imvt_f__nand3_1_A_B1C1 imvt_f__nand3_1 B imvt_f__nand3_1_B_A1C1 imvt_f__nand3_1 C imvt_f__nand3_1_C_A1B1 imvt_m__nand3_1 A imvt_m__nand3_1_A_B1C1 imvt_m__nand3_1 B imvt_m__nand3_1_B_A1C1 imvt_m__nand3_1 C imvt_m__nand3_1_C_A1B1 imvt_s__nand3_1 A imvt_s__nand3_1_A_B1C1 imvt_s__nand3_1 B imvt_s__nand3_1_B_A1C1 imvt_s__nand3_1 C imvt_s__nand3_1_C_A1B1 )
+setcs vectors = ( imvt_f__inv_1 A0 imvt_f__inv_1 A1 imvt_m__inv_1 A0 imvt_m__inv_1 A1 imvt_s__inv_1 A0 imvt_s__inv_1 A1 imvt_f__nand3_1 A0B0C0 imvt_f__nand3_1 A0B0C1 imvt_f__nand3_1 A0B1C0 imvt_f__nand3_1 A0B1C1 imvt_f__nand3_1 A1B0C0 imvt_f__nand3_1 A1B0C1 imvt_f__nand3_1 A1B1C0 imvt_f__nand3_1 A1B1C1 imvt_m__nand3_1 A0B0C0 imvt_m__nand3_1 A0B0C1 imvt_m__nand3_1 A0B1C0 imvt_m__nand3_1 A0B1C1 imvt_m__nand3_1 A1B0C0 imvt_m__nand3_1 A1B0C1 imvt_m__nand3_1 A1B1C0 imvt_m__nand3_1 A1B1C1 imvt_s__nand3_1 A0B0C0 imvt_s__nand3_1 A0B0C1 imvt_s__nand3_1 A0B1C0 imvt_s__nand3_1 A0B1C1 imvt_s__nand3_1 A1B0C0 imvt_s__nand3_1 A1B0C1 imvt_s__nand3_1 A1B1C0 imvt_s__nand3_1 A1B1C1 )
 let half = supply * 0.5
 
 tran 1p 4.2n

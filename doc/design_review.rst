@@ -206,8 +206,8 @@ Findings of the design review
      - Both ratios are read from the locked rows (``inv_1_mixed_delay_ratio``,
        ``inv_1_mixed_leakage_ratio``). Within a mixed assignment the pick is made among the
        sizings that meet both at every corner, and an assignment whose pick misses either is not
-       chosen. The pick is unchanged, nfet_01v8 with pfet_01v8 at a leakage ratio of 0.97 at tt
-       and 0.98 at ss (``reports/inv_1_sizing.md``, made by ``make sizing``).
+       chosen. The pick is nfet_01v8 with pfet_01v8 at a leakage ratio of 0.77 at tt and 0.83 at ss
+       before layout (``reports/inv_1_sizing.md``, made by ``make sizes``).
      - ``tests/sizing.test``: a candidate just past and just inside each ratio, the worst arc as a
        rise and as a fall, a leakage miss at tt and at ss, and a pick that the ratios decide, in
        both orders of the table.
@@ -364,10 +364,14 @@ Findings of the design review
        signoff's liberty check, which holds each specify delay within its tables' range.
    * - 38
      - The sizing engine's pin capacitance before layout sits within 5% of the fast cell's, while
-       the extracted Liberty gives +6.3% (mixed) and +8.9% (slow) for inv_1.
+       the extracted Liberty gave +6.3% (mixed) and +8.9% (slow) for inv_1.
      - medium
-     - The input-capacitance row is settled only by the Liberty's figure.
-     - ``tests/liberty.test``, whose four misses stand with the pending row
+     - The input-capacitance row is settled only by the Liberty's figure. The engine now measures
+       pin capacitance as the characteriser does, and its report sets each pick beside the
+       Liberty. The mixed inverter reads +1.0% and the nand3_1 cells at most 3.7% under the fast
+       one, while the four-site slow inverter reads +9.6%, because its third gate column adds
+       wiring (0.65 fF against 0.49 fF).
+     - ``tests/liberty.test``, whose two misses stand with the pending row
        ``imvtgen:sizing:input_capacitance``.
    * - 39
      - Central's budget share was below what its six cells cost, and characterisation grows about
@@ -457,16 +461,14 @@ Findings while drawing
        three sites hold at most 0.96 um of pfet_01v8_hvt in two columns, against 1.23 um of
        pfet_01v8 in the fast inverter.
      - high
-     - ``inv_1`` takes a fourth site for a third gate column, and the sizing sweep covers one to
+     - ``inv_1`` takes a fourth site for a third gate column, and the sizing engine searches one to
        three fingers per device and special_nfet_01v8 widths. In ``reports/inv_1_sizing.md``
-       (made by ``make sizing``) the slow inverter is still +12.9% at tt pre-layout within 5% of
-       the fast cell's gate width, and stays a listed miss (``imvtgen:sizing:imvt_s__inv_1``).
-       After extraction the edges bench measures 12.1% at tt and 5.9% at ss
-       (``reports/central.md``).
-       The low-leakage mixed candidate is 1.23 times the fast cell at tt, so the mixed inverter
-       uses nfet_01v8 and pfet_01v8.
-     - ``reports/inv_1_sizing.md`` (``make sizing``), ``tests/sizing.test``, and the edge and
-       flavour bench rows (step 2).
+       (made by ``make sizes``) the slow inverter is still +12.2% at tt before layout at the fast
+       cell's pin capacitance, and stays a listed miss (``imvtgen:sizing:imvt_s__inv_1``).
+       The low-leakage mixed assignment (nfet_01v8_lvt with pfet_01v8_hvt) misses the band and the
+       delay ratio, so the mixed inverter uses nfet_01v8 and pfet_01v8.
+     - ``reports/inv_1_sizing.md`` (``make sizes``), ``tests/sizing.test``, and the edge and
+       flavour bench rows of ``signoff/central.toml``.
    * - D7
      - A layout mutant that wired the ptap of ``imvt__tap_1`` to VPWR instead of VGND passed
        signoff's drc, abutment and lvs and the conformance test. Signoff's lvs does not judge a
@@ -487,7 +489,7 @@ Findings while drawing
        whose ``[spice]`` options read gmin=1e-12.
      - medium
      - ``signoff/central.toml`` sets gmin to 1e-15 S in its ``[spice]`` options, which signoff
-       applies to every simulation, and the characteriser and the sizing sweep read the same
+       applies to every simulation, and the characteriser and the sizing engine read the same
        options. Below 1e-15 S leakage no longer moves. The mixed-over-fast leakage ratio did not
        change.
      - ``tests/benches.test`` (a second simulation at 1e-18 S), the leakage items of signoff's
@@ -498,9 +500,11 @@ Findings while drawing
        ``imvt_s__inv_1`` over the fast cell's 2.49 fF (+6.2% and +7.1% at ss), with gate widths
        of +3.6% and +4.5%.
      - medium
-     - None yet. The sizing sweep runs before layout and has no pin capacitance to judge, so gate
-       width stays its rule, and the measured figures are listed misses until a sweep on
-       extracted cells replaces it (``imvtgen:sizing:input_capacitance``).
+     - The sizing engine measures each pin's capacitance before layout as charge over swing, as the
+       characteriser does, and holds it within 5% of the fast cell's. imvt_m__inv_1 moved from
+       0.49 / 2 x 0.61 um to 0.46 / 2 x 0.575 um and now reads +1.0% in ``lib/``. Layout adds
+       0.65 fF to the four-site slow inverter against 0.49 fF to the fast one, so it reads +9.6%
+       at tt and stays a listed miss (``imvtgen:sizing:input_capacitance``).
      - ``tests/liberty.test``, which holds every flavour's pin capacitance in ``lib/`` to the
        fast flavour's.
    * - D10

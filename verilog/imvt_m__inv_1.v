@@ -12,6 +12,6 @@ module imvt_m__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0944, 0.0921);
+        (A => Y) = (0.0978, 0.0950);
     endspecify
 endmodule

@@ -12,6 +12,6 @@ module imvt_s__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.1168, 0.1027);
+        (A => Y) = (0.1160, 0.1028);
     endspecify
 endmodule

@@ -26,8 +26,8 @@ in `doc/design_review.rst`.
 | cell | function | sites | devices (fingers x W, um) | spec load (fF) |
 |------|----------|-------|---------------------------|----------------|
 | imvt_f__inv_1 | Y = !A | 3 | nfet_01v8_lvt 1 x 0.42, pfet_01v8 2 x 0.615 | 10 |
-| imvt_m__inv_1 | Y = !A | 3 | nfet_01v8 1 x 0.49, pfet_01v8 2 x 0.61 | 10 |
-| imvt_s__inv_1 | Y = !A | 4 | nfet_01v8 1 x 0.42, pfet_01v8_hvt 3 x 0.435 | 10 |
+| imvt_m__inv_1 | Y = !A | 3 | nfet_01v8 1 x 0.46, pfet_01v8 2 x 0.575 | 10 |
+| imvt_s__inv_1 | Y = !A | 4 | nfet_01v8 1 x 0.42, pfet_01v8_hvt 3 x 0.44 | 10 |
 | imvt_f__nand3_1 | Y = !(A & B & C) | 5 | nfet_01v8_lvt LLL 1 x 0.42, pfet_01v8 3 x 0.58 in parallel | 10 |
 | imvt_m__nand3_1 | Y = !(A & B & C) | 5 | nfet_01v8 HHH 1 x 0.455, pfet_01v8 3 x 0.49 in parallel | 10 |
 | imvt_s__nand3_1 | Y = !(A & B & C) | 5 | nfet_01v8 HHH 1 x 0.46, pfet_01v8_hvt 3 x 0.48 in parallel | 10 |

@@ -76,8 +76,8 @@ The engine reads what each flavour's exported schematic holds and measures it be
 | cell | schematic | pick | band tt / ss (%) | capacitance (%) | result |
 |---|---|---|---|---|---|
 | imvt_f__inv_1 | L/L 1x0.42/2x0.615 | L/L 1x0.42/2x0.615 | +7.9 / -9.1 | +0.0 | holds the pick |
-| imvt_m__inv_1 | L/H 1x0.49/2x0.61 | L/H 1x0.46/2x0.575 | +3.7 / -10.3 | +7.8 | differs: capacitance +7.8%, past 5% |
-| imvt_s__inv_1 | H/H 1x0.42/3x0.435 | H/H 1x0.42/3x0.44 | +12.9 / +6.7 | +3.2 | differs: band +12.9% at tt |
+| imvt_m__inv_1 | L/H 1x0.46/2x0.575 | L/H 1x0.46/2x0.575 | +4.2 / -10.9 | +1.3 | holds the pick |
+| imvt_s__inv_1 | H/H 1x0.42/3x0.44 | H/H 1x0.42/3x0.44 | +12.2 / +5.6 | +4.0 | holds the pick |
 
 ## Input capacitance before and after layout
 
@@ -87,21 +87,21 @@ The Liberty in lib/ is characterised on the extracted cells with the same defini
 |---|---|---|---|---|---|---|---|---|---|
 | imvt_f__inv_1 | 3 | A | tt | 1.994 | 2.487 | 0.492 | +0.0 | +0.0 | within 5% before and after |
 | imvt_f__inv_1 | 3 | A | ss | 1.960 | 2.452 | 0.493 | +0.0 | +0.0 | within 5% before and after |
-| imvt_m__inv_1 | 3 | A | tt | 2.149 | 2.643 | 0.494 | +7.8 | +6.3 | past 5% before layout, in the devices |
-| imvt_m__inv_1 | 3 | A | ss | 2.110 | 2.604 | 0.494 | +7.7 | +6.2 | past 5% before layout, in the devices |
-| imvt_s__inv_1 | 4 | A | tt | 2.058 | 2.709 | 0.651 | +3.2 | +8.9 | layout adds +0.159 fF against the fast cell's pin |
-| imvt_s__inv_1 | 4 | A | ss | 1.973 | 2.626 | 0.653 | +0.7 | +7.1 | layout adds +0.160 fF against the fast cell's pin |
+| imvt_m__inv_1 | 3 | A | tt | 2.020 | 2.511 | 0.491 | +1.3 | +1.0 | within 5% before and after |
+| imvt_m__inv_1 | 3 | A | ss | 1.982 | 2.473 | 0.491 | +1.2 | +0.9 | within 5% before and after |
+| imvt_s__inv_1 | 4 | A | tt | 2.075 | 2.726 | 0.652 | +4.0 | +9.6 | layout adds +0.159 fF against the fast cell's pin |
+| imvt_s__inv_1 | 4 | A | ss | 1.990 | 2.643 | 0.653 | +1.6 | +7.8 | layout adds +0.160 fF against the fast cell's pin |
 
 The picks after layout follow from what layout added to the drawn flavours of the same site count, the mean where two give it. The search itself holds the pre-layout figure.
 
 | cell | sites | pin | corner | pre-layout (fF) | layout adds (fF) | estimate after layout (fF) | against the fast pick after layout (%) |
 |---|---|---|---|---|---|---|---|
-| imvt_f__inv_1 | 3 | A | tt | 1.994 | 0.493 | 2.487 | +0.0 |
-| imvt_f__inv_1 | 3 | A | ss | 1.960 | 0.493 | 2.453 | +0.0 |
-| imvt_m__inv_1 | 3 | A | tt | 2.020 | 0.493 | 2.514 | +1.1 |
-| imvt_m__inv_1 | 3 | A | ss | 1.982 | 0.493 | 2.476 | +0.9 |
-| imvt_s__inv_1 | 4 | A | tt | 2.075 | 0.651 | 2.726 | +9.6 |
-| imvt_s__inv_1 | 4 | A | ss | 1.990 | 0.653 | 2.643 | +7.7 |
+| imvt_f__inv_1 | 3 | A | tt | 1.994 | 0.492 | 2.486 | +0.0 |
+| imvt_f__inv_1 | 3 | A | ss | 1.960 | 0.492 | 2.452 | +0.0 |
+| imvt_m__inv_1 | 3 | A | tt | 2.020 | 0.492 | 2.512 | +1.1 |
+| imvt_m__inv_1 | 3 | A | ss | 1.982 | 0.492 | 2.474 | +0.9 |
+| imvt_s__inv_1 | 4 | A | tt | 2.075 | 0.652 | 2.726 | +9.7 |
+| imvt_s__inv_1 | 4 | A | ss | 1.990 | 0.653 | 2.643 | +7.8 |
 
 ## Search
 
