@@ -233,6 +233,15 @@ test benches-edges-stuck "an output that never crosses half the supply leaves ou
         [near [figure $figures imvt_f__inv_1_band_pct] [expr {100.0 / 3}] 0.5] [dict exists $figures imvt_s__inv_1_band_pct]
 } -result {0 0 0 1 1 1}
 
+test benches-edges-nand3 "a three-input stand-in gives each arc with its side inputs high, and its own band" -body {
+    edge_check rise_slow {imvt_f__nand3_1 12e3 9e3 imvt_m__nand3_1 10e3 11e3 imvt_s__nand3_1 14e3 9e3}
+} -result {{imvt_f__nand3_1 rise} {imvt_m__nand3_1 fall} {imvt_s__nand3_1 rise}}
+
+test benches-edges-nand3-capacitance "each input of a three-input stand-in has its own capacitance" -body {
+    set figures [bench_figures edges rise_slow]
+    lmap pin {A B C} {format %.3f [figure $figures imvt_f__nand3_1_${pin}_cap_ff]}
+} -result {2.000 2.000 2.000}
+
 # FLAVOURS ON STAND-INS
 # Leakage of a stand-in is 1.8 V times the mean of its currents with A low and A high.
 proc flavour_check {stand_in ohms currents} {
@@ -274,6 +283,24 @@ test benches-flavours-fall-slow "worst arcs and mean leakage, the fast stand-in'
     flavour_check fall_slow {imvt_f__inv_1 8e3 12e3 imvt_m__inv_1 9e3 6e3 imvt_s__inv_1 10e3 11e3} \
         {40e-12 40e-12 30e-12 2e-12 2e-12 1e-12}
 } -result {{delay 0.75 leakage 0.40}}
+
+# Leakage of a three-input stand-in is 1.8 V times the mean over its eight vectors, seven at low
+# and the all-ones vector at high.
+test benches-flavours-nand3 "worst arc and mean leakage over eight vectors of a three-input stand-in" -body {
+    set figures [bench_figures flavours rise_slow]
+    set problems {}
+    foreach {cell worst low high} {imvt_f__nand3_1 12e3 8e-12 40e-12 imvt_m__nand3_1 11e3 2e-12 20e-12} {
+        if {![near [figure $figures ${cell}_worst_ps] [switch_delay_ps $worst] $::step_ps]} {
+            lappend problems "$cell worst arc [figure $figures ${cell}_worst_ps], not that of $worst ohms"
+        }
+        set worked [expr {1.8 * (7 * $low + $high) / 8 * 1e12}]
+        if {![near [figure $figures ${cell}_leak_pw] $worked [expr {1e-3 * $worked}]]} {
+            lappend problems "$cell leakage [figure $figures ${cell}_leak_pw] pW, $worked from its currents"
+        }
+    }
+    lappend problems [format "delay %.2f leakage %.2f" [figure $figures nand3_1_delay_ratio] \
+        [figure $figures nand3_1_leak_ratio]]
+} -result {{delay 0.92 leakage 0.35}}
 
 test benches-flavours-stuck "an output that never crosses half the supply leaves out the delay ratio" -body {
     lassign [bench_run flavours stuck] status output figures

@@ -162,6 +162,9 @@ test tour-central-links "the central tour links against the library's Liberty" -
     imvt_f__inv_1 1
     imvt_m__inv_1 1
     imvt_s__inv_1 1
+    imvt_f__nand3_1 1
+    imvt_m__nand3_1 1
+    imvt_s__nand3_1 1
     imvt__tap_1 1
     imvt__fill_1 1
     imvt__fill_2 1
