@@ -624,19 +624,25 @@ proc char::figures {cell parsed vdd {grid {}}} {
 # A deck is written into its own folder and ngspice started there in the background, because it
 # writes side files into its working folder. Finishing waits for it and reads the log. A failed
 # run, an error line or a failed measure stops it with a message naming the cell, corner and log.
-proc char::start_deck {text folder name} {
+# With messages set, ngspice's warnings go to NAME.err and the run holds that file too.
+proc char::start_deck {text folder name {messages 0}} {
     file mkdir $folder
     set handle [open [file join $folder $name.sp] w]
     puts -nonewline $handle $text
     close $handle
     set here [pwd]
     cd $folder
-    set failed [catch {open |[list ngspice -b $name.sp > $name.log 2>@1] w} channel]
+    set errors [expr {$messages ? [list 2> $name.err] : "2>@1"}]
+    set failed [catch {open |[list ngspice -b $name.sp > $name.log {*}$errors] w} channel]
     cd $here
     if {$failed} {
         error "ngspice could not be started in $folder ($channel)"
     }
-    return [list $channel [file join $folder $name.log]]
+    set run [list $channel [file join $folder $name.log]]
+    if {$messages} {
+        lappend run [file join $folder $name.err]
+    }
+    return $run
 }
 
 proc char::finish_deck {run what} {

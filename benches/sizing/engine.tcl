@@ -823,22 +823,10 @@ proc sizing::parse_log {text candidates corner what} {
 }
 
 # RUN
-# Both corners of a round run at once, each in a folder of its own, because ngspice writes
-# bsim4v5.out into its working folder. ngspice's warnings go to a file of their own, because
-# they break into the middle of echoed lines when both streams share one.
+# Both corners of a round run at once, each in a folder of its own. ngspice's warnings go to a file
+# of their own, because they break into the middle of echoed lines when both streams share one.
 proc sizing::start_run {text folder name} {
-    file mkdir $folder
-    set handle [open [file join $folder $name.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-    set here [pwd]
-    cd $folder
-    set failed [catch {open |[list ngspice -b $name.sp > $name.log 2> $name.err] w} channel]
-    cd $here
-    if {$failed} {
-        error "ngspice could not be started in $folder ($channel)"
-    }
-    return [list $channel [file join $folder $name.log] [file join $folder $name.err]]
+    return [char::start_deck $text $folder $name 1]
 }
 
 proc sizing::finish_run {run what} {
