@@ -248,39 +248,41 @@ KLayout with the same layer file.
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-816e688 on an 8-core machine, whose two-core pass shared the machine with a CI run on the other
-six cores. CI must end within 60 minutes.
+71ffba3 on an 8-core machine, whose two-core pass shared the machine with a CI run for its first
+six minutes. CI must end within 60 minutes. `.ci/run` calls `make test` without `-j`, so CI
+builds one target at a time, and its clean-clone run at b661f56 took 32 min 25 s.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
-| track check | 0.2 | 0.1 |
-| netlists | 0.5 | 0.2 |
-| layouts and LEF | 2.6 | 1.1 |
-| conformance test | 2.0 | 2.0 |
-| tie check | 0.5 | 0.5 |
-| signoff extract | 6.6 | 2.6 |
-| characterisation, Liberty and Verilog | 106.4 | 33.2 |
+| track check | 0.2 | 0.2 |
+| netlists | 0.9 | 0.4 |
+| layouts and LEF | 4.3 | 1.3 |
+| conformance test | 2.2 | 1.7 |
+| tie check | 0.6 | 0.4 |
+| signoff extract | 12.3 | 4.1 |
+| characterisation, Liberty and Verilog | 650.0 | 215.5 |
 | bench decks | 0.2 | 0.1 |
-| sizing sweep | 130.8 | 135.9 |
-| tour place and route | 46.3 | 48.8 |
+| sizing engine | 93.8 | 86.4 |
+| tour place and route | 46.5 | 46.4 |
 | tap distance of the tour | 0.2 | 0.1 |
-| picture of the tour | 0.8 | 0.9 |
-| primitive sweep, covering array | 7.5 | 3.2 |
-| signoff runs, central, models and primitives | 342.6 | 163.8 |
-| central report | 0.7 | 0.7 |
-| device check of the sweep | 53.0 | 15.4 |
-| unit tests | 375.0 | 287.9 |
-| total | 1075.9 | 696.4 |
+| picture of the tour | 1.1 | 0.8 |
+| primitive sweep, covering array | 9.3 | 2.8 |
+| signoff runs, central, models and primitives | 381.6 | 177.8 |
+| central report | 0.9 | 0.7 |
+| device check of the sweep | 46.7 | 15.5 |
+| unit tests | 380.2 | 260.0 |
+| total | 1630.9 | 814.4 |
 
-`make test` runs all of these stages. The signoff stage includes the five planted faults of
+`make test` runs all of these stages. The signoff stage includes the six planted faults of
 `signoff/central.toml` and the three of `signoff/primitives.toml`. Each rebuilds the layouts in a
 copy of the project, and `tap_tie_routed` also characterises the tap cell at tt, the only cell
 whose extracted netlist the fault changes, and flows the tour again. The unit tests include `make
 sweep-full` on the covering array, `make grids` on one cell up to its budget, and an OpenROAD
 tapcell run on an empty block. `make sweep-full` on the full list is not part of CI. Its run at
 commit df4ec47 (`make sweep-full`, 767 points and the demonstration cell) took 11 min 37 s on 8
-cores. `make grids` is not part of CI either. Its run at commit 6a09a67 took 2 min 31 s on 8 cores
-for the three inverters.
+cores. `make grids` is not part of CI either. The run behind the grids of commit 75b9913 refined the
+three nand3_1 cells side by side in about 45 minutes on 8 cores, most of it at ss, and the
+inverters in under 3 minutes.
 
 ### Characterisation of the whole library
 
@@ -297,16 +299,18 @@ with the inverters' committed grid for every cell:
 | demo_nand3_llh (extracted, three 0.42 um nfet_01v8_lvt in series), one arc state at tt | 39.2 |
 | the same at ss, with the second run that its 80 fF fall needs | 107 |
 
-On two cores the characterisation stage of today's six cells took 106.4 s, 0.87 core-seconds for
-each second of these runs. Scaled so, with three arc states per flavour for nand3_1, rdbuf_2 and
-latch_p_1, six for mux2i_1, twelve for a22oi_1 and one for inv_1 and buf_2, the library at tt and ss
-takes the following minutes on two cores. The low figure assumes that stacked cells settle in the
-first window at ss, as the sized ones should, and the high figure that they need the second run
-as the demonstration cell does.
+On two cores the characterisation stage of the six inverter, tap and fill cells took 106.4 s (at
+816e688), 0.87 core-seconds for each second of these runs. Scaled so, with three arc states per
+flavour for nand3_1, rdbuf_2 and latch_p_1, six for mux2i_1, twelve for a22oi_1 and one for inv_1
+and buf_2, the library at tt and ss takes the following minutes on two cores. The low figure
+assumes that stacked cells settle in the first window at ss, and the high figure that they need
+the second run as the demonstration cell does. The three nand3_1 cells, on their own grids of
+110 to 132 points, added 543.6 s to the stage (650.0 s at 71ffba3), against 377 s low and 600 s
+high, so the figures below lie about three quarters of the way from low to high.
 
 | configuration | arc states per corner | characterisation (min, 2 cores) | share of the plan's budget (min) |
 |---|---|---|---|
-| central | 21 | 14 to 22 | 20, with build, tour and signoff |
+| central | 21 | 10.8 measured for nine cells, about 20 with rdbuf_2 | 20, with build, tour and signoff |
 | sequential | 9, without setup and hold | 6 to 10 | 6 |
 | extra | 38 | 25 to 40 | 8 |
 
