@@ -54,8 +54,8 @@ SIZING := $(BUILD)/sizing/check
 SIZING_CELLS := $(shell tclsh benches/sizing/cells.tcl)
 SIZING_REPORTS := $(SIZING_CELLS:%=$(SIZING)/%_sizing.md)
 SIZING_SOURCES := $(wildcard benches/sizing/*.tcl) char/char.tcl char/cells.tcl char/grids.tcl char/verilog.tcl \
-    tech/template.tcl tech/limits.tcl magic/imvt.tcl magic/netlist.tcl signoff/central.limits.toml signoff/central.toml \
-    $(foreach cell,$(SIZING_CELLS),$(filter %__$(cell).spice,$(NETLISTS))) $(wildcard lib/imvt_*__*.lib)
+    tech/template.tcl tech/limits.tcl magic/imvt.tcl magic/netlist.tcl magic/cells/nand3.tcl signoff/central.limits.toml \
+    signoff/central.toml $(foreach cell,$(SIZING_CELLS),$(filter %__$(cell).spice,$(NETLISTS))) $(wildcard lib/imvt_*__*.lib)
 
 .PHONY: all tracks cells netlists layouts lef conformance ties extracted characterise liberty verilog benches sizes \
     tours taps pictures sweep sweep-check sweep-full points signoff test unit update-views clean

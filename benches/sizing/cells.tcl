@@ -19,7 +19,10 @@ proc sizing::inverter_sites {sizing} {
 }
 
 # NAND3_1
-dict set sizing::cells nand3_1 [dict create counts {n {1 1} p {1 1}} sites 5 \
+# The site count is the builder's own, read from magic/cells/nand3.tcl, which defines procedures
+# only, so tclsh can source it.
+source [file join [file dirname [file normalize [info script]]] .. .. magic cells nand3.tcl]
+dict set sizing::cells nand3_1 [dict create counts {n {1 1} p {1 1}} sites $::imvt::cell::nand3_sites \
     about "magic/cells/nand3.tcl draws one pfet column over each gate of the stack, so the pull-up\
         keeps one finger per input and the pull-down one chain, and the cell takes five sites at\
         every width."]
