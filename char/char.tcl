@@ -14,10 +14,10 @@ namespace eval char {
     variable step_ps 2
     variable step_share 0.005
 
-    # bypass=1 skips a device's evaluation where its terminals did not move, so the quiet part
-    # of each window costs little. On imvt_s__inv_1 at ss, slew 0.1 ns and nine loads, it moved
-    # delays and slews by less than 0.1% and took 40% of the transient's time.
-    variable spice_options bypass=1
+    # bypass=1 would skip a device's evaluation where its terminals barely moved. It biases the
+    # small supply charge of a falling output, by 11% on imvt_s__nand3_1 at tt, 0.01 ns and
+    # 80 fF, so bypass stays off, as ngspice has it by default.
+    variable spice_options bypass=0
 }
 source [file join $char::root char cells.tcl]
 source [file join $char::root char grids.tcl]
@@ -510,8 +510,10 @@ proc char::parse_log {text cell function grid} {
 
 # FIGURES
 # Turns the raw records of one arc state into per-edge figures in Liberty's units (ns, pJ, pF),
-# keyed by the output's direction. Energy is that drawn from the supply less leakage, and less the
-# load's C V^2 when the output rises.
+# keyed by the output's direction. Energy is that drawn from the supply less leakage and, when the
+# output rises, less the charge that the load took from it, C (V_end - V_start) VDD. The first
+# edge starts on the rail and the second where the first ended, so the part of the load's swing
+# that falls outside a window is counted neither in the supply's charge nor in the load's.
 proc char::edge_figures {cell entry vdd leakage_after grid} {
     variable settle_tolerance
     set first [dict get $entry on_rise]
@@ -535,7 +537,8 @@ proc char::edge_figures {cell entry vdd leakage_after grid} {
             set state_power [dict get $leakage_after $in_edge]
             set energy [expr {-[dict get $values charge$edge] * $vdd - $state_power * [dict get $values span]}]
             if {$direction eq "rise"} {
-                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                set start [expr {$edge == 1 ? 0.0 : [dict get $values settled1]}]
+                set energy [expr {$energy - $load * 1e-12 * $vdd * ($settled - $start)}]
             }
             set input [expr {abs([dict get $values input_charge$edge]) / $vdd}]
             dict set figures $direction $point [dict create delay [expr {$delay * 1e9}] \

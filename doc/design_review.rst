@@ -339,8 +339,8 @@ Findings of the design review
        cores for nand3_1 alone.
      - high
      - ``make grids`` runs outside CI and its indices are committed. The deck gives each load its
-       own instance, so one transient per slew gives every load. ngspice runs with ``bypass=1`` and
-       a largest step that grows with the input ramp, and a deck runs again with longer windows
+       own instance, so one transient per slew gives every load. ngspice runs with a largest step
+       that grows with the input ramp, and a deck runs again with longer windows
        only where an output has not settled. One changed cell is extracted and characterised
        alone (finding D26). The grids that hold 2% have about six times the points of the old
        5 x 5 grids, so the whole library is projected past the budget.
@@ -710,3 +710,9 @@ Findings while drawing
      - low
      - The test draws every device type, W and L of each cell with its fingers added up.
      - ``tests/fet.test``.
+   * - D32
+     - Internal energy at 55 and 80 fF missed re-simulation by up to 94%: outputs ended windows 2%
+       short, and bypass biased falling edges.
+     - high
+     - Energy subtracts only the load's swing within the window; ``bypass=0``.
+     - ``tests/energy.test``.

@@ -466,6 +466,17 @@ test char-figures-energy "figures in ns, pJ and pF against a hand calculation" -
     {rise {{0.1 0.01} {delay 0.1 slew 0.2 energy 0.15 capacitance 0.001 input_edge rise}} fall {{0.1 0.01} {delay 0.3 slew 0.4 energy 0.08 capacitance 0.0015 input_edge fall}}} \
     {fall {{0.1 0.01} {delay 0.1 slew 0.2 energy 0.19 capacitance 0.001 input_edge rise}} rise {{0.1 0.01} {delay 0.3 slew 0.4 energy 0.04 capacitance 0.0015 input_edge fall}}}]
 
+# A rise that ends at 1.97 V after a fall that ended at 0.03 V swings the 0.01 pF load by 1.94 V,
+# so the load took 0.01 pF x 1.94 V x 2 V = 0.0388 pJ: 0.1 - 0.02 - 0.0388 = 0.0412 pJ. A first
+# edge that rises to 1.97 V starts on the rail: 0.2 - 0.01 - 0.0394 = 0.1506 pJ. The falls keep
+# 0.19 and 0.08 pJ.
+test char-figures-energy-short-swing "a swing cut short by either window subtracts only the load's part of it" -body {
+    set figures [list [::char_test::edges fall 0.03 1.97] [::char_test::edges rise 1.97 0.03]]
+    lmap figure $figures {
+        lmap direction {rise fall} {::char_test::rounded [dict get $figure $direction {0.1 0.01} energy]}
+    }
+} -result {{0.0412 0.19} {0.1506 0.08}}
+
 # The settle tolerance is 2% of the supply, 0.04 V at 2 V.
 foreach {name on_rise settled1 settled2 message} {
     rise rise 1.9598 0.0 {imvt_f__inv_1: at slew 0.1 ns, load 0.01 pF the output is at 1.9598 V, not settled at 2.0 V, at the end of the rise edge}

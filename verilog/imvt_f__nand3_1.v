@@ -15,7 +15,7 @@ module imvt_f__nand3_1 (
 
     specify
         (A => Y) = (0.1557, 0.1497);
-        (B => Y) = (0.1621, 0.1517);
+        (B => Y) = (0.1621, 0.1518);
         (C => Y) = (0.1682, 0.1502);
     endspecify
 endmodule

@@ -15,7 +15,7 @@ module imvt_m__nand3_1 (
 
     specify
         (A => Y) = (0.1777, 0.1712);
-        (B => Y) = (0.1877, 0.1779);
+        (B => Y) = (0.1877, 0.1780);
         (C => Y) = (0.1965, 0.1789);
     endspecify
 endmodule

@@ -170,11 +170,13 @@ The characteriser (`char/`) simulates the netlist that `signoff extract` writes 
 corner. The corners are those of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 The spec point is written once, in the cell table (`char/cells.tcl`): a straight input ramp of
 0.1 ns between the 20 and 80% thresholds, delays at 50%, and each cell's spec load (10 fF, and
-20 fF for rdbuf_2). The table of built cells gives each cell's own load. The characteriser, the benches, the sizing engine and the
-central report read it there. A delay is that of the slowest side state that the arc allows. Pin
-capacitance is the charge over the swing at the cell's spec point, and leakage is given per input
-state. The internal energy of an edge is what the supply delivers less leakage and, on a rising
-output, less the load's C V^2. A cell is added to the characteriser by a line in the cell table,
+20 fF for rdbuf_2). The table of built cells gives each cell's own load. The characteriser, the
+benches, the sizing engine and the central report read it there. A delay is that of the slowest
+side state that the arc allows. Pin capacitance is the charge over the swing at the cell's spec
+point, and leakage is given per input state. The internal energy of an edge is what the supply
+delivers over its window less leakage and, on a rising output, less the charge that the load took
+from the supply, C (V_end - V_start) VDD, which is the load's C V^2 where the output swings from
+rail to rail. A cell is added to the characteriser by a line in the cell table,
 `char/cells.tcl`, which holds each function in the form that Liberty, Verilog and Tcl all read
 (pin names, 0, 1, `!`, `&`, `|`, `^` and parentheses, with `^` and `&` never in one pair of
 parentheses, because Liberty binds `^` first).
@@ -182,9 +184,15 @@ parentheses, because Liberty binds `^` first).
 The deck holds one instance of the cell per output load, each with its own load and its own
 ammeters on the supply and the inputs, all driven by the same ideal sources. One transient per
 input slew then gives every load of that slew, and both edges of the arc. Each edge lasts the
-heaviest load's settling time, and the run stops at a point whose output has not settled within
-2% of the supply. ngspice runs with `bypass=1`, which skips the evaluation of devices whose
-terminals did not move, and a largest step of 2 ps.
+heaviest load's settling time. Where an output ends an edge more than 2% of the supply short of
+its rail, the deck runs again with every window twice as long, and the third run that misses
+stops the characterisation. An output within 2% still lacks part of its swing, and since the
+energy subtracts only the swing that the load made within the window, that part is counted in
+neither. What the cell's own nodes still lack is not added. ngspice runs with `bypass=0`, its
+default, because skipping the evaluation of devices whose terminals barely moved biases the small
+supply charge of a falling output, and with a largest step of 2 ps plus 0.5% of the input ramp.
+`tests/energy.test` simulates one entry again, imvt_s__nand3_1 A to Y at the fastest slew and
+heaviest load at tt, with 16 ns windows, and holds the committed Liberty to it within 5%.
 
 Each logic cell has its own grid of input slews and output loads, committed in `char/grids.tcl`
 and named in its Liberty by its own templates (`delay_CELL`, `energy_CELL`). `make grids` chooses

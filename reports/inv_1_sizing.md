@@ -85,12 +85,12 @@ The Liberty in lib/ is characterised on the extracted cells with the same defini
 
 | cell | sites | pin | corner | pre-layout (fF) | Liberty (fF) | layout adds (fF) | pre-layout against fast (%) | Liberty against fast (%) | cause |
 |---|---|---|---|---|---|---|---|---|---|
-| imvt_f__inv_1 | 3 | A | tt | 1.994 | 2.487 | 0.492 | +0.0 | +0.0 | within 5% before and after |
-| imvt_f__inv_1 | 3 | A | ss | 1.960 | 2.452 | 0.493 | +0.0 | +0.0 | within 5% before and after |
-| imvt_m__inv_1 | 3 | A | tt | 2.020 | 2.511 | 0.491 | +1.3 | +1.0 | within 5% before and after |
+| imvt_f__inv_1 | 3 | A | tt | 1.994 | 2.487 | 0.493 | +0.0 | +0.0 | within 5% before and after |
+| imvt_f__inv_1 | 3 | A | ss | 1.960 | 2.453 | 0.493 | +0.0 | +0.0 | within 5% before and after |
+| imvt_m__inv_1 | 3 | A | tt | 2.020 | 2.512 | 0.491 | +1.3 | +1.0 | within 5% before and after |
 | imvt_m__inv_1 | 3 | A | ss | 1.982 | 2.473 | 0.491 | +1.2 | +0.9 | within 5% before and after |
-| imvt_s__inv_1 | 4 | A | tt | 2.075 | 2.726 | 0.652 | +4.0 | +9.6 | layout adds +0.159 fF against the fast cell's pin |
-| imvt_s__inv_1 | 4 | A | ss | 1.990 | 2.643 | 0.653 | +1.6 | +7.8 | layout adds +0.160 fF against the fast cell's pin |
+| imvt_s__inv_1 | 4 | A | tt | 2.075 | 2.727 | 0.652 | +4.0 | +9.6 | layout adds +0.159 fF against the fast cell's pin |
+| imvt_s__inv_1 | 4 | A | ss | 1.990 | 2.644 | 0.653 | +1.6 | +7.8 | layout adds +0.160 fF against the fast cell's pin |
 
 The picks after layout follow from what layout added to the drawn flavours of the same site count, the mean where two give it. The search itself holds the pre-layout figure.
 
@@ -100,8 +100,8 @@ The picks after layout follow from what layout added to the drawn flavours of th
 | imvt_f__inv_1 | 3 | A | ss | 1.960 | 0.492 | 2.452 | +0.0 |
 | imvt_m__inv_1 | 3 | A | tt | 2.020 | 0.492 | 2.512 | +1.1 |
 | imvt_m__inv_1 | 3 | A | ss | 1.982 | 0.492 | 2.474 | +0.9 |
-| imvt_s__inv_1 | 4 | A | tt | 2.075 | 0.652 | 2.726 | +9.7 |
-| imvt_s__inv_1 | 4 | A | ss | 1.990 | 0.653 | 2.643 | +7.8 |
+| imvt_s__inv_1 | 4 | A | tt | 2.075 | 0.652 | 2.727 | +9.7 |
+| imvt_s__inv_1 | 4 | A | ss | 1.990 | 0.653 | 2.644 | +7.8 |
 
 ## Search
 

@@ -100,46 +100,46 @@ The Liberty in lib/ is characterised on the extracted cells with the same defini
 | cell | sites | pin | corner | pre-layout (fF) | Liberty (fF) | layout adds (fF) | pre-layout against fast (%) | Liberty against fast (%) | cause |
 |---|---|---|---|---|---|---|---|---|---|
 | imvt_f__nand3_1 | 5 | A | tt | 1.241 | 1.606 | 0.365 | +0.0 | +0.0 | within 5% before and after |
-| imvt_f__nand3_1 | 5 | B | tt | 1.221 | 1.567 | 0.346 | +0.0 | +0.0 | within 5% before and after |
-| imvt_f__nand3_1 | 5 | C | tt | 1.220 | 1.512 | 0.293 | +0.0 | +0.0 | within 5% before and after |
-| imvt_f__nand3_1 | 5 | A | ss | 1.211 | 1.577 | 0.366 | +0.0 | +0.0 | within 5% before and after |
-| imvt_f__nand3_1 | 5 | B | ss | 1.189 | 1.538 | 0.349 | +0.0 | +0.0 | within 5% before and after |
-| imvt_f__nand3_1 | 5 | C | ss | 1.187 | 1.482 | 0.295 | +0.0 | +0.0 | within 5% before and after |
-| imvt_m__nand3_1 | 5 | A | tt | 1.246 | 1.611 | 0.365 | +0.4 | +0.3 | within 5% before and after |
-| imvt_m__nand3_1 | 5 | B | tt | 1.215 | 1.562 | 0.346 | -0.5 | -0.4 | within 5% before and after |
-| imvt_m__nand3_1 | 5 | C | tt | 1.212 | 1.504 | 0.292 | -0.6 | -0.5 | within 5% before and after |
-| imvt_m__nand3_1 | 5 | A | ss | 1.210 | 1.576 | 0.366 | -0.1 | -0.1 | within 5% before and after |
-| imvt_m__nand3_1 | 5 | B | ss | 1.176 | 1.526 | 0.350 | -1.1 | -0.8 | within 5% before and after |
-| imvt_m__nand3_1 | 5 | C | ss | 1.172 | 1.469 | 0.296 | -1.2 | -0.9 | within 5% before and after |
-| imvt_s__nand3_1 | 5 | A | tt | 1.217 | 1.583 | 0.366 | -1.9 | -1.4 | within 5% before and after |
-| imvt_s__nand3_1 | 5 | B | tt | 1.187 | 1.533 | 0.346 | -2.8 | -2.2 | within 5% before and after |
-| imvt_s__nand3_1 | 5 | C | tt | 1.183 | 1.475 | 0.292 | -3.0 | -2.4 | within 5% before and after |
-| imvt_s__nand3_1 | 5 | A | ss | 1.171 | 1.536 | 0.366 | -3.4 | -2.6 | within 5% before and after |
-| imvt_s__nand3_1 | 5 | B | ss | 1.136 | 1.486 | 0.350 | -4.5 | -3.4 | within 5% before and after |
-| imvt_s__nand3_1 | 5 | C | ss | 1.132 | 1.428 | 0.296 | -4.6 | -3.7 | within 5% before and after |
+| imvt_f__nand3_1 | 5 | B | tt | 1.221 | 1.565 | 0.344 | +0.0 | +0.0 | within 5% before and after |
+| imvt_f__nand3_1 | 5 | C | tt | 1.220 | 1.509 | 0.290 | +0.0 | +0.0 | within 5% before and after |
+| imvt_f__nand3_1 | 5 | A | ss | 1.211 | 1.576 | 0.365 | +0.0 | +0.0 | within 5% before and after |
+| imvt_f__nand3_1 | 5 | B | ss | 1.189 | 1.535 | 0.345 | +0.0 | +0.0 | within 5% before and after |
+| imvt_f__nand3_1 | 5 | C | ss | 1.187 | 1.478 | 0.291 | +0.0 | +0.0 | within 5% before and after |
+| imvt_m__nand3_1 | 5 | A | tt | 1.246 | 1.610 | 0.365 | +0.4 | +0.3 | within 5% before and after |
+| imvt_m__nand3_1 | 5 | B | tt | 1.215 | 1.559 | 0.344 | -0.5 | -0.4 | within 5% before and after |
+| imvt_m__nand3_1 | 5 | C | tt | 1.212 | 1.501 | 0.289 | -0.6 | -0.6 | within 5% before and after |
+| imvt_m__nand3_1 | 5 | A | ss | 1.210 | 1.575 | 0.365 | -0.1 | -0.1 | within 5% before and after |
+| imvt_m__nand3_1 | 5 | B | ss | 1.176 | 1.522 | 0.346 | -1.1 | -0.8 | within 5% before and after |
+| imvt_m__nand3_1 | 5 | C | ss | 1.172 | 1.463 | 0.291 | -1.2 | -1.0 | within 5% before and after |
+| imvt_s__nand3_1 | 5 | A | tt | 1.217 | 1.582 | 0.365 | -1.9 | -1.5 | within 5% before and after |
+| imvt_s__nand3_1 | 5 | B | tt | 1.187 | 1.531 | 0.344 | -2.8 | -2.2 | within 5% before and after |
+| imvt_s__nand3_1 | 5 | C | tt | 1.183 | 1.472 | 0.288 | -3.0 | -2.5 | within 5% before and after |
+| imvt_s__nand3_1 | 5 | A | ss | 1.171 | 1.535 | 0.365 | -3.4 | -2.6 | within 5% before and after |
+| imvt_s__nand3_1 | 5 | B | ss | 1.136 | 1.482 | 0.346 | -4.5 | -3.5 | within 5% before and after |
+| imvt_s__nand3_1 | 5 | C | ss | 1.132 | 1.423 | 0.291 | -4.6 | -3.7 | within 5% before and after |
 
 The picks after layout follow from what layout added to the drawn flavours of the same site count, the mean where two give it. The search itself holds the pre-layout figure.
 
 | cell | sites | pin | corner | pre-layout (fF) | layout adds (fF) | estimate after layout (fF) | against the fast pick after layout (%) |
 |---|---|---|---|---|---|---|---|
-| imvt_f__nand3_1 | 5 | A | tt | 1.241 | 0.365 | 1.606 | +0.0 |
-| imvt_f__nand3_1 | 5 | B | tt | 1.221 | 0.346 | 1.568 | +0.0 |
-| imvt_f__nand3_1 | 5 | C | tt | 1.220 | 0.292 | 1.512 | +0.0 |
-| imvt_f__nand3_1 | 5 | A | ss | 1.211 | 0.366 | 1.577 | +0.0 |
-| imvt_f__nand3_1 | 5 | B | ss | 1.189 | 0.350 | 1.539 | +0.0 |
-| imvt_f__nand3_1 | 5 | C | ss | 1.187 | 0.296 | 1.483 | +0.0 |
-| imvt_m__nand3_1 | 5 | A | tt | 1.246 | 0.365 | 1.611 | +0.3 |
-| imvt_m__nand3_1 | 5 | B | tt | 1.215 | 0.346 | 1.561 | -0.4 |
-| imvt_m__nand3_1 | 5 | C | tt | 1.212 | 0.292 | 1.504 | -0.5 |
-| imvt_m__nand3_1 | 5 | A | ss | 1.210 | 0.366 | 1.576 | -0.1 |
-| imvt_m__nand3_1 | 5 | B | ss | 1.176 | 0.350 | 1.526 | -0.9 |
-| imvt_m__nand3_1 | 5 | C | ss | 1.172 | 0.296 | 1.468 | -1.0 |
-| imvt_s__nand3_1 | 5 | A | tt | 1.217 | 0.365 | 1.583 | -1.5 |
-| imvt_s__nand3_1 | 5 | B | tt | 1.187 | 0.346 | 1.533 | -2.2 |
-| imvt_s__nand3_1 | 5 | C | tt | 1.183 | 0.292 | 1.476 | -2.4 |
-| imvt_s__nand3_1 | 5 | A | ss | 1.171 | 0.366 | 1.536 | -2.6 |
-| imvt_s__nand3_1 | 5 | B | ss | 1.136 | 0.350 | 1.485 | -3.5 |
-| imvt_s__nand3_1 | 5 | C | ss | 1.132 | 0.296 | 1.428 | -3.7 |
+| imvt_f__nand3_1 | 5 | A | tt | 1.241 | 0.365 | 1.605 | +0.0 |
+| imvt_f__nand3_1 | 5 | B | tt | 1.221 | 0.344 | 1.565 | +0.0 |
+| imvt_f__nand3_1 | 5 | C | tt | 1.220 | 0.289 | 1.509 | +0.0 |
+| imvt_f__nand3_1 | 5 | A | ss | 1.211 | 0.365 | 1.576 | +0.0 |
+| imvt_f__nand3_1 | 5 | B | ss | 1.189 | 0.346 | 1.535 | +0.0 |
+| imvt_f__nand3_1 | 5 | C | ss | 1.187 | 0.291 | 1.478 | +0.0 |
+| imvt_m__nand3_1 | 5 | A | tt | 1.246 | 0.365 | 1.610 | +0.3 |
+| imvt_m__nand3_1 | 5 | B | tt | 1.215 | 0.344 | 1.559 | -0.4 |
+| imvt_m__nand3_1 | 5 | C | tt | 1.212 | 0.289 | 1.501 | -0.5 |
+| imvt_m__nand3_1 | 5 | A | ss | 1.210 | 0.365 | 1.575 | -0.1 |
+| imvt_m__nand3_1 | 5 | B | ss | 1.176 | 0.346 | 1.522 | -0.9 |
+| imvt_m__nand3_1 | 5 | C | ss | 1.172 | 0.291 | 1.463 | -1.0 |
+| imvt_s__nand3_1 | 5 | A | tt | 1.217 | 0.365 | 1.582 | -1.5 |
+| imvt_s__nand3_1 | 5 | B | tt | 1.187 | 0.344 | 1.531 | -2.2 |
+| imvt_s__nand3_1 | 5 | C | tt | 1.183 | 0.289 | 1.472 | -2.4 |
+| imvt_s__nand3_1 | 5 | A | ss | 1.171 | 0.365 | 1.536 | -2.6 |
+| imvt_s__nand3_1 | 5 | B | ss | 1.136 | 0.346 | 1.482 | -3.5 |
+| imvt_s__nand3_1 | 5 | C | ss | 1.132 | 0.291 | 1.423 | -3.7 |
 
 ## Search
 
