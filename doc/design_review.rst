@@ -716,3 +716,9 @@ Findings while drawing
      - high
      - Energy subtracts only the load's swing within the window; ``bypass=0``.
      - ``tests/energy.test``.
+   * - D33
+     - A reader may take ss for the slow bound; at 1.60 V every logic cell is slower at -40 C than
+       at 100 C.
+     - medium
+     - The README says that ss holds at 100 C only.
+     - None; no cold corner is characterised.

@@ -167,19 +167,21 @@ schematic's own netlist.
 
 The characteriser (`char/`) simulates the netlist that `signoff extract` writes for each cell
 (`build/extracted/CELL.spice`) with the kit's combined models, in one ngspice run per cell and
-corner. The corners are those of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
-The spec point is written once, in the cell table (`char/cells.tcl`): a straight input ramp of
-0.1 ns between the 20 and 80% thresholds, delays at 50%, and each cell's spec load (10 fF, and
-20 fF for rdbuf_2). The table of built cells gives each cell's own load. The characteriser, the
-benches, the sizing engine and the central report read it there. A delay is that of the slowest
-side state that the arc allows. Pin capacitance is the charge over the swing at the cell's spec
-point, and leakage is given per input state. The internal energy of an edge is what the supply
-delivers over its window less leakage and, on a rising output, less the charge that the load took
-from the supply, C (V_end - V_start) VDD, which is the load's C V^2 where the output swings from
-rail to rail. A cell is added to the characteriser by a line in the cell table,
-`char/cells.tcl`, which holds each function in the form that Liberty, Verilog and Tcl all read
-(pin names, 0, 1, `!`, `&`, `|`, `^` and parentheses, with `^` and `&` never in one pair of
-parentheses, because Liberty binds `^` first).
+corner. The corners are those of the specification, tt (1.80 V, 25 C) and ss (1.60 V, 100 C). The
+ss Liberty holds at 100 C only. At 1.60 V these cells are slower at lower temperature, the slow
+flavour already at 25 C, so a block that runs cooler needs a cold slow corner, which is not
+characterised. The spec point is written once, in the cell table (`char/cells.tcl`): a straight
+input ramp of 0.1 ns between the 20 and 80% thresholds, delays at 50%, and each cell's spec load
+(10 fF, and 20 fF for rdbuf_2). The table of built cells gives each cell's own load. The
+characteriser, the benches, the sizing engine and the central report read it there. A delay is that
+of the slowest side state that the arc allows. Pin capacitance is the charge over the swing at the
+cell's spec point, and leakage is given per input state. The internal energy of an edge is what the
+supply delivers over its window less leakage and, on a rising output, less the charge that the load
+took from the supply, C (V_end - V_start) VDD, which is the load's C V^2 where the output swings
+from rail to rail. A cell is added to the characteriser by a line in the cell table,
+`char/cells.tcl`, which holds each function in the form that Liberty, Verilog and Tcl all read (pin
+names, 0, 1, `!`, `&`, `|`, `^` and parentheses, with `^` and `&` never in one pair of parentheses,
+because Liberty binds `^` first).
 
 The deck holds one instance of the cell per output load, each with its own load and its own
 ammeters on the supply and the inputs, all driven by the same ideal sources. One transient per
