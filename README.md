@@ -258,30 +258,30 @@ KLayout with the same layer file.
 
 Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh` (two cores under
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
-71ffba3 on an 8-core machine, whose two-core pass shared the machine with a CI run for its first
-six minutes. CI must end within 60 minutes. `.ci/run` calls `make test` without `-j`, so CI
-builds one target at a time, and its clean-clone run at b661f56 took 32 min 25 s.
+33ac7ad on an 8-core machine with no other run beside it. CI must end within 60 minutes.
+`.ci/run` calls `make test` without `-j`, so CI builds one target at a time, and its clean-clone
+run at b661f56 took 32 min 25 s.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
-| track check | 0.2 | 0.2 |
-| netlists | 0.9 | 0.4 |
-| layouts and LEF | 4.3 | 1.3 |
-| conformance test | 2.2 | 1.7 |
-| tie check | 0.6 | 0.4 |
-| signoff extract | 12.3 | 4.1 |
-| characterisation, Liberty and Verilog | 650.0 | 215.5 |
+| track check | 0.1 | 0.1 |
+| netlists | 0.7 | 0.3 |
+| layouts and LEF | 2.8 | 0.9 |
+| conformance test | 1.5 | 1.4 |
+| tie check | 0.4 | 0.4 |
+| signoff extract | 7.7 | 2.3 |
+| characterisation, Liberty and Verilog | 475.1 | 141.6 |
 | bench decks | 0.2 | 0.1 |
-| sizing engine | 93.8 | 86.4 |
-| tour place and route | 46.5 | 46.4 |
-| tap distance of the tour | 0.2 | 0.1 |
-| picture of the tour | 1.1 | 0.8 |
-| primitive sweep, covering array | 9.3 | 2.8 |
-| signoff runs, central, models and primitives | 381.6 | 177.8 |
-| central report | 0.9 | 0.7 |
-| device check of the sweep | 46.7 | 15.5 |
-| unit tests | 380.2 | 260.0 |
-| total | 1630.9 | 814.4 |
+| sizing engine | 61.2 | 47.8 |
+| tour place and route | 34.9 | 33.2 |
+| tap distance of the tour | 0.1 | 0.1 |
+| picture of the tour | 0.6 | 0.7 |
+| primitive sweep, covering array | 4.7 | 1.9 |
+| signoff runs, central, models and primitives | 266.9 | 125.6 |
+| central report | 0.7 | 0.6 |
+| device check of the sweep | 32.6 | 9.3 |
+| unit tests | 258.9 | 222.0 |
+| total | 1149.1 | 588.4 |
 
 `make test` runs all of these stages. The signoff stage includes the six planted faults of
 `signoff/central.toml` and the three of `signoff/primitives.toml`. Each rebuilds the layouts in a
