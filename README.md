@@ -260,7 +260,7 @@ Wall time of each stage from an empty `build/`, made by `scripts/time_stages.sh`
 `taskset -c 0,1`, and all cores of the machine). The figures below come from its run at commit
 33ac7ad on an 8-core machine with no other run beside it. CI must end within 60 minutes.
 `.ci/run` calls `make test` without `-j`, so CI builds one target at a time, and its clean-clone
-run at b661f56 took 32 min 25 s.
+run at 27267f3 took 21 min 37 s.
 
 | stage | 2 cores (s) | 8 cores (s) |
 |---|---|---|
