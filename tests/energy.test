@@ -88,6 +88,9 @@ proc ::energy_test::entry {path cell direction slew load} {
         error "$path has [llength $found] cells $cell"
     }
     set pins [lsearch -all -inline -index 2 [char::groups [lindex $found 0] pin] Y]
+    if {[llength $pins] != 1} {
+        error "$path: $cell has [llength $pins] pins Y"
+    }
     set groups [lmap group [char::groups [lindex $pins 0] internal_power] {
         expr {[char::attribute $group related_pin] eq "A" ? $group : [continue]}
     }]
@@ -184,6 +187,16 @@ foreach {name text message} [list \
     test energy-record-$name "a $name record fails" -body {
         ::energy_test::energies $text 2.0 0.01
     } -returnCodes error -result $message
+}
+
+# tests/cases/char/small.lib holds imvt_f__inv_1 with timing and no internal_power.
+foreach {name cell message} {
+    no-cell imvt_s__nand3_1 {*/tests/cases/char/small.lib has 0 cells imvt_s__nand3_1}
+    no-power imvt_f__inv_1 {*/tests/cases/char/small.lib: imvt_f__inv_1 pin Y has 0 internal_power groups related to A}
+} {
+    test energy-entry-$name "a Liberty with $name fails" -body {
+        ::energy_test::entry [file join $::energy_test::root tests cases char small.lib] $cell rise 0.01 0.08
+    } -returnCodes error -match glob -result $message
 }
 
 foreach direction {rise fall} {
